@@ -1,0 +1,45 @@
+# sram256 -- build, tests, one bench at one corner, and the whole sign-off.
+#   make build                 compile the calibration RTL for the macro bench (d_cosim on Icarus)
+#   make test                  tests of the measurement code and the cal logic's own Icarus test
+#   make sim BENCH=macro CORNER=tt   one bench at one corner (signoff sim)
+#   make signoff               signoff run on every configuration in signoff/
+#   make gen                   retype the generated netlists and stimulus
+CONFIG ?= signoff/sram256.toml
+BENCH ?= macro
+CORNER ?= tt
+PYTHON ?= python3
+IVERILOG ?= iverilog
+
+.PHONY: all build gen test sim signoff clean
+all: build
+
+build: build/sram256_cal.vvp
+
+build/sram256_cal.vvp: rtl/sram256_cal.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $<
+
+gen:
+	$(PYTHON) scripts/gen_array.py
+	$(PYTHON) scripts/gen_rowdec.py
+	$(PYTHON) scripts/gen_refladder.py
+	$(PYTHON) scripts/macro_stim.py
+
+build/cal_tb.vvp: tests/cal_tb.sv rtl/sram256_cal.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -o $@ tests/cal_tb.sv rtl/sram256_cal.sv
+
+test: build build/cal_tb.vvp
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	vvp -n build/cal_tb.vvp | tee build/cal_tb.log
+	grep -q '^failures = 0$$' build/cal_tb.log
+
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: build
+	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c || rc=1; done; exit $$rc
+
+clean:
+	rm -rf build

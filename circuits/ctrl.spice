@@ -1,0 +1,173 @@
+* Hand-maintained: a first draft was typed out by a script that was not kept; edited by hand since.
+* ctrl -- clock buffer, enable latch, precharge, write and read pulses, and the timing replica of sram256.
+* Ports: CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS
+*   CLKI    buffered CLK, same polarity; clocks the input latches of rowdec and wdrv.
+*   ENL     EN through a latch transparent while CLK is low.
+*   PCHB    = CLKI & ENL (active low precharge: on while CLK low, and always in standby).
+*   WPULSE  = CLKI & ENL & not(CLKI delayed ~1.7 ns): a self-timed write pulse after CLK rise.
+*   RPULSE  = CLKI & ENL & not(SAE_raw delayed ~0.6 ns): the read row is cut one SA decision after SAE.
+*   SAE     = SAE_raw & (RDEN | RDCAL) & CLKI, SAE_REP = SAE_raw & RDCAL & CLKI: the column SAs also
+*             fire in cal reads, so VREF is kicked in cal as in an array read (Q is not used before READY).
+* Timing replica: a dummy row (the rowdec RD row's NAND3, drivers, wires and 16 TG gate loads) fired
+* by RPULSE turns on 4 replica read stacks (read nfet gate at VDD) onto a replica RBL loaded like
+* a column (bitcell9t with RD off, precharge, a column SA input held in reset, 8 fF of wire). The
+* replica RBL falls 4x faster than a column RBL reading 1; a skewed inverter trips near 0.6 VDD,
+* so SAE_raw rises when a column RBL has fallen about 0.175 VDD (window 0.15-0.20 VDD).
+* Needs: bitcell9t, precharge, sa.
+.subckt ctrl CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS
+* clock buffer
+XMc1n CLK_N CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pre-driver: 1/4 of the CLKI driver
+XMc1p CLK_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pull-up of the same gate
+XMc2n CLKI CLK_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; CLKI driver: ~120 fF (16 wdrv + rowdec latches + wire) in ~0.1 ns
+XMc2p CLKI CLK_N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pull-up of the same gate
+Cw_clki CLKI VSS 20f ; CLKI wire: along 16 wdrv (16 x 3 um) and rowdec (~50 um), ~100 um of met at 0.2 fF/um
+XMckn CKB CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; CLKB for the ENL latch switches: minimum
+XMckp CKB CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+* enable latch, transparent while CLK low
+XMLENtin EN CKB LEN_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input switch of latch LEN: on while CLKI low; minimum
+XMLENtip EN CLKI LEN_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pfet half of the same switch
+XMLENi1n EN_LB LEN_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; latch forward inverter: minimum
+XMLENi1p EN_LB LEN_m VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMLENi2n EN_L EN_LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; latch feedback inverter, also the true output: minimum
+XMLENi2p EN_L EN_LB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMLENtfn EN_L CLKI LEN_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback switch: on while CLKI high, closes the loop
+XMLENtfp EN_L CKB LEN_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pfet half of the same switch
+XMe1n ENL_N EN_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; ENL pre-driver
+XMe1p ENL_N EN_L VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; pull-up of the same gate
+XMe2n ENL ENL_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ENL driver: 16 wdrv gates x 2 + ladder footer + wire (~70 fF)
+XMe2p ENL ENL_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
+Cw_enl ENL VSS 20f ; ENL wire: along 16 wdrv and to the ladder, ~100 um of met at 0.2 fF/um
+* precharge: PCHB = CLKI & ENL
+XMgpn0 PCHB_N CLKI gp_s0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; PCHB NAND2
+XMgpn1 gp_s0 ENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 2 of 2
+XMgpp0 PCHB_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
+XMgpp1 PCHB_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 2
+XMipn PCHB PCHB_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PCHB driver: 18 precharge pfet gates (0.84/0.15) + wire (~45 fF)
+XMipp PCHB PCHB_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
+Cw_pchb PCHB VSS 10f ; PCHB wire: across 16 columns at 3 um pitch = 48 um of met at 0.2 fF/um
+* write pulse: CLKI delayed by a chain of 5 long-L inverters (~1.7 ns at tt), odd: inverted
+XMwd0n wd0 CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
+XMwd0p wd0 CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMwd1n wd1 wd0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
+XMwd1p wd1 wd0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMwd2n wd2 wd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
+XMwd2p wd2 wd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMwd3n wd3 wd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
+XMwd3p wd3 wd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMwd4n WDLY_N wd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
+XMwd4p WDLY_N wd3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMgwn0 WP_N CLKI gw_s0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; WPULSE NAND3
+XMgwn1 gw_s0 ENL gw_s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 2 of 3
+XMgwn2 gw_s1 WDLY_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 3 of 3
+XMgwp0 WP_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
+XMgwp1 WP_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 2
+XMgwp2 WP_N WDLY_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3
+XMiwn WPULSE WP_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; WPULSE driver: 16 row NAND3 inputs + 50 um wire (~50 fF)
+XMiwp WPULSE WP_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
+* read pulse: cut by SAE_raw delayed (3 long-L inverters, ~0.6 ns at tt), odd: inverted
+XMsd0n sd0 SAE_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: ~0.2 ns, one SA decision over three
+XMsd0p sd0 SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMsd1n sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: ~0.2 ns, one SA decision over three
+XMsd1p sd1 sd0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMsd2n SDLY_N sd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: ~0.2 ns, one SA decision over three
+XMsd2p SDLY_N sd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMgrn0 RP_N CLKI gr_s0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RPULSE NAND3
+XMgrn1 gr_s0 ENL gr_s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 2 of 3
+XMgrn2 gr_s1 SDLY_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 3 of 3
+XMgrp0 RP_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
+XMgrp1 RP_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 2
+XMgrp2 RP_N SDLY_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3
+XMirn RPULSE RP_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; RPULSE driver: 18 row NAND3 inputs + replica row + 50 um wire (~55 fF)
+XMirp RPULSE RP_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
+* timing replica: dummy row, a copy of a rowdec RD row
+XMrepgn0 rep_n RPULSE repg_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; row NAND3: 1.0 um series nfets pull the driver input down in ~50 ps
+XMrepgn1 repg_s0 VDD repg_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series nfet 2 of 3
+XMrepgn2 repg_s1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series nfet 3 of 3
+XMrepgp0 rep_n RPULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
+XMrepgp1 rep_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 2
+XMrepgp2 rep_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3
+XMrepdn RDREP rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; RD driver: 3 um pfet raises 16 TG nfet gates + 48 um wire (~35 fF) in ~0.1 ns at tt
+XMrepdp RDREP rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pull-up of the same gate
+XMrepbn rep_x rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB pre-inverter: small, to keep the row NAND3 load light
+XMrepbp rep_x rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMrepen RDBREP rep_x VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; RDB driver: 1.5 um nfet drops 16 TG pfet gates + wire (~30 fF)
+XMrepep RDBREP rep_x VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; pull-up of the same gate
+Cw_reprd RDREP VSS 9.6f ; RD wire: 16 cells x 3 um pitch = 48 um of met at 0.2 fF/um
+Cw_reprdb RDBREP VSS 9.6f ; RDB wire: same run as RD
+XMdn0 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp0 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn1 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp1 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn2 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp2 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn3 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp3 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn4 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp4 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn5 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp5 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn6 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp6 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn7 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp7 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn8 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp8 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn9 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp9 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn10 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp10 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+XMdn11 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
+XMdp11 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
+* 4 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD)
+XMrr0 X0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrn0 RBLREP RDREP X0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
+XMrp0 RBLREP RDBREP X0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
+XMrr1 X1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrn1 RBLREP RDREP X1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
+XMrp1 RBLREP RDBREP X1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
+XMrr2 X2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrn2 RBLREP RDREP X2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
+XMrp2 RBLREP RDBREP X2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
+XMrr3 X3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrn3 RBLREP RDREP X3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
+XMrp3 RBLREP RDBREP X3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
+* replica RBL load: the rest of a column
+XRC0 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC1 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC2 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC3 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC4 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC5 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC6 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC7 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC8 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC9 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC10 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC11 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRPC RBLREP PCHB VDD precharge ; the column's precharge
+XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as until SAE
+Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um
+* detector: skewed inverter, trips near 0.6 VDD as RBLREP falls
+XMdtn SAE_RAW RBLREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; detector nfet: weak (L = 0.5) so the trip point sits high
+XMdtp SAE_RAW RBLREP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; detector pfet: strong, raises the trip point and drives 2 NAND3 + delay chain
+* sense enables
+XMgsn0 SAE_N SAE_RAW gs_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SAE gate, not(SAE_RAW & CLKI & (RDEN | RDCAL)): series nfet 1
+XMgsn1 gs_s0 CLKI gs_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series nfet 2
+XMgsn2 gs_s1 RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; RDEN and RDCAL in parallel at the foot: column SAs fire in array reads and in cal reads
+XMgsn3 gs_s1 RDCAL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; so VREF takes the same kick in cal as in a read (repcol header)
+XMgsp0 SAE_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up 1
+XMgsp1 SAE_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up 2
+XMgsp2 SAE_N RDEN gs_p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pull-up pair for the OR: 2x for the stack
+XMgsp3 gs_p RDCAL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pull-up 2 of the pair
+XMisn SAE SAE_N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; SAE driver: 16 SA (4 um tail gate + 4 reset pfet gates, ~9 fF each) + wire (~155 fF)
+XMisp SAE SAE_N VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; pull-up of the same gate
+Cw_sae SAE VSS 10f ; SAE wire: across 16 columns at 3 um pitch = 48 um of met at 0.2 fF/um
+XMgcn0 SAEREP_N SAE_RAW gc_s0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; SAE_REP NAND3
+XMgcn1 gc_s0 RDCAL gc_s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 2 of 3
+XMgcn2 gc_s1 CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 3 of 3
+XMgcp0 SAEREP_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
+XMgcp1 SAEREP_N RDCAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 2
+XMgcp2 SAEREP_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3
+XMicn SAE_REP SAEREP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; SAE_REP driver: one replica SA tail + short wire
+XMicp SAE_REP SAEREP_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; pull-up of the same gate
+.ends ctrl

@@ -1,0 +1,64 @@
+* repcol -- replica column: the replica RBL with two tied replica cells and the replica SA.
+* Ports: RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP VDD VSS
+* The replica RBL is TWO columns' worth in parallel: two R1 and two R0 read stacks + 28 bitcell9t
+*   (write and read ports off) = 32 cells' TG junctions, two precharge pfets, two wires cw_rbl, and
+*   the replica SA sarep, whose input pair is twice sa's (8 um^2 a device, sigma(Vos) <= 3 mV).
+*   Why doubled: the StrongARM kicks its inputs by about 0.3 V on a floating 22 fF RBL. In a read
+*   the 16 column SAs kick VREF as much as their RBLs (C_VREF ~ 16 C_RBL), so the kick is common
+*   mode; in a cal read the replica SA alone would kick its RBL and barely move VREF, shifting both
+*   trip codes (failures note). With twice the SA on twice the RBL, the kick per fF equals a
+*   column's; ctrl fires the column SAs in cal reads too, so VREF takes the same kick as in a read.
+*   Twice the cells on twice the C keep the replica's dV(t) equal to a column's.
+* R1: read nfet gate tied to VDD (stores 1), TG on RR1 / RRB1: discharges RBL like a cell reading 1.
+* R0: read nfet gate tied to VSS (stores 0), TG on RR0 / RRB0: leaves RBL at VDD, with the same TG.
+* RR1 / RR0 come from the row decoder like an array RD line; cal reads R1 for 4 SAR cycles, R0 for 4.
+* SA_REP = 1 when the replica RBL is below VREF at SAE_REP.
+.subckt repcol RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP VDD VSS
+* replica cell R1 (stores 1): bitcell9t read port, sizes as bitcell9t (change together)
+XR1MR X1  VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; read driver, as bitcell9t XMR, gate tied high
+XR1TN RBL RR1  X1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet, as bitcell9t XTN
+XR1TP RBL RRB1 X1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet, as bitcell9t XTP
+XR1BMR X1B VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; second R1 read driver: twice the cells for twice the RBL
+XR1BTN RBL RR1  X1B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the second R1
+XR1BTP RBL RRB1 X1B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the second R1
+* replica cell R0 (stores 0)
+XR0MR X0  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; read driver, as bitcell9t XMR, gate tied low
+XR0TN RBL RR0  X0  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet, as bitcell9t XTN
+XR0TP RBL RRB0 X0  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet, as bitcell9t XTP
+XR0BMR X0B VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; second R0 read driver (off): the load of the second column
+XR0BTN RBL RR0  X0B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the second R0
+XR0BTP RBL RRB0 X0B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the second R0
+* 28 load cells: WR = RD = VSS, RDB = VDD (read port off), WBL = WBLB = VSS
+XL0 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL1 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL2 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL3 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL4 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL5 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL6 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL7 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL8 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL9 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL10 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL11 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL12 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL13 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL14 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL15 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL16 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL17 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL18 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL19 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL20 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL21 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL22 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL23 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL24 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL25 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL26 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XL27 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+XPC RBL PCHB VDD precharge
+XPC2 RBL PCHB VDD precharge ; second precharge: the second column's share
+XSA RBL VREF SAE_REP SA_REP VDD VSS sarep
+cw_rbl RBL VSS 16f ; wire: two columns' RBL, each 16 cells x 2.6 um = 42 um of met1 at ~0.2 fF/um
+.ends repcol
