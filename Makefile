@@ -6,6 +6,9 @@
 #   make gen                   retype the generated netlists and stimulus
 CONFIG ?= signoff/sram256.toml
 BENCH ?= macro
+# Cores for signoff run: each macro point holds ~3.6 GB in ngspice (the kit's models cost ~0.75 MB a
+# device instance, ~4,600 devices), so 8 at once would exceed this 23 GB machine; 5 fit.
+SIGNOFF_JOBS ?= 5
 CORNER ?= tt
 PYTHON ?= python3
 IVERILOG ?= iverilog
@@ -39,7 +42,7 @@ sim: build
 
 signoff: build
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  signoff run $$c || rc=1; done; exit $$rc
+	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build

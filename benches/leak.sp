@@ -1,9 +1,9 @@
 sram256 standby leakage: the array and the whole macro
 * Standby state of the architecture (Ports, EN): EN low, CLK stopped low, WBL and WBLB low, every RBL
 * precharged (PCHB low), RD low and RDB high, WR low, SAE low, VREF parked at VDD.
-* array_ua: 16 read columns (256 cells, 16 precharge pfets, 16 SAs) on their own supply; two copies,
-*   one holding all 1s and one all 0s (written through WR at the start), the worse is printed, and the
-*   per-cell share (cell_na, the array figure over 256, SAs included, so an upper bound).
+* array_ua: 16 x the worse of two read columns (16 cells, precharge, SA), one holding all 1s and one
+*   all 0s (written through WR at the start); cell_na, the array figure over 256 (SAs included, so
+*   an upper bound on a cell's share).
 * macro_ua: the whole macro with EN low, periphery included; the cal side (RTL, not simulated here)
 *   holds READY, RDR low and TRIM at 0 through bench levels. Its cells hold their power-up states.
 * The current is the average over 40-50 ns of a transient, never an operating point (tools notes).
@@ -13,26 +13,10 @@ sram256 standby leakage: the array and the whole macro
 .include $ROOT/circuits/ctrl.spice
 .include $ROOT/circuits/sram256.spice
 
-.subckt arr16 WR RD RDB WBL WBLB PCHB SAE VREF VDD VSS
-XCOL0 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q0 VDD VSS rcol
-XCOL1 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q1 VDD VSS rcol
-XCOL2 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q2 VDD VSS rcol
-XCOL3 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q3 VDD VSS rcol
-XCOL4 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q4 VDD VSS rcol
-XCOL5 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q5 VDD VSS rcol
-XCOL6 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q6 VDD VSS rcol
-XCOL7 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q7 VDD VSS rcol
-XCOL8 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q8 VDD VSS rcol
-XCOL9 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q9 VDD VSS rcol
-XCOL10 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q10 VDD VSS rcol
-XCOL11 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q11 VDD VSS rcol
-XCOL12 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q12 VDD VSS rcol
-XCOL13 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q13 VDD VSS rcol
-XCOL14 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q14 VDD VSS rcol
-XCOL15 WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR WR RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RD RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB RDB  WBL WBLB PCHB SAE VREF Q15 VDD VSS rcol
-.ends arr16
-
-* array holding 1s (write 1 while WR is high for the first 3 ns, then standby)
+* One read column (16 cells, precharge, SA) holding all 1s, and one holding all 0s, each on its own
+* supply. At a corner without mismatch the 16 columns of the array are identical, so the array is 16
+* times the worse column (SAs included). A column's own 16 WR/RD/RDB lines are tied: the cells are
+* written together in the first 3 ns, then the column is held in standby.
 Vdd1 vdd1 0 {vdd}
 Vwr wr 0 pwl(0 0 0.5n {vdd} 3n {vdd} 3.2n 0)
 Vwbl1 wbl1 0 pwl(0 {vdd} 3.5n {vdd} 3.7n 0)
@@ -41,10 +25,13 @@ Vwbl0 wbl0 0 0
 Vwblb0 wblb0 0 pwl(0 {vdd} 3.5n {vdd} 3.7n 0)
 Vlow low 0 0
 Vhigh high 0 {vdd}
-X1 wr low high wbl1 wblb1 low low high vdd1 0 arr16
-* array holding 0s
+X1 wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr low low low low low low low low low low low low low low low low
++ high high high high high high high high high high high high high high high high
++ wbl1 wblb1 low low high q1 vdd1 0 rcol
 Vdd0 vdd0 0 {vdd}
-X0 wr low high wbl0 wblb0 low low high vdd0 0 arr16
+X0 wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr low low low low low low low low low low low low low low low low
++ high high high high high high high high high high high high high high high high
++ wbl0 wblb0 low low high q0 vdd0 0 rcol
 
 * the whole macro in standby
 Vddm vddm 0 {vdd}
@@ -59,10 +46,10 @@ run
 meas tran i1 avg i(vdd1) from=40n to=50n
 meas tran i0 avg i(vdd0) from=40n to=50n
 meas tran im avg i(vddm) from=40n to=50n
-let a1 = abs(i1)*1e6
-let a0 = abs(i0)*1e6
+let a1 = abs(i1)*16e6
+let a0 = abs(i0)*16e6
 let array_ua = a1
-if a0 > a1
+if a0 gt a1
   let array_ua = a0
 end
 let cell_na = array_ua*1e3/256

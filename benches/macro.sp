@@ -10,6 +10,9 @@ sram256 macro bench: power-up, self-trim, checkerboard and inverse on every row 
 *   the setup (0.7 ns) and hold (0.3 ns) edges. CLK comes through the same driver.
 * Loads: each Q drives an inverter (a flip-flop's D input) and 10 fF of wire.
 * Cal bridges: adc_bridge at VDD/2; dac_bridge with 100 ps edges into the macro's dbuf inverters.
+* Time step at most 100 ps, the edges resolved by ngspice's truncation-error control: against a
+*   20 ps cap, a tt run of an earlier read port gave the same errors, t_access within 0.1 % and VREF
+*   within 4 mV, in 0.6 of the time.
 * Measurement: benches/macro_post.py on the waveforms written to macro.dat (only these are saved).
 .include $ROOT/benches/macro_stim.inc
 .include $ROOT/circuits/rcol.spice
@@ -93,7 +96,7 @@ adac [drdr1 drdr0 dtrim3 dtrim2 dtrim1 dtrim0 dready] [cal_rdr1 cal_rdr0 cal_tri
 .option klu bypass=1
 .save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
 .save v(xm.sae) v(xm.sae_rep) v(xm.vref) v(xm.xrep.rbl) v(xm.xcol15.rbl) i(vddm)
-.tran 20p {tstop}
+.tran 20p {tstop} 0 100p
 .control
 set wr_singlescale
 set wr_vecnames

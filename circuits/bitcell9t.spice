@@ -19,7 +19,7 @@ XPD2 QB Q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=
 XAX1 WBL  WR Q  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; access: 0.42/0.15 drives ~2x the 0.42/0.25 pull-up, so the write wins
 XAX2 WBLB WR QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; access, twin of XAX1
 * read port (decoupled)
-XMR  X   Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; read driver: ~60 uA at tt sets the RBL slew (40 fF, 0.175 VDD in ~0.2 ns)
+XMR  X   Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; read driver: L = 4 sets ~14 uA at tt, RBL slew ~0.5 V/ns, so the ~0.3 ns SAE chain is worth ~0.15 V of the window (0.84/0.15 sank 260 uA: failures)
 XTN  RBL RD  X   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet: carries the discharge, sized as XMR
 XTP  RBL RDB X   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet: L=0.25 for standby leakage from the held-high RBL; minimum width
 .ends bitcell9t

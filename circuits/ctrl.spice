@@ -6,12 +6,14 @@
 *   PCHB    = CLKI & ENL (active low precharge: on while CLK low, and always in standby).
 *   WPULSE  = CLKI & ENL & not(CLKI delayed ~1.7 ns): a self-timed write pulse after CLK rise.
 *   RPULSE  = CLKI & ENL & not(SAE_raw delayed ~0.6 ns): the read row is cut one SA decision after SAE.
-*   SAE     = SAE_raw & (RDEN | RDCAL) & CLKI, SAE_REP = SAE_raw & RDCAL & CLKI: the column SAs also
+*   SAE     = SAE_raw & (RDEN | RDCAL) & CLKI, SAE_REP = SAE_raw & RDCAL & CLKI, through the same gate
+*             and driver into a matched load, so both rise together (a first cut's small SAE_REP
+*             driver fired the replica SA 130 ps before the column SAs). The column SAs also
 *             fire in cal reads, so VREF is kicked in cal as in an array read (Q is not used before READY).
 * Timing replica: a dummy row (the rowdec RD row's NAND3, drivers, wires and 16 TG gate loads) fired
-* by RPULSE turns on 4 replica read stacks (read nfet gate at VDD) onto a replica RBL loaded like
+* by RPULSE turns on 14 replica read stacks (read nfet gate at VDD) onto a replica RBL loaded like
 * a column (bitcell9t with RD off, precharge, a column SA input held in reset, 8 fF of wire). The
-* replica RBL falls 4x faster than a column RBL reading 1; a skewed inverter trips near 0.6 VDD,
+* replica RBL falls 14x faster than a column RBL reading 1; a skewed inverter trips near 0.6 VDD,
 * so SAE_raw rises when a column RBL has fallen about 0.175 VDD (window 0.15-0.20 VDD).
 * Needs: bitcell9t, precharge, sa.
 .subckt ctrl CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS
@@ -98,52 +100,53 @@ XMdn0 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XMdp0 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
 XMdn1 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
 XMdp1 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-XMdn2 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
-XMdp2 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-XMdn3 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
-XMdp3 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-XMdn4 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
-XMdp4 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-XMdn5 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
-XMdp5 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-XMdn6 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
-XMdp6 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-XMdn7 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
-XMdp7 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-XMdn8 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
-XMdp8 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-XMdn9 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
-XMdp9 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-XMdn10 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
-XMdp10 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-XMdn11 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
-XMdp11 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-* 4 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD)
-XMrr0 X0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica read nfet: as bitcell9t XMR, gate tied high
+* 14 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD): the column RBL falls
+*   0.72 V / 14 = 0.05 V while the replica trips, and ~0.15 V (0.5 V/ns x 0.3 ns) in the SAE chain
+XMrr0 X0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
 XMrn0 RBLREP RDREP X0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp0 RBLREP RDBREP X0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
-XMrr1 X1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrr1 X1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
 XMrn1 RBLREP RDREP X1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp1 RBLREP RDBREP X1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
-XMrr2 X2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrr2 X2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
 XMrn2 RBLREP RDREP X2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp2 RBLREP RDBREP X2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
-XMrr3 X3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrr3 X3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
 XMrn3 RBLREP RDREP X3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp3 RBLREP RDBREP X3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
+XMrr4 X4 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrn4 RBLREP RDREP X4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
+XMrp4 RBLREP RDBREP X4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
+XMrr5 X5 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrn5 RBLREP RDREP X5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
+XMrp5 RBLREP RDBREP X5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
+XMrr6 X6 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet
+XMrn6 RBLREP RDREP X6 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet
+XMrp6 RBLREP RDBREP X6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet
+XMrr7 X7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet
+XMrn7 RBLREP RDREP X7 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet
+XMrp7 RBLREP RDBREP X7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet
+XMrr8 X8 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet
+XMrn8 RBLREP RDREP X8 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet
+XMrp8 RBLREP RDBREP X8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet
+XMrr9 X9 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet
+XMrn9 RBLREP RDREP X9 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet
+XMrp9 RBLREP RDBREP X9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet
+XMrr10 X10 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrn10 RBLREP RDREP X10 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
+XMrp10 RBLREP RDBREP X10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
+XMrr11 X11 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrn11 RBLREP RDREP X11 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
+XMrp11 RBLREP RDBREP X11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
+XMrr12 X12 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrn12 RBLREP RDREP X12 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
+XMrp12 RBLREP RDBREP X12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
+XMrr13 X13 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
+XMrn13 RBLREP RDREP X13 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
+XMrp13 RBLREP RDBREP X13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
 * replica RBL load: the rest of a column
 XRC0 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
 XRC1 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC2 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC3 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC4 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC5 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC6 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC7 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC8 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC9 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC10 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC11 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
 XRPC RBLREP PCHB VDD precharge ; the column's precharge
 XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as until SAE
 Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um
@@ -151,23 +154,26 @@ Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1
 XMdtn SAE_RAW RBLREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; detector nfet: weak (L = 0.5) so the trip point sits high
 XMdtp SAE_RAW RBLREP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; detector pfet: strong, raises the trip point and drives 2 NAND3 + delay chain
 * sense enables
-XMgsn0 SAE_N SAE_RAW gs_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SAE gate, not(SAE_RAW & CLKI & (RDEN | RDCAL)): series nfet 1
-XMgsn1 gs_s0 CLKI gs_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series nfet 2
-XMgsn2 gs_s1 RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; RDEN and RDCAL in parallel at the foot: column SAs fire in array reads and in cal reads
-XMgsn3 gs_s1 RDCAL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; so VREF takes the same kick in cal as in a read (repcol header)
-XMgsp0 SAE_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up 1
-XMgsp1 SAE_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up 2
-XMgsp2 SAE_N RDEN gs_p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pull-up pair for the OR: 2x for the stack
-XMgsp3 gs_p RDCAL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pull-up 2 of the pair
-XMisn SAE SAE_N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; SAE driver: 16 SA (4 um tail gate + 4 reset pfet gates, ~9 fF each) + wire (~155 fF)
-XMisp SAE SAE_N VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; pull-up of the same gate
+XMgsn0 SAE_N SAE_RAW gs_s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SAE gate, not(SAE_RAW & CLKI & (RDEN | RDCAL)): series nfet 1, 2 um to cut the SAE chain's delay (window)
+XMgsn1 gs_s0 CLKI gs_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series nfet 2
+XMgsn2 gs_s1 RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; RDEN and RDCAL in parallel at the foot: column SAs fire in array reads and in cal reads
+XMgsn3 gs_s1 RDCAL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; so VREF takes the same kick in cal as in a read (repcol header)
+XMgsp0 SAE_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up 1
+XMgsp1 SAE_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up 2
+XMgsp2 SAE_N RDEN gs_p VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pull-up pair for the OR: 2x for the stack
+XMgsp3 gs_p RDCAL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pull-up 2 of the pair
+XMisn SAE SAE_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; SAE driver: 16 SA tails and reset pfets + wire (~100 fF); 4/9 um so SAE rises in ~0.1 ns and the window closes early
+XMisp SAE SAE_N VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; pull-up of the same gate
 Cw_sae SAE VSS 10f ; SAE wire: across 16 columns at 3 um pitch = 48 um of met at 0.2 fF/um
-XMgcn0 SAEREP_N SAE_RAW gc_s0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; SAE_REP NAND3
-XMgcn1 gc_s0 RDCAL gc_s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 2 of 3
-XMgcn2 gc_s1 CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 3 of 3
-XMgcp0 SAEREP_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
-XMgcp1 SAEREP_N RDCAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 2
-XMgcp2 SAEREP_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3
-XMicn SAE_REP SAEREP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; SAE_REP driver: one replica SA tail + short wire
-XMicp SAE_REP SAEREP_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; pull-up of the same gate
+XMgcn0 SAEREP_N SAE_RAW gc_s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SAE_REP gate, not(SAE_RAW & CLKI & RDCAL): sized as the SAE gate so both edges match (review R2)
+XMgcn1 gc_s0 CLKI gc_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series nfet 2, as XMgsn1
+XMgcn2 gc_s1 RDCAL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; foot, as XMgsn3
+XMgcp0 SAEREP_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up 1, as XMgsp0
+XMgcp1 SAEREP_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up 2, as XMgsp1
+XMgcp2 SAEREP_N RDCAL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up 3, the width of the SAE gate's series pair
+XMicn SAE_REP SAEREP_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; SAE_REP driver: as the SAE driver, into a load matched to SAE's
+XMicp SAE_REP SAEREP_N VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; pull-up of the same gate
+XMsln VSS SAE_REP VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; load match: the tails of 14 more sa (sarep's tail counts 2), as gate area
+XMslp VDD SAE_REP VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98 ; load match: the 60 more reset pfet gates (0.42/0.15) of 15 sa, as gate area
+Cw_saerep SAE_REP VSS 10f ; as cw_sae: the same run of wire, so the edge matches SAE's
 .ends ctrl

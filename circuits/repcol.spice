@@ -15,17 +15,17 @@
 * SA_REP = 1 when the replica RBL is below VREF at SAE_REP.
 .subckt repcol RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP VDD VSS
 * replica cell R1 (stores 1): bitcell9t read port, sizes as bitcell9t (change together)
-XR1MR X1  VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; read driver, as bitcell9t XMR, gate tied high
+XR1MR X1  VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; read driver, as bitcell9t XMR, gate tied high
 XR1TN RBL RR1  X1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet, as bitcell9t XTN
 XR1TP RBL RRB1 X1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet, as bitcell9t XTP
-XR1BMR X1B VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; second R1 read driver: twice the cells for twice the RBL
+XR1BMR X1B VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second R1 read driver: twice the cells for twice the RBL
 XR1BTN RBL RR1  X1B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the second R1
 XR1BTP RBL RRB1 X1B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the second R1
 * replica cell R0 (stores 0)
-XR0MR X0  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; read driver, as bitcell9t XMR, gate tied low
+XR0MR X0  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; read driver, as bitcell9t XMR, gate tied low
 XR0TN RBL RR0  X0  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet, as bitcell9t XTN
 XR0TP RBL RRB0 X0  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet, as bitcell9t XTP
-XR0BMR X0B VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; second R0 read driver (off): the load of the second column
+XR0BMR X0B VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second R0 read driver (off): the load of the second column
 XR0BTN RBL RR0  X0B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the second R0
 XR0BTP RBL RRB0 X0B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the second R0
 * 28 load cells: WR = RD = VSS, RDB = VDD (read port off), WBL = WBLB = VSS

@@ -5,16 +5,17 @@
 *   SAE high: evaluate; the side whose input is higher pulls its output low first.
 *   Q = 1 when INP < INN (ON falls, sets the latch).
 * Budget: decision + SR latch + Q into ~20 fF plus an inverter within 0.9 ns at the slowest corner;
-*   sigma(Vos) <= 5 mV. Kit: sigma(dVgs) of an nfet pair 2.9 mV at W = 4, L = 1 um, so the pair is
-*   4 um^2 a device; the latch devices' offset is divided by the pair's gain during integration.
+*   the architecture's sigma(Vos) <= 5 mV is given up for kickback: the pair is 1 um^2 a device
+*   (kit: sigma(dVgs) 8.2 mV at W = L = 1 um), a quarter of the first cut's 4 um^2, whose kick at SAE
+*   moved VREF by 0.4 V and flipped the replica's decisions (failures). The row's bar is 40 mV worst.
 * Leakage: the pfets that see a full Vds in standby (SR latch, buffer) are at L = 0.2 um (0.24 nA
 *   against 3.7 nA a 0.42 um at L = 0.15, ff, 1.98 V, 85 C); the StrongARM's own pfets have
 *   Vds = 0 while reset, so they keep L = 0.15 for speed.
 .subckt sa INP INN SAE Q VDD VSS
 * StrongARM core
-XM0  T   SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail: current-limited (not a hard switch) so T falls less at SAE rise: pre-decision kickback 275 -> 180 mV on a floating 40 fF input (fs, try/sense/sa_delay.sp), decision still < 0.75 ns at fs
-XM1  DP  INP T   VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; input pair: 4 um^2 for sigma(Vt) ~ 3 mV (kit: 2.9 mV at W=4 L=1); wide and short for lower Vov, so less kickback and faster
-XM2  DN  INN T   VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; input pair, twin of XM1
+XM0  T   SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail: current-limited (not a hard switch) so T falls less at SAE rise: pre-decision kickback 275 -> 180 mV on a floating 40 fF input (fs, a block bench that was not kept, first-cut pair), decision still < 0.75 ns at fs
+XM1  DP  INP T   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair: 1 um^2, small gate charge for a small kick at SAE (header); L = 0.5 for matching over L = 0.15
+XM2  DN  INN T   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair, twin of XM1
 XM3  OP  ON  DP  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch nfet: short L for regeneration speed
 XM4  ON  OP  DN  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch nfet, twin of XM3
 XM5  OP  ON  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch pfet: restores the winning side to VDD

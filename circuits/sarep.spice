@@ -1,23 +1,22 @@
 * sarep -- replica sense amplifier of repcol: the sa circuit with its input pair and tail doubled
-*   (8 um^2 a pair device, sigma(Vos) <= 3 mV: the replica SA's random offset adds one-for-one to the
-*   trimmed reference's error). Same current density as sa, so the same Vov and speed; twice sa's
-*   kickback charge onto its RBL (see the report on calibration-time kickback).
+*   (2 um^2 a pair device, sigma(Vos) ~ 6 mV against the architecture's 3 mV, given up for kickback as
+*   in sa; the replica SA's random offset adds one-for-one to the trimmed reference's error). Same current density as sa, so the same Vov and speed; twice sa's
+*   kickback charge onto its RBL (failures: the replica SA read R0 as 1).
 * Ports: INP INN SAE Q VDD VSS
 * INP = the column's RBL (1.3 .. 1.98 V), INN = the shared VREF (~0.8-0.9 VDD): both near VDD,
 *   so the input pair is NMOS. SAE low: reset (OP, ON, DP, DN pulled to VDD), the SR latch holds Q.
 *   SAE high: evaluate; the side whose input is higher pulls its output low first.
 *   Q = 1 when INP < INN (ON falls, sets the latch).
 * Budget: decision + SR latch + Q into ~20 fF plus an inverter within 0.9 ns at the slowest corner;
-*   sigma(Vos) <= 5 mV. Kit: sigma(dVgs) of an nfet pair 2.9 mV at W = 4, L = 1 um, so the pair is
-*   4 um^2 a device; the latch devices' offset is divided by the pair's gain during integration.
+*   the pair is 2 um^2 a device (sa's doubled); the latch devices' offset is divided by the pair's gain.
 * Leakage: the pfets that see a full Vds in standby (SR latch, buffer) are at L = 0.2 um (0.24 nA
 *   against 3.7 nA a 0.42 um at L = 0.15, ff, 1.98 V, 85 C); the StrongARM's own pfets have
 *   Vds = 0 while reset, so they keep L = 0.15 for speed.
 .subckt sarep INP INN SAE Q VDD VSS
 * StrongARM core
-XM0  T   SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail: 2x sa's for the 2x pair; current-limited (not a hard switch) so T falls less at SAE rise: pre-decision kickback 275 -> 180 mV on a floating 40 fF input (fs, try/sense/sa_delay.sp), decision still < 0.75 ns at fs
-XM1  DP  INP T   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; input pair: 8 um^2 for sigma(Vos) <= 3 mV (kit: 2.9 mV at W=4 L=1, 4 um^2); wide and short for lower Vov, so less kickback and faster
-XM2  DN  INN T   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; input pair, twin of XM1
+XM0  T   SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail: 2x sa's for the 2x pair; current-limited (not a hard switch) so T falls less at SAE rise: pre-decision kickback 275 -> 180 mV on a floating 40 fF input (fs, a block bench that was not kept, first-cut pair), decision still < 0.75 ns at fs
+XM1  DP  INP T   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair: 2 um^2, twice sa's, for twice the RBL
+XM2  DN  INN T   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, twin of XM1
 XM3  OP  ON  DP  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch nfet: short L for regeneration speed
 XM4  ON  OP  DN  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch nfet, twin of XM3
 XM5  OP  ON  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch pfet: restores the winning side to VDD

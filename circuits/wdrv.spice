@@ -1,13 +1,14 @@
 * wdrv -- write driver, one per column of sram256.
-* Ports: D CLKI ENL WBL WBLB VDD VSS
+* Ports: D CLKI WEN WBL WBLB VDD VSS
 * D is caught by a static latch transparent while CLKI is low (closed at CLK rise, setup 0.7 ns,
-* hold 0.3 ns). With ENL high, WBL = D and WBLB = not D (both driven full swing through the write
-* cycle; WR alone times the write). With ENL low (standby) both are low.
+* hold 0.3 ns). With WEN high (rowdec: WE and READY latched, a write cycle), WBL = D and WBLB = not D
+* (both driven full swing through the write cycle; WR alone times the write). With WEN low (reads,
+* idle cycles, standby, before the trim) both are low, so D moving there swings no WBL.
 * Load: the column's WBL (16 access-nfet junctions + cw_wbl 8 fF, which sits in rcol), ~12 fF each.
 * Budget: WBL settled before WR rises (CLK rise + ~0.3 ns): the data is latched while CLK is low,
-*   so only ENL's first cycle after a wake is timed by this block. The pfets off in standby use
+*   WEN comes from the same latches (setup 0.7 ns), ~0.3 ns before CLK rise at tt. The pfets off in standby use
 *   L = 0.18 (off-current 0.63 nA against 3.7 nA at L = 0.15, 0.42 um, ff, 1.98 V, 85 C).
-.subckt wdrv D CLKI ENL WBL WBLB VDD VSS
+.subckt wdrv D CLKI WEN WBL WBLB VDD VSS
 * local inverted clock
 XMckn CKB CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; CLKB for the latch switches: minimum
 XMckp CKB CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
@@ -20,18 +21,18 @@ XMi2n DL DLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMi2p DL DLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
 XMtfn DL CLKI M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback switch, on while CLKI high: minimum
 XMtfp DL CKB M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pfet half of the feedback switch
-* WBL = DL & ENL: NAND2 then the driver
+* WBL = DL & WEN: NAND2 then the driver
 XMa0n WN DL SA VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 series nfet: 1.5x minimum for the stack
-XMa1n SA ENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 series nfet 2
+XMa1n SA WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 series nfet 2
 XMa0p WN DL VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 pull-up 1
-XMa1p WN ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 pull-up 2
+XMa1p WN WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 pull-up 2
 XMdan WBL WN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; WBL driver nfet: holds WBL near 0 against the cell's pull-up through the access nfet
 XMdap WBL WN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; WBL driver pfet: ~12 fF to VDD in ~0.1 ns
-* WBLB = DLB & ENL
+* WBLB = DLB & WEN
 XMb0n WBN DLB SB VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 series nfet: 1.5x minimum for the stack
-XMb1n SB ENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 series nfet 2
+XMb1n SB WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 series nfet 2
 XMb0p WBN DLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 pull-up 1
-XMb1p WBN ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 pull-up 2
+XMb1p WBN WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; NAND2 pull-up 2
 XMdbn WBLB WBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; WBLB driver nfet, as WBL's
 XMdbp WBLB WBN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; WBLB driver pfet, as WBL's
 .ends wdrv

@@ -56,13 +56,13 @@ def top():
     out.append("XCTRL CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS ctrl\n")
     out.append("* row decoder with the replica-row drivers\n")
     out.append(f"XROW {a} WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE {wr} {rd} {rdb} "
-               "RR1 RR0 RRB1 RRB0 RDEN RDCAL VDD VSS rowdec\n")
+               "RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS rowdec\n")
     out.append("* trimmed reference and replica column\n")
     out.append("XREF TRIM3 TRIM2 TRIM1 TRIM0 ENL VREF VDD VSS refladder\n")
     out.append("XREP RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP VDD VSS repcol\n")
     out.append("* the 16 columns, each with its write driver\n")
     for j in range(COLS):
-        out.append(f"XWD{j} D{j} CLKI ENL WBL{j} WBLB{j} VDD VSS wdrv\n")
+        out.append(f"XWD{j} D{j} CLKI WEN WBL{j} WBLB{j} VDD VSS wdrv\n")
         out.append(f"XCOL{j} {wr} {rd} {rdb} WBL{j} WBLB{j} PCHB SAE VREF Q{j} VDD VSS rcol\n")
     out.append(".ends sram256\n")
     return "".join(out)

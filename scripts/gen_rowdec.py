@@ -22,7 +22,7 @@ SIZE = {
     "rden":  (0.84, 0.84, "RDEN NAND3"),
     "irden": (0.84, 1.68, "RDEN buffer: 4 predecode gates + ctrl's SAE gate + wire"),
     "wen":   (0.64, 0.84, "write-enable NAND2"),
-    "iwen":  (0.84, 1.68, "WEN buffer: 4 predecode gates"),
+    "iwen":  (2, 4, "WEN buffer: 4 predecode gates + 16 wdrv (2 NAND2 gates each, ~2 fF) + ~100 um wire (~60 fF)"),
     "cal":   (0.42, 1.26, "RDCAL NOR2"),
     "ical":  (0.42, 0.84, "RDCAL out to ctrl's SAE_REP gate"),
     "p32":   (0.84, 0.84, None),   # A[3:2] predecode NAND3s: reason names the code
@@ -50,13 +50,15 @@ HEAD = """\
 * rowdec -- row decoder of sram256: input latches, 2:4 predecoders, WR and RD/RDB row drivers, and
 * the two replica-row drivers RR1/RR0 (same NAND3, drivers and wires as an array RD row).
 * Ports: A3 A2 A1 A0 WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE WR0..WR15 RD0..RD15 RDB0..RDB15
-*        RR1 RR0 RRB1 RRB0 RDEN RDCAL VDD VSS
+*        RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS
 * Latches on A3..A0, WE, RE, READY, RDR1, RDR0 are transparent while CLKI is low, so decoding is done
 * before CLK rises; only the pulses WPULSE/RPULSE (from ctrl) time the rows:
 *   WR[i] = WPULSE & WEL & READYL & row_i
 *   RD[i] = RPULSE & RDEN & row_i, RDB[i] = not RD[i]
 *   RDEN = REL & !WEL & READYL (WE with RE writes; Q holds), RDCAL = RDR1L | RDR0L
 *   RR1 = RPULSE & RDR1L, RR0 = RPULSE & RDR0L, RRB = not RR.
+*   WEN = WEL & READYL, out to the 16 wdrv: the WBLs are driven only in a write cycle (both low
+*   otherwise), so D moving in reads, idle cycles and standby costs no WBL swing.
 * Budget: CLK rise to RD at the far cell <= 0.6 ns at the slowest corner (RD path: RPULSE, row
 *   NAND3, driver). Standby (READY, WE, RE low): every row driver's output is held; the pfets that
 *   are off in standby use L = 0.18 (off-current 6x below L = 0.15 at ff, 1.98 V, 85 C).
@@ -123,7 +125,7 @@ def rowdec():
     def rows(x):
         return " ".join(f"{x}{i}" for i in range(ROWS))
     out = [HEAD, f".subckt rowdec A3 A2 A1 A0 WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE {rows('WR')} "
-                 f"{rows('RD')} {rows('RDB')} RR1 RR0 RRB1 RRB0 RDEN RDCAL VDD VSS\n"]
+                 f"{rows('RD')} {rows('RDB')} RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS\n"]
     out.append("* local inverted clock for the latch switches\n")
     out.append(inv("ck", "CKB", "CLKI", "ck"))
     out.append("* input latches (transparent while CLKI low); outputs X_L and X_LB\n")
@@ -159,6 +161,7 @@ def rowdec():
     out.append("* pulse wires along the decoder\n")
     out.append(f"Cw_rpulse RPULSE VSS {C_PULSE} ; RPULSE wire: along 16 rows + 2 replica rows, ~50 um of met at 0.2 fF/um\n")
     out.append(f"Cw_wpulse WPULSE VSS {C_PULSE} ; WPULSE wire: along 16 rows, ~50 um of met at 0.2 fF/um\n")
+    out.append("Cw_wen WEN VSS 20f ; WEN wire: to the 16 wdrv (16 x 3 um) and along the decoder, ~100 um of met at 0.2 fF/um\n")
     out.append(".ends rowdec\n")
     return "".join(out)
 

@@ -63,7 +63,8 @@ def schedule():
 
 SCHEDULE = schedule()
 NCYCLES = SCHEDULE[-1]["cycle"] + 1
-T_STOP = RISE0 + NCYCLES * PERIOD   # the last cycle ends at the next rising edge
+T_STOP = RISE0 + NCYCLES * PERIOD + 0.5   # the last cycle ends at the next rising edge, which the
+                                           # run must include as the bench's driver sees it
 
 
 def rise(n):

@@ -53,3 +53,37 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: the replica column doubled (two R1 and two R0 read stacks, 28 cell loads, two precharges,
   16 fF of wire, sarep as a 2x sa), and the column SAs also fire in cal reads (SAE gated by
   RDEN | RDCAL in ctrl), so VREF sees the same kick in cal as in an array read.
+
+## Read bitline discharged to the rail before SAE; the trim meaningless (ref_error, attempt 1)
+- Symptom: the first whole-macro run at tt (`signoff sim` macro, schematic) read every pattern
+  bit right (errors = 0) but printed ref_error_mv = 502, dv_far_mv = 1714 and dv_rep_mv = 1572:
+  each RBL reading 1 fell from 1.8 V to 0.17 V in 0.3 ns, before SAE, and the replica R1 level at
+  SAE_REP was 0.23 V, so the SAR found c1 = 0 and loaded a code far from any midpoint. The
+  16 SAs firing on rail-low RBLs kicked VREF down by 420 mV, and it had not settled by the next
+  read (vref_settle_lsb = 5.5). Read energy was 12.6 pJ.
+- Cause: the cell's read stack (read nfet 0.84/0.15 and the TG) sank about 260 uA, not the 60 uA
+  of its comment, so the RBL fell ~5 V/ns; the SAE chain after the timing replica trips (detector,
+  gate, driver into the 16 SA tails) takes ~0.3 ns, worth 1.6 V at that slew.
+- Fix: the read nfet of the cell and of every replica stack at w = 0.42, l = 2 (~27 uA, ~0.6 V/ns
+  on ~45 fF), and 6 replica stacks in the timing replica, so the column falls about
+  0.72 V / 6 + 0.6 V/ns x 0.3 ns = 0.3 V (0.17 VDD) by SAE. The write drivers now drive the WBLs
+  only in write cycles (WEN from rowdec), so D moving in a read swings no WBL.
+
+## Kickback: VREF kicked 0.4 V at SAE, the replica SA misread R0 (ref_error, attempt 2)
+- Symptom: with the slower read port, the macro at tt (`signoff sim`, schematic) still had
+  ref_error_mv = 75, vref_settle_lsb = 6 and dv_gap_pct = 22. The cal waveforms showed the
+  replica SA reading R0 as 1 with its RBL 137 mV above VREF (so c0 came out 7, not 15), VREF kicked
+  from 1.52 V to 1.09 V when the 16 column SAs fired in a read, and SAE_REP rising 130 ps before SAE.
+- Cause: the StrongARM input pair (8/0.5, 4 um^2 a device, chosen for sigma(Vos)) holds ~35 fF of
+  gate charge, more than the RBL it reads (22 fF); when the tail pulls its common source down, the
+  gate charge kicks both inputs, and the winning side more: the replica's own RBL fell 0.5 V within
+  300 ps of SAE_REP. SAE_REP's driver was small and lightly loaded, so the replica SA fired before
+  the column SAs had kicked VREF.
+- Fix (attempt 2): a 1 um^2 pair (2/0.5) in sa and 2 um^2 in sarep; SAE_REP through a copy of the
+  SAE gate and driver into a matched load; 10 replica stacks and a read nfet at L = 4 for a window
+  nearer 0.17 VDD. Four variants were run side by side at tt (plain ngspice on copies of the macro
+  deck, 100 ps step cap): pair 1 um^2 gave ref_error 41.6 mV, vref_settle 0.49 LSB, e_read 11.1 pJ;
+  2 um^2 gave 73.4 mV; 4 um^2 gave 134.8 mV (all with errors = 0). The price is offset: saoff at
+  tt with the 1 um^2 pair gave 40.04 mV worst over 8 samples (limit 40), mean 7-15 mV, sigma 9-16 mV
+  within a sample. The trade-off of this topology (gate charge against matching) is not closed here:
+  next is an input stage that isolates the pair's gate charge from the bitline at SAE.
