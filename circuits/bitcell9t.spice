@@ -6,9 +6,10 @@
 *   so the read margin equals the hold margin.
 * Every PMOS at L >= 0.25 um: pfet_01v8 off-current at ff, 1.98 V, 85 C is 50 pA at L = 0.25
 *   against 3.7 nA at L = 0.15 (architecture, Budgets: leakage).
-* Margins run on this schematic (30 mismatch samples a corner, tt, ss, fs only): hold and read SNM
-*   >= 574 mV at 1.62 V (benches/snm.sp); write margin >= 527 mV at 1.98 V, fs (benches/wm.sp).
-*   Standby leakage at ff, 1.98 V, 85 C, no mismatch: 0.17 nA (Q = 1), 0.11 nA (Q = 0) a cell (a one-cell scratch run; benches/leak.sp gives the array).
+* Margins in the CI run of this schematic (30 mismatch samples at each of the 5 corners): hold and
+*   read SNM >= 485 mV at 1.62 V (sf; benches/snm.sp); write margin >= 521 mV at 1.98 V (fs;
+*   benches/wm.sp). Standby leakage: benches/leak.sp (the first cut's read port gave 0.17 nA with
+*   Q = 1 and 0.11 nA with Q = 0 a cell at ff, 1.98 V, 85 C in a one-cell run that was not kept).
 * Read-port sizes are shared with the replica cells in repcol and ctrl: change them together.
 .subckt bitcell9t WBL WBLB RBL WR RD RDB VDD VSS
 * latch

@@ -39,7 +39,33 @@ res_high_po and cap_mim_m3_1; the calibration logic is synthesisable SystemVeril
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), from one CI run of `.ci/run` on a clean
+clone of commit "Open-items list: cite the failures notes by title" (`signoff run`, 2868 s of
+wall time on 5 cores), except where a row says otherwise. Worst over the row's corners and samples.
+
+| row | limit | worst | at | source | state |
+|---|---|---|---|---|---|
+| function_tt: bit errors at typical | 0 | 0 | tt | schematic, CI run | met |
+| pattern_errors: checkerboard and inverse, every corner | 0 | 0 | all 5 | schematic, CI run | met |
+| pattern_errors_1v62 | 0 | 0 | tt, ff at 1.62 V | schematic, CI run | met |
+| read_access | 5 ns | 2.14 ns | ss | schematic, CI run | met (schematic; the row asks for the extracted column) |
+| ref_error | 30 mV | 23.8 mV | sf | schematic, CI run | met |
+| read_energy | 10 pJ | 11.21 pJ | tt | schematic, CI run | open (signoff/pending) |
+| hold_snm | 250 mV | 485 mV | sf, 1.62 V, 30 samples | schematic, CI run | met |
+| read_snm | 250 mV | 485 mV | sf, 1.62 V, 30 samples | schematic, CI run | met |
+| write_margin | 250 mV | 521 mV | fs, 1.98 V, 30 samples | schematic, CI run | met |
+| sa_offset | 40 mV | 58.3 mV | ff, 8 samples | schematic, CI run | open (signoff/pending) |
+| leakage (array, standby) | 1 uA | 0.987 uA | ff, 1.98 V, 85 C | schematic, CI run | met, with 1.3 % to spare |
+| model_agreement, cal_*, flow_* | - | not built | - | - | open (signoff/pending) |
+| pattern_1v4 (stretch) | 0 | 0 | tt, 1.4 V | schematic, CI run | met |
+| read_snm_320 (stretch) | 320 mV | 485 mV | sf, 1.62 V | schematic, CI run | met |
+| column_area (stretch) | - | no layout yet | - | - | not measured |
+
+Also printed by the macro bench in that run (design review): dv_gap_pct (replica against far
+cell at SAE) 0.8-3.4 %; dv_far 271-391 mV (0.19-0.22 VDD); vref_settle_lsb 0.24-1.90 LSB (the
+review asks 0.25: open); macro standby current (periphery included) 0.47 uA at ff. One macro run
+took 16.5-23.2 minutes on one thread in that run (tt 22.7), 24.6 minutes at tt in a `signoff sim`
+run of the cut before (design review R11 budgets 20: over).
 
 ## signoff
 
@@ -52,8 +78,10 @@ off; `SIGNOFF OPEN` means that everything that failed stands on signoff/pending,
     make sim BENCH=macro CORNER=tt     # the main job: the whole macro at typical (signoff sim)
     make test                          # the tests of the measurement code and the cal logic
 
-`.ci/run` installs what is missing (apt), builds from source (`make build`), runs `make test`, and
-then `signoff run` on each configuration in signoff/ (`make signoff`). One bench at one corner:
+`.ci/run` installs what is missing (apt), builds from source (`make build`), runs `make test`,
+prints the open-items list (signoff/pending), and then `signoff run` on each configuration in
+signoff/ (`make signoff`, on 5 cores: each macro point holds about 3.6 GB in ngspice, so 8 at once
+would not fit in the 23 GB of the development machine). One bench at one corner:
 `make sim BENCH=snm CORNER=fs`. `make gen` retypes the generated netlists and the macro stimulus.
 
 ## Ports
@@ -83,8 +111,8 @@ pins and the decoder settles; PCHB low precharges every RBL; the SAs are in rese
 hold Q. CLK rise: the latches close; PCHB goes off. Write: WR[A] rises for a self-timed pulse
 (WPULSE, about 1.7 ns) and the write drivers drive the latched D. Read (RDEN = RE and not WE and
 READY): RD[A] rises and RDB[A] falls; a cell holding 1 discharges its RBL, a 0 leaves it at VDD. The
-timing replica in ctrl (a dummy RD row and 4 read stacks onto a replica RBL) raises SAE_raw when a
-column RBL reading 1 has fallen about 0.175 VDD; SAE reaches the column SAs in read and cal cycles
+timing replica in ctrl (a dummy RD row and 14 read stacks onto a replica RBL loaded like a column) raises SAE_raw so that a
+column RBL reading 1 has fallen about 0.2 VDD at SAE; SAE reaches the column SAs in read and cal cycles
 (RDEN or RDCAL), SAE_REP the replica SA in cal cycles only; Q = 1 when RBL < VREF. RD ends one SA
 decision after SAE. CLK fall: the latches reopen, SAE falls, PCHB falls.
 
@@ -124,5 +152,6 @@ bench by d_cosim on Icarus; its own Icarus test is tests/cal_tb.sv (`make test`)
 | saoff | offset_mv, the worst of 16 sa (benches/saoff.py) | sa_offset |
 | leak | array_ua, cell_na, macro_ua | leakage |
 
-Docs: docs/failures.md (each design failure: symptom, cause, fix), docs/review.md (the design
-review's findings and the second review's cases, each with the run that shows it).
+Docs: "Design failures met, and their fixes" (docs/, one entry a failure: symptom, cause, fix,
+and the run that showed the fix) and "Review table of sram256" (docs/, one row a finding of the
+design review and a case of the second review, with the run that shows it).

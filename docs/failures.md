@@ -67,7 +67,9 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: the read nfet of the cell and of every replica stack at w = 0.42, l = 2 (~27 uA, ~0.6 V/ns
   on ~45 fF), and 6 replica stacks in the timing replica, so the column falls about
   0.72 V / 6 + 0.6 V/ns x 0.3 ns = 0.3 V (0.17 VDD) by SAE. The write drivers now drive the WBLs
-  only in write cycles (WEN from rowdec), so D moving in a read swings no WBL.
+  only in write cycles (WEN from rowdec), so D moving in a read swings no WBL. The next macro run
+  at tt (`signoff sim`) gave dv_far 489 mV, ref_error 75 mV, errors = 0, and read energy unmoved at
+  12.69 pJ: the WBL swing was not the energy's cause, and the window was still too wide (next entry).
 
 ## Kickback: VREF kicked 0.4 V at SAE, the replica SA misread R0 (ref_error, attempt 2)
 - Symptom: with the slower read port, the macro at tt (`signoff sim`, schematic) still had
@@ -87,3 +89,27 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   tt with the 1 um^2 pair gave 40.04 mV worst over 8 samples (limit 40), mean 7-15 mV, sigma 9-16 mV
   within a sample. The trade-off of this topology (gate charge against matching) is not closed here:
   next is an input stage that isolates the pair's gate charge from the bitline at SAE.
+- Then SAE_REP matched to SAE (same gate and driver, load matched): three more variants at tt gave
+  ref_error 11.5 mV and dv_gap 1.3 % (1 um^2 pair), 1.4 mV with the SAE gate and driver upsized
+  (SAE earlier), 0.9 mV with 14 replica stacks; vref_settle 0.58 LSB in all three, e_read
+  11.1-11.2 pJ, errors = 0. The design takes both the upsized SAE chain and the 14 stacks. Still
+  open: the window is ~0.21 VDD (dv_far 365-395 mV), so the R1 level sits at the ladder's bottom
+  tap, c1 is 0 or 1, and TRIM = (15 + c1 + 1) >> 1 = 8 lands near the midpoint only because the window is
+  about 2 x 7.5 LSB; a window of 0.17 VDD (slower read port or earlier SAE) is the next step.
+
+## Macro measurement: the last cycle had no closing edge
+- Symptom: the first whole-macro run ended with "88 CLK rises, need 89" from benches/macro_post.py,
+  and every macro row was unmeasured.
+- Cause: the run stopped exactly at the ideal source's last rising edge; the bench's transistor
+  driver delays CLK, so that edge never crossed VDD/2 inside the run.
+- Fix: the schedule stops 0.5 ns after the last rising edge (scripts/macro_stim.py); every later
+  run measured all 89 edges.
+
+## Standby leakage close to its limit (not yet explained)
+- Symptom: the leak bench in the CI run gave array_ua = 0.987 (limit 1) at ff, 1.98 V, 85 C; the
+  column holding 0s leaks 61.7 nA against 3.6 nA for the column holding 1s. Before the read nfet
+  went to L = 4 and the SA pair to 1 um^2, the same bench gave 18.3 nA and 3.6 nA.
+- Cause: not found yet; the 1s column did not move, so the path is one that a stored 0 opens
+  (read stack, SA state), and the per-device currents have not been printed.
+- Fix: none yet; the row is met with 1.3 % to spare. Next: print the branch currents of one column
+  at ff in both states.
