@@ -57,8 +57,8 @@ XL24 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
 XL25 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
 XL26 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
 XL27 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XPC RBL PCHB VDD precharge
+XPC RBL PCHB VDD precharge ; first precharge: the first column's share, as rcol's
 XPC2 RBL PCHB VDD precharge ; second precharge: the second column's share
-XSA RBL VREF SAE_REP SA_REP VDD VSS sarep
+XSA RBL VREF SAE_REP SA_REP VDD VSS sarep ; replica SA: 2x sa on 2x the RBL, so its kick per fF is a column's
 cw_rbl RBL VSS 16f ; wire: two columns' RBL, each 16 cells x 2.6 um = 42 um of met1 at ~0.2 fF/um
 .ends repcol

@@ -10,7 +10,7 @@ carries this table; CI's `signoff run` repeats it at every corner.
 |---|---|---|---|
 | R1 write overwritten at the falling edge | input latches transparent while CLK is low (rowdec, wdrv, ctrl's EN latch); WR and RD are self-timed pulses that end before CLK falls | macro bench: every input moves exactly at the setup (0.7 ns) and hold (0.3 ns) edges (scripts/macro_stim.py); 32 pattern writes and reads | fixed: errors = 0 at all 8 macro points of the CI run (5 corners, tt and ff at 1.62 V, tt at 1.4 V) |
 | R2 replica read timed unlike the array | replica rows driven by copies of the rowdec RD row (same NAND3, drivers, wires); SAE_REP through the same gate and driver as SAE into a matched load | macro bench prints dv_rep_mv, dv_far_mv, dv_gap_pct (limit of the review: 10 %) | fixed: dv_gap_pct 0.8-3.4 % over the 8 points of the CI run (22 % before SAE_REP was matched to SAE: design failures, entry "Kickback") |
-| R3 SAR code changes after the read that uses it began | cal samples SA_REP and moves TRIM on CLK fall; ladder mux pfets 6 um | macro bench prints vref_settle_lsb (VREF at each SAR sense against its value just before the next CLK fall, in LSB; review: 0.25) | open: vref_settle_lsb 0.24 (ff) to 1.90 (tt, 1.4 V) in the CI run, against 0.25; the residue is the SA kick on VREF still recovering at the next CLK fall, which the measure also counts; ref_error is met (23.8 mV worst) |
+| R3 SAR code changes after the read that uses it began | cal samples SA_REP and moves TRIM on CLK fall; ladder mux pfets 6 um | macro bench prints vref_settle_lsb (VREF at each SAR sense against its value just before the next CLK fall, in LSB; review: 0.25) | open: vref_settle_lsb 0.24 (ff) to 1.90 (tt, 1.4 V) in the CI run, against 0.25; not yet traced: in a read at tt (CI run's waveform) VREF is kicked 0.18 V down at SAE and is back within 2 mV by CLK fall, so the residue lies in the SAR cycles, after a code move, which were not yet looked at; ref_error is met (23.8 mV worst) |
 | R4 Q cleared on writes and idle cycles | SAE reaches the column SAs only with RDEN = RE and not WE and READY, or in cal reads | macro bench: a cycle with WE = RE = 1 and Q not zero, then an idle cycle; errors counts any Q bit that moves outside a read | fixed: errors = 0 at every point of the CI run, with the we_re and idle cycles counted |
 | R5 polarity through the digital-to-analog crossing | each cal output enters through dbuf (two inverters); RTL polarity kept | macro bench function rows; tests/cal_tb.sv checks TRIM's direction against known replica levels | fixed: function rows met in the CI run; tests/cal_tb.sv passes (failures = 0, `make test`) |
 | R6 SAR settling at the fast-transistor, high-res/cap crossing | ladder tau 0.85 ns at tt, 1.15 ns at ss (block run) | open: the crossing run waits for the read-path bench (open-items list: readpath_bench) | open |
