@@ -152,6 +152,6 @@ bench by d_cosim on Icarus; its own Icarus test is tests/cal_tb.sv (`make test`)
 | saoff | offset_mv, the worst of 16 sa (benches/saoff.py) | sa_offset |
 | leak | array_ua, cell_na, macro_ua | leakage |
 
-Docs: "Design failures met, and their fixes" (docs/, one entry a failure: symptom, cause, fix,
-and the run that showed the fix) and "Review table of sram256" (docs/, one row a finding of the
+Docs: "Design failures met, and their fixes" (doc/, one entry a failure: symptom, cause, fix,
+and the run that showed the fix) and "Review table of sram256" (doc/, one row a finding of the
 design review and a case of the second review, with the run that shows it).
