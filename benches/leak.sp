@@ -1,23 +1,13 @@
 sram256 standby leakage: the array and the whole macro
-* Standby state of the architecture (Ports, EN): EN low, CLK stopped low, WBL and WBLB low, every RBL
-* precharged (PCHB low), RD low and RDB high, WR low, SAE low, VREF parked at VDD.
-* array_ua: 16 x the worse of two read columns (16 cells, precharge, SA), one holding all 1s and one
-*   all 0s (written through WR at the start); cell_na, the array figure over 256 (SAs included, so
-*   an upper bound on a cell's share).
-* macro_ua: the whole macro with EN low, periphery included; the cal side (RTL, not simulated here)
-*   holds READY, RDR low and TRIM at 0 through bench levels. Its cells hold their power-up states.
-* The current is the average over 40-50 ns of a transient, never an operating point (tools notes).
-* Control levels here are static bench sources: only their level, not their edges, matters here.
+* The current is taken from a 20 us transient, once the read stacks' middle nodes have settled
+* (after a write of 0 the read nfet's channel charge leaves that node below ground for microseconds).
+* Two late windows must agree: window_change_pct is the largest change between them.
 .include $ROOT/circuits/rcol.spice
 .include $ROOT/circuits/repcol.spice
 .include $ROOT/circuits/ctrl.spice
 .include $ROOT/circuits/sram256.spice
 
-* One read column (16 cells, precharge, SA) holding all 1s, and one holding all 0s, each on its own
-* supply. At a corner without mismatch the 16 columns of the array are identical, so the array is 16
-* times the worse column (SAs included). A column's own 16 WR/RD/RDB lines are tied: the cells are
-* written together in the first 3 ns, then the column is held in standby.
-Vdd1 vdd1 0 {vdd}
+* two read columns, all 1s and all 0s, written together in the first 4 ns, then standby
 Vwr wr 0 pwl(0 0 0.5n {vdd} 3n {vdd} 3.2n 0)
 Vwbl1 wbl1 0 pwl(0 {vdd} 3.5n {vdd} 3.7n 0)
 Vwblb1 wblb1 0 0
@@ -25,6 +15,7 @@ Vwbl0 wbl0 0 0
 Vwblb0 wblb0 0 pwl(0 {vdd} 3.5n {vdd} 3.7n 0)
 Vlow low 0 0
 Vhigh high 0 {vdd}
+Vdd1 vdd1 0 {vdd}
 X1 wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr low low low low low low low low low low low low low low low low
 + high high high high high high high high high high high high high high high high
 + wbl1 wblb1 low low high q1 vdd1 0 rcol
@@ -33,28 +24,42 @@ X0 wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr low low low low low low low l
 + high high high high high high high high high high high high high high high high
 + wbl0 wblb0 low low high q0 vdd0 0 rcol
 
-* the whole macro in standby
+* the whole macro with EN low; the cal side holds READY, RDR and TRIM low
 Vddm vddm 0 {vdd}
 XM vddm 0 low low low low low low low low
 + low low low low low low low low low low low low low low low low
 + qm0 qm1 qm2 qm3 qm4 qm5 qm6 qm7 qm8 qm9 qm10 qm11 qm12 qm13 qm14 qm15
 + readym sarepm low low low low low low low sram256
 
-.tran 0.1n 50n
+* measurement: windows 16-18 us and 18-20 us
+.tran 10n 20u
 .control
 run
-meas tran i1 avg i(vdd1) from=40n to=50n
-meas tran i0 avg i(vdd0) from=40n to=50n
-meas tran im avg i(vddm) from=40n to=50n
-let a1 = abs(i1)*16e6
-let a0 = abs(i0)*16e6
-let array_ua = a1
-if a0 gt a1
-  let array_ua = a0
+meas tran i1a avg i(vdd1) from=16u to=18u
+meas tran i1b avg i(vdd1) from=18u to=20u
+meas tran i0a avg i(vdd0) from=16u to=18u
+meas tran i0b avg i(vdd0) from=18u to=20u
+meas tran ima avg i(vddm) from=16u to=18u
+meas tran imb avg i(vddm) from=18u to=20u
+let column1_na = abs(i1b)*1e9
+let column0_na = abs(i0b)*1e9
+let array_ua = 16e-3*column1_na
+if column0_na gt column1_na
+  let array_ua = 16e-3*column0_na
 end
 let cell_na = array_ua*1e3/256
-let macro_ua = abs(im)*1e6
-print array_ua cell_na macro_ua a1 a0
+let macro_ua = abs(imb)*1e6
+let change1 = 100*abs(i1b - i1a)/abs(i1b)
+let change0 = 100*abs(i0b - i0a)/abs(i0b)
+let changem = 100*abs(imb - ima)/abs(imb)
+let window_change_pct = change1
+if change0 gt window_change_pct
+  let window_change_pct = change0
+end
+if changem gt window_change_pct
+  let window_change_pct = changem
+end
+print array_ua cell_na macro_ua column1_na column0_na window_change_pct
 quit
 .endc
 .end

@@ -105,11 +105,14 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: the schedule stops 0.5 ns after the last rising edge (scripts/macro_stim.py); every later
   run measured all 89 edges.
 
-## Standby leakage close to its limit (not yet explained)
-- Symptom: the leak bench in the CI run gave array_ua = 0.987 (limit 1) at ff, 1.98 V, 85 C; the
-  column holding 0s leaks 61.7 nA against 3.6 nA for the column holding 1s. Before the read nfet
-  went to L = 4 and the SA pair to 1 um^2, the same bench gave 18.3 nA and 3.6 nA.
-- Cause: not found yet; the 1s column did not move, so the path is one that a stored 0 opens
-  (read stack, SA state), and the per-device currents have not been printed.
-- Fix: none yet; the row is met with 1.3 % to spare. Next: print the branch currents of one column
-  at ff in both states.
+## Standby leakage read from a transient
+- Symptom: the leak bench in the landing's CI run gave array_ua = 0.987 (limit 1) at ff, 1.98 V,
+  85 C; the column holding 0s drew 61.7 nA against 3.6 nA for the column holding 1s.
+- Cause: the bench averaged 40-50 ns after the write. When Q fell, the channel charge of the
+  L = 4 um read nfet kicked the read stack's middle node to about -0.19 V, and the transmission
+  gate's nfet (gate at 0 V) then passed tens of nA from the precharged RBL until the node
+  recovered, which takes microseconds.
+- Fix: the bench runs 20 us and averages two late windows, 16-18 us and 18-20 us; the row
+  leak_settled fails when they differ by more than 5 %. `signoff sim` of the leak bench at ff on
+  the schematic: column of 0s 2.69 nA, column of 1s 3.57 nA, array 0.057 uA, macro standby
+  0.408 uA, windows 0.56 % apart.
