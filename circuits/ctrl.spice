@@ -12,10 +12,10 @@
 *             fire in cal reads, so VREF is kicked in cal as in an array read (Q is not used before READY).
 * Timing replica: a dummy row (the rowdec RD row's NAND3, drivers, wires and 16 TG gate loads) fired
 * by RPULSE turns on 14 replica read stacks (read nfet gate at VDD) onto a replica RBL loaded like
-* a column (bitcell9t with RD off, precharge, a column SA input held in reset, 8 fF of wire). The
+* a column (the read ports of two cells with RD off, precharge, a column SA input held in reset, 8 fF of wire). The
 * replica RBL falls 14x faster than a column RBL reading 1; a skewed inverter trips near 0.6 VDD,
 * so SAE_raw rises when a column RBL has fallen about 0.175 VDD (window 0.15-0.20 VDD).
-* Needs: bitcell9t, precharge, sa.
+* Needs: precharge, sa.
 .subckt ctrl CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS
 * clock buffer
 XMc1n CLK_N CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pre-driver: 1/4 of the CLKI driver
@@ -145,8 +145,10 @@ XMrr13 X13 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd
 XMrn13 RBLREP RDREP X13 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp13 RBLREP RDBREP X13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
 * replica RBL load: the rest of a column
-XRC0 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
-XRC1 VSS VSS RBLREP VSS VSS VDD VDD VSS bitcell9t ; RBL load: a column cell with RD off
+XRC0N RBLREP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RBL load: TG nfet of a column cell with RD off
+XRC0P RBLREP VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RBL load: TG pfet of the same cell
+XRC1N RBLREP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RBL load: TG nfet of a second cell
+XRC1P RBLREP VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RBL load: TG pfet of the second cell
 XRPC RBLREP PCHB VDD precharge ; the column's precharge
 XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as until SAE
 Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um

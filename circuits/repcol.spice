@@ -1,7 +1,7 @@
 * repcol -- replica column: the replica RBL with two tied replica cells and the replica SA.
 * Ports: RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP VDD VSS
-* The replica RBL is TWO columns' worth in parallel: two R1 and two R0 read stacks + 28 bitcell9t
-*   (write and read ports off) = 32 cells' TG junctions, two precharge pfets, two wires cw_rbl, and
+* The replica RBL is TWO columns' worth in parallel: two R1 and two R0 read stacks + the read ports of 28 more cells
+*   (read ports off) = 32 cells' TG junctions, two precharge pfets, two wires cw_rbl, and
 *   the replica SA sarep, whose input pair is twice sa's (8 um^2 a device, sigma(Vos) <= 3 mV).
 *   Why doubled: the StrongARM kicks its inputs by about 0.3 V on a floating 22 fF RBL. In a read
 *   the 16 column SAs kick VREF as much as their RBLs (C_VREF ~ 16 C_RBL), so the kick is common
@@ -28,35 +28,63 @@ XR0TP RBL RRB0 X0  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218
 XR0BMR X0B VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second R0 read driver (off): the load of the second column
 XR0BTN RBL RR0  X0B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the second R0
 XR0BTP RBL RRB0 X0B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the second R0
-* 28 load cells: WR = RD = VSS, RDB = VDD (read port off), WBL = WBLB = VSS
-XL0 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL1 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL2 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL3 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL4 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL5 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL6 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL7 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL8 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL9 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL10 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL11 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL12 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL13 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL14 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL15 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL16 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL17 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL18 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL19 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL20 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL21 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL22 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL23 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL24 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL25 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL26 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
-XL27 VSS VSS RBL VSS VSS VDD VDD VSS bitcell9t ; load cell, ports off
+* 28 load cells: the read port of a cell with RD off, the only devices of it that touch RBL (stacks at VSS: a stored 1)
+XL0N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL0P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL1N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL1P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL2N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL2P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL3N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL3P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL4N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL4P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL5N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL5P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL6N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL6P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL7N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL7P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL8N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL8P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL9N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL9P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL10N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL10P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL11N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL11P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL12N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL12P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL13N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL13P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL14N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL14P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL15N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL15P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL16N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL16P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL17N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL17P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL18N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL18P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL19N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL19P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL20N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL20P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL21N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL21P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL22N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL22P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL23N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL23P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL24N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL24P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL25N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL25P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL26N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL26P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL27N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL27P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
 XPC RBL PCHB VDD precharge ; first precharge: the first column's share, as rcol's
 XPC2 RBL PCHB VDD precharge ; second precharge: the second column's share
 XSA RBL VREF SAE_REP SA_REP VDD VSS sarep ; replica SA: 2x sa on 2x the RBL, so its kick per fF is a column's
