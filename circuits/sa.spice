@@ -1,41 +1,42 @@
-* sa -- StrongARM latch sense amplifier with NAND SR output latch and Q buffer, one per column.
-* Ports: INP INN SAE Q VDD VSS
-* INP = the column's RBL (1.3 .. 1.98 V), INN = the shared VREF (~0.8-0.9 VDD): both near VDD,
-*   so the input pair is NMOS. SAE low: reset (OP, ON, DP, DN pulled to VDD), the SR latch holds Q.
-*   SAE high: evaluate; the side whose input is higher pulls its output low first.
-*   Q = 1 when INP < INN (ON falls, sets the latch).
-* Budget: decision + SR latch + Q into ~20 fF plus an inverter within 0.9 ns at the slowest corner;
-*   the architecture's sigma(Vos) <= 5 mV is given up for kickback: the pair is 1 um^2 a device
-*   (kit: sigma(dVgs) 8.2 mV at W = L = 1 um), a quarter of the first cut's 4 um^2, whose kick at SAE
-*   moved VREF by 0.4 V and flipped the replica's decisions (failures). The row's bar is 40 mV worst.
-* Leakage: the pfets that see a full Vds in standby (SR latch, buffer) are at L = 0.2 um (0.24 nA
-*   against 3.7 nA a 0.42 um at L = 0.15, ff, 1.98 V, 85 C); the StrongARM's own pfets have
-*   Vds = 0 while reset, so they keep L = 0.15 for speed.
+* column sense amplifier: strongarm with kick compensation, buffered sr latch
 .subckt sa INP INN SAE Q VDD VSS
-* StrongARM core
-XM0  T   SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail: current-limited (not a hard switch) so T falls less at SAE rise: pre-decision kickback 275 -> 180 mV on a floating 40 fF input (fs, a block bench that was not kept, first-cut pair), decision still < 0.75 ns at fs
-XM1  DP  INP T   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair: 1 um^2, small gate charge for a small kick at SAE (header); L = 0.5 for matching over L = 0.15
-XM2  DN  INN T   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair, twin of XM1
-XM3  OP  ON  DP  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch nfet: short L for regeneration speed
-XM4  ON  OP  DN  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch nfet, twin of XM3
-XM5  OP  ON  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch pfet: restores the winning side to VDD
-XM6  ON  OP  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch pfet, twin of XM5
-XS1  OP  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset OP: minimum, ~10 fF to VDD in the 5 ns low phase
-XS2  ON  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset ON, twin of XS1
-XS3  DP  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset DP: no memory of the last decision on the integration node
-XS4  DN  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset DN, twin of XS3
-* NAND SR latch: ON low sets QI, OP low resets it; both high (reset) holds
-XL1P QI  ON  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND pull-up: minimum width, L=0.2 for standby leakage
-XL2P QI  QB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND pull-up (feedback), as XL1P
-XL1N QI  ON  L1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND series nfet: 2x for the two-high stack
-XL2N L1  QB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND series nfet, as XL1N
-XL3P QB  OP  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND pull-up, mirror of XL1P (equal load on OP and ON)
-XL4P QB  QI  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND pull-up (feedback), mirror of XL2P
-XL3N QB  OP  L2  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND series nfet, mirror of XL1N
-XL4N L2  QI  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND series nfet, mirror of XL2N
-* Q buffer: two inverters, x1 then x3, into ~20 fF pin load plus an inverter
-XB1P QN  QI  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; first buffer stage: small, loads QI lightly
-XB1N QN  QI  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; first buffer stage nfet
-XB2P Q   QN  VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=6.1 ps=6.1 ; output pfet: x3, ~25 fF in ~0.1 ns
-XB2N Q   QN  VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; output nfet: x3
+* local enable buffer
+XE1P SAEB SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; one small gate on the sae wire
+XE1N SAEB SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast fall of saeb, so saed rises early
+XE2P SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; saed rises with the pair's kick, about 40 ps after sae
+XE2N SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-down of the buffer
+* kick compensation: channels that vanish as the pair's form
+XK1  SAED INP  SAED VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; gate charge released at sae, nulls the pair's net kick
+XK2  SAED INN  SAED VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; twin of XK1
+* strongarm core
+XM0  T    SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; current-limited tail: slow common-source fall, long integration
+XM1  DP   INP  T    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input pair: 3 um2 a device for sigma(vos)
+XM2  DN   INN  T    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twin of XM1
+XM3  OP   ON   DP   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; latch nfet: 0.75 um2, its offset divided by the pair's gain
+XM4  ON   OP   DN   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; twin of XM3
+XM5  OP   ON   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch pfet: acts after the decision, little offset
+XM6  ON   OP   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XM5
+XS1  OP   SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset of op within the low phase
+XS2  ON   SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; twin of XS1
+XS3  DP   SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset of dp: no memory of the last decision
+XS4  DN   SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; twin of XS3
+* output inverters: equal loads on op and on whatever q holds
+XI1P SS   ON   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up: trips only on a clear decision
+XI1N SS   ON   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low threshold, as XI1P
+XI2P RR   OP   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; twin of XI1P
+XI2N RR   OP   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twin of XI1N
+* nor sr latch: ss sets qi, rr resets it, both low holds
+XL1P QI   RR   L1   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pull-up: 2x for the stack, l = 0.2 for leakage
+XL2P L1   QB   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pull-up, as XL1P
+XL1N QI   RR   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum pull-down
+XL2N QI   QB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum pull-down
+XL3P QB   SS   L2   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror of XL1P
+XL4P L2   QI   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror of XL2P
+XL3N QB   SS   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of XL1N
+XL4N QB   QI   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of XL2N
+* q buffer into about 20 fF
+XB1P QN   QI   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; first stage: loads qi lightly
+XB1N QN   QI   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; first stage
+XB2P Q    QN   VDD  VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; output stage: x3
+XB2N Q    QN   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; output stage: x3
 .ends sa
