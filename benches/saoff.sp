@@ -1,30 +1,14 @@
-saoff -- input offset of the 16 sense amplifiers of the macro's sense row, by bisection
-* What: each SA's input offset Vos = INP - INN at which Q flips, for the 16 sa instances of one
-*   sense row firing together, as in a read. Q = 1 means INP < INN, so Vos is the largest INP - INN
-*   that still gives Q = 1 (within the bisection's resolution).
-* Conditions: signoff's corner and mismatch sample; INN = the real refladder at TRIM = 4,
-*   VREF = VDD - 11.5 LSB = 0.845 VDD (1.52 V at 1.8 V), the level a trimmed VREF sits at.
-* Source impedances: INN is the refladder's VREF (its tap, TG and decoupling), shared by the 16
-*   SAs, which kick it together as in a read. Each INP is its own RBL-like node: 22 fF, the RBL of
-*   a column without its SA (16 bitcell9t with RD off, precharge, cw_rbl 8 fF; measured at tt by
-*   a block bench that was not kept), fed through 100 kohm, so it floats during the decision like a precharged
-*   RBL and takes its kickback like one.
-* SAE comes from a bench pulse through a two-inverter transistor driver into 16 tails plus a
-*   16-column wire (cw_sae, 42 um a column pitch... est. 0.2 fF/um x 16 x 2.6 um = 8 fF).
-* Load: each Q into 20 fF (macro pin, est.) as the output buffer sees it.
-* Method: 2 end-point runs (INP - INN = -80 mV must give Q = 1, +80 mV must give Q = 0, else the
-*   SA is flagged unbracketed), then 11 bisection steps, each one short transient (2.5 ns) with every SA at
-*   its own trial INP; 160 mV / 2^11 = 0.08 mV resolution. Writes saoff.dat (one row an SA:
-*   index, lo_mv, hi_mv, ok_lo, ok_hi) in the run folder; benches/saoff.py prints offset_mv.
+saoff -- input offset of the 16 column sense amplifiers firing together, by bisection
+* supply
 Vdd vdd 0 {vdd}
-* SAE driver: bench edge through two inverters (transistors), 100 ps source edges
+* sae driver: two inverters into 16 sa and the row's wire
 Vsaei saei 0 pulse(0 {vdd} 0.4n 100p 100p 10n 20n)
 XD1P saem saei vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD1N saem saei 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2P sae saem vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD2N sae saem 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_sae sae 0 8f
-* shared reference: refladder at TRIM = 0100, ENL high; static levels through two inverters each
+* shared reference: refladder at trim 4, about 0.845 vdd
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 XT3AP t3m lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -41,7 +25,7 @@ XENBP enl enm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XENBN enl enm 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * TRIM1 and TRIM0 share TRIM3's driver (all three low)
 XREF t3 t2 t3 t3 enl inn vdd 0 refladder
-* per-SA inputs: source, 100 kohm, 30 fF RBL-like node
+* inputs: each rbl floats behind 100 kohm on 22 fF, so it takes its kick like a precharged rbl
 Vp0 ps0 0 {0.845*vdd}
 Vp1 ps1 0 {0.845*vdd}
 Vp2 ps2 0 {0.845*vdd}
@@ -90,7 +74,7 @@ Cr12 inp12 0 22f
 Cr13 inp13 0 22f
 Cr14 inp14 0 22f
 Cr15 inp15 0 22f
-* the sense row
+* sense row and q loads
 X0 inp0 inn sae q0 vdd 0 sa
 X1 inp1 inn sae q1 vdd 0 sa
 X2 inp2 inn sae q2 vdd 0 sa
@@ -123,13 +107,13 @@ Cq12 q12 0 20f
 Cq13 q13 0 20f
 Cq14 q14 0 20f
 Cq15 q15 0 20f
-* start every SR latch at Q = 0, so an SA that has not decided reads as Q = 0
+* stimulus: every sr latch starts at q = 0, so an sa that has not decided reads 0
 .ic v(x0.qi)=0 v(x1.qi)=0 v(x2.qi)=0 v(x3.qi)=0 v(x4.qi)=0 v(x5.qi)=0 v(x6.qi)=0 v(x7.qi)=0
 .ic v(x8.qi)=0 v(x9.qi)=0 v(x10.qi)=0 v(x11.qi)=0 v(x12.qi)=0 v(x13.qi)=0 v(x14.qi)=0 v(x15.qi)=0
+* measurement: two end points at -80 and +80 mV, then 11 bisection steps (0.08 mV)
 .control
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd inn
-* the reference level (from an operating point) and the search range (V); the search's vectors
-* live in the const plot, so that each step's transient can be destroyed after it is read
+* the search's vectors live in the const plot, so each step's transient can be destroyed
 op
 let vn0 = v(inn)
 let hv0 = v(vdd)/2
@@ -144,7 +128,6 @@ let hi = vector(16)*0 + span
 let oklo = vector(16)*0
 let okhi = vector(16)*0
 let qv = vector(16)*0
-* step 0: all at lo (expect Q = 1); step 1: all at hi (expect Q = 0); then 11 bisection steps
 let step = 0
 while step lt 13
   let i = 0
