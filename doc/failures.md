@@ -116,3 +116,48 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   leak_settled fails when they differ by more than 5 %. `signoff sim` of the leak bench at ff on
   the schematic: column of 0s 2.69 nA, column of 1s 3.57 nA, array 0.057 uA, macro standby
   0.408 uA, windows 0.56 % apart.
+
+## Sense offset: the SR latch remembered the last decision
+- Symptom: with mismatch off, one sa between two equal 22 fF inputs (a plain ngspice deck at tt,
+  bisection to 0.04 mV, schematic) tripped at INP - INN = -20.5 mV when its latch held Q = 0 and at
+  +20.9 mV when it held Q = 1. The saoff bench starts every latch at Q = 0, so its mean offset of
+  -9.7 mV at tt (8 samples) was mostly this.
+- Cause: the NAND SR latch was driven straight from OP and ON. Only the NAND whose output is free to
+  move couples its Miller charge back onto its input, so the StrongARM saw a state-dependent load
+  and favoured its previous decision.
+- Fix: two equal low-threshold inverters between OP, ON and a NOR SR latch, so the StrongARM always
+  sees the same load. The same deck gives 0.02 mV in either state.
+
+## Sense offset: the latch's share was larger than the pair's (sa_offset, attempt 1)
+- Symptom: saoff at tt (8 samples, schematic): worst 40.04 mV, sigma 12.1 mV over the 128 draws.
+  The same run with the latch's mismatch removed (scratch copy, mult = 1e6 on every device but the
+  pair, which in this kit scales only the mismatch term) gave sigma 6.5 mV; with the pair's
+  removed, 10.4 mV.
+- Cause: the kit's mismatch is a threshold shift of 3.36 mV um / sqrt(WL) (nfet, times a small
+  geometry factor). The latch nfets at w = 1, l = 0.15 draw 20 mV each, and a 10 mV shift in one of
+  them moved the input offset by 3.8 mV. The 1 um2 pair alone gives 6.1 mV.
+- Fix: pair 6/0.5 (3 um2) and latch nfets 3/0.25 (0.75 um2). Its own deck gives a latch gain of
+  0.30, and saoff at tt gave sigma 4.4 mV, but the mean moved to +23.6 mV (next entry).
+
+## Sense offset: the larger pair's kick became a systematic offset (sa_offset, attempt 2)
+- Symptom: saoff at tt (8 samples, schematic) with the 3 um2 pair and the buffered latch: sigma
+  4.4 mV but mean +23.6 mV, worst 40.04 mV. A 2 um2 pair gave mean +17.9 mV, sigma 5.2 mV, worst
+  37.2 mV. With mismatch off the mean is the same in every SA, so it is systematic.
+- Cause: at SAE the pair's channel forms and draws its gate charge from RBL and VREF. VREF gives it
+  up at the same rate as an RBL (C_VREF is 16 C_RBL) but recovers through the ladder during the
+  decision, while the RBL floats. Part of a common-mode kick of about 250 mV thus becomes a
+  differential offset that grows with the pair's area. A weaker tail (0.42/1) left 21.8 mV and a
+  tail cut at the decision 23.9 mV (no-mismatch runs of the saoff deck at tt).
+- Fix: kick compensation. An nfet on each input (XK1, XK2, 1.2/0.5) with its source and drain on a
+  locally buffered SAE is inverted in reset and gives its channel charge back to the input as the
+  pair's channel forms. No-mismatch runs of the saoff deck: 1.3 mV at tt, 5.8 mV at ss. saoff at tt
+  (8 samples, schematic, `signoff sim`): worst 10.43 mV, mean 1.06 mV, sigma 4.35 mV.
+
+## Sense amplifier: input switches left the pair's gates floating
+- Symptom: a variant with pfet switches between the inputs and the pair, opened by SAE with the
+  core fired on a delayed SAE, never decided within 2.5 ns (single-SA deck at tt, schematic).
+- Cause: with the gates floating, each gate followed the common source down through its
+  gate-source capacitance (1.47 V to 0.87 V as T fell to 0.14 V), so the pair never reached an
+  overdrive. A hold capacitor several times the pair's gate capacitance would fix that, but it loads
+  each RBL and VREF by as much.
+- Fix: none kept. The kick compensation of the previous entry was used instead.
