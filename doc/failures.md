@@ -161,3 +161,17 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   overdrive. A hold capacitor several times the pair's gate capacitance would fix that, but it loads
   each RBL and VREF by as much.
 - Fix: none kept. The kick compensation of the previous entry was used instead.
+
+## Trim: the larger pair biased the replica comparison (ref_error)
+- Symptom: the whole macro at tt, 1.8 V with the 3 um2 pair and kick compensation in both sa and
+  sarep (`signoff sim` macro, schematic, 30 min) read every bit right (errors = 0) but gave
+  ref_error_mv = 68.8 (limit 30), vref_settle_lsb = 3.2 and e_read_pj = 14.18. Its post script
+  stopped on six repeated time stamps in macro.dat, so these figures come from the same post script
+  run on a copy with those six rows dropped.
+- Cause: in a calibration read the 16 column SAs fire with their RBLs at VDD, so their VREF-side
+  devices carry almost no current and VREF is kicked far less than the replica RBL under the
+  balanced sarep. A plain ngspice deck at tt (16 sa with RBLs at VDD, sarep bisected on a static
+  replica RBL level) put the replica's trip 86 mV above VREF, against 24 mV with the previous sa and
+  sarep.
+- Fix: sarep's INP-side compensation XK1 at 4/0.5, 1.7 times XK2. The same deck gives 0.6 mV at tt,
+  4.8 mV at ss and -8.4 mV at ff. The macro has not been rerun with it.

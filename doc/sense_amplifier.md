@@ -98,7 +98,7 @@ on either side of VREF) resolves faster.
 
 A plain ngspice deck at tt without mismatch fires 16 `sa` and one `sarep` together: each column RBL
 is 22 fF behind 100 kohm, the replica RBL 44 fF behind 50 kohm, VREF is the ladder at trim code 4,
-and the replica's SAE comes from a copy of the SAE driver with a matched load.
+and the replica's SAE comes from a copy of the SAE driver loaded by 56 fF in place of 16 tails.
 
 | case | RBL (mV) | VREF (mV) | RBL - VREF (mV) |
 |---|---|---|---|
@@ -107,9 +107,10 @@ and the replica's SAE comes from a copy of the SAE driver with a matched load.
 | read, RBL 0.075 VDD above VREF, SAE + 300 ps | -156.9 | -125.0 | -31.9 |
 | all inputs at VREF, SAE + 1.5 ns | -297.9 | -213.3 | -84.6 |
 
-The replica RBL moved -147.4 mV at SAE + 300 ps in the first case. In the read cases each RBL's kick
-moves toward VREF by less than a tenth of the 135 mV of signal, and after the decision VREF recovers
-through the ladder while the RBLs stay kicked until the next precharge.
+The replica RBL moved -147.4 mV at SAE + 300 ps in the first case. In the read cases the kick
+narrows the 135 mV between RBL and VREF by 48.5 mV on the 1 side and by 31.9 mV on the 0 side at
+SAE + 300 ps. After the decision VREF recovers through the ladder, while the RBLs stay kicked until
+the next precharge.
 
 The same deck with the 16 column RBLs at VDD, as in a calibration read, bisects the static replica
 RBL level at which `sarep` trips. The trip lies 0.6 mV above VREF at tt, 4.8 mV at ss and -8.4 mV at
