@@ -1,0 +1,200 @@
+import sys
+
+import klayout.db as db
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5)}
+
+ROWS = 16
+CELL_WIDTH = 7.9
+CELL_HEIGHT = 3.64
+
+# met2 lanes shared by the array and the sense amplifier
+LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
+        "DP": 0.945, "OP": 2.475, "ON": 2.875, "SAE": 4.13, "QI": 5.33,
+        "DN": 5.73, "QB": 6.13, "QN": 6.53, "Q": 6.93}
+
+# sense amplifier input pair, drawn ABBA with dummy poly at both ends
+PAIR = {"w": 1.0, "l": 0.5, "fingers": 2}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)),
+                                              nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*LABEL[layer])
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def mcon(self, x, y):
+        self.square(MCON, x, y, 0.17)
+        self.box(MET1, x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.15)
+        self.box(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.box(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def poly_contact(self, x, y):
+        self.square(LICON, x, y, 0.17)
+        self.box(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+        self.box(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+    def tap_strip(self, x1, x2, y, implant):
+        self.box(TAP, x1, y - 0.145, x2, y + 0.145)
+        self.box(implant, x1 - 0.125, y - 0.27, x2 + 0.125, y + 0.27)
+        self.box(LI, x1 + 0.1, y - 0.165, x2 - 0.1, y + 0.165)
+        self.box(MET1, x1, y - 0.17, x2, y + 0.17)
+        count = int((x2 - x1 - 0.41) / 0.34) + 1
+        start = (x1 + x2) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            self.square(LICON, start + 0.34 * k, y, 0.17)
+            if k % 2 == 0:
+                self.square(MCON, start + 0.34 * k, y, 0.17)
+
+
+def bitcell(layout, labels=False):
+    cell = layout.create_cell("bitcell9t")
+    d = Drawing(layout, cell)
+
+    # taps and rails: ptap with VSS at the bottom edge, ntap with VDD over the nwell
+    d.tap_strip(0.0, 7.6, 0.0, PSDM)
+    d.tap_strip(0.38, 7.63, 3.04, NSDM)
+    d.box(NWELL, 0.0, 1.70, CELL_WIDTH, 3.365)
+    d.box(NSDM, -0.125, 0.27, 7.675, 1.385)
+    d.box(PSDM, 0.255, 2.08, 7.755, 2.77)
+
+    # n row: WBL AX1 Q PD1 VSS PD2 QB AX2 WBLB, then VSS MR X TN RBL
+    d.box(DIFF, 0.0, 0.42, 2.22, 0.84)
+    d.box(DIFF, 0.52, 0.42, 1.70, 1.06)
+    d.box(DIFF, 2.49, 0.42, 6.86, 0.84)
+    d.box(DIFF, 6.86, 0.42, 7.55, 1.26)
+    # p row: Q PU1 VDD PU2 QB, then X TP RBL
+    d.box(DIFF, 0.38, 2.205, 1.84, 2.625)
+    d.box(DIFF, 6.80, 2.205, 7.63, 2.625)
+
+    # gates
+    d.box(POLY, 0.29, 0.29, 0.44, 1.28)        # AX1
+    d.box(POLY, 1.78, 0.29, 1.93, 1.28)        # AX2
+    d.box(POLY, 0.77, 0.29, 0.92, 2.075)       # PD1, QB line
+    d.box(POLY, 0.67, 2.075, 0.92, 2.755)      # PU1
+    d.box(POLY, 1.30, 0.29, 1.45, 2.075)       # PD2, Q line
+    d.box(POLY, 1.30, 2.075, 1.55, 2.755)      # PU2
+    d.box(POLY, 2.78, 0.29, 6.78, 0.97)        # MR
+    d.box(POLY, 1.45, 1.81, 3.00, 1.96)        # Q line to MR
+    d.box(POLY, 1.45, 1.81, 1.55, 2.075)
+    d.box(POLY, 2.85, 0.97, 3.00, 1.96)
+    d.box(POLY, 7.11, 0.29, 7.26, 1.54)        # TN
+    d.box(POLY, 6.42, 1.39, 7.26, 1.54)
+    d.box(POLY, 7.09, 1.90, 7.34, 2.755)       # TP
+    d.box(POLY, 5.935, 1.90, 7.34, 2.05)
+
+    # gate contacts
+    d.box(POLY, 0.01, 0.95, 0.44, 1.28)        # WR on AX1
+    d.square(LICON, 0.145, 1.115, 0.17)
+    d.box(LI, -0.02, 1.03, 0.31, 1.20)
+    d.mcon(0.145, 1.115)
+    d.box(POLY, 1.78, 0.95, 2.21, 1.28)        # WR on AX2
+    d.square(LICON, 2.075, 1.115, 0.17)
+    d.box(LI, 1.91, 1.03, 2.24, 1.20)
+    d.mcon(2.075, 1.115)
+    d.poly_contact(0.955, 1.335)               # QB
+    d.poly_contact(1.265, 1.885)               # Q
+    d.poly_contact(6.555, 1.485)               # RD on TN
+    d.mcon(6.555, 1.485)
+    d.poly_contact(6.07, 1.885)                # RDB on TP
+    d.mcon(6.07, 1.885)
+    d.box(NPC, -0.04, 0.93, 0.33, 1.30)
+    d.box(NPC, 1.89, 0.93, 2.26, 1.30)
+    d.box(NPC, 0.77, 1.15, 1.45, 2.07)
+    d.box(NPC, 5.885, 1.30, 6.74, 2.07)
+
+    # diffusion contacts
+    for x, y in ((0.145, 0.63), (0.58, 0.63), (1.11, 0.74), (1.64, 0.63), (2.075, 0.63),
+                 (2.635, 0.63), (6.945, 0.63), (7.405, 0.605), (7.405, 1.075),
+                 (0.525, 2.415), (1.11, 2.415), (1.695, 2.415), (6.945, 2.415), (7.485, 2.415)):
+        d.square(LICON, x, y, 0.17)
+
+    # local interconnect
+    d.box(LI, -0.02, 0.545, 0.31, 0.715)       # WBL
+    d.box(LI, 1.91, 0.545, 2.24, 0.715)        # WBLB
+    d.box(LI, 0.495, 0.465, 0.665, 2.05)       # Q
+    d.box(LI, 0.44, 1.80, 0.665, 2.58)
+    d.box(LI, 0.495, 1.80, 1.35, 1.97)
+    d.box(LI, 1.555, 0.465, 1.725, 2.58)      # QB
+    d.box(LI, 1.555, 1.40, 1.78, 2.58)
+    d.box(LI, 0.87, 1.25, 1.725, 1.42)
+    d.box(LI, 1.025, 0.0, 1.195, 0.905)        # VSS of PD1, PD2
+    d.box(LI, 2.55, 0.0, 2.72, 0.795)          # VSS of MR
+    d.box(LI, 1.025, 2.25, 1.195, 3.04)        # VDD of PU1, PU2
+    d.box(LI, 6.86, 0.465, 7.03, 2.58)         # X
+    d.box(LI, 7.32, 0.44, 7.49, 1.24)          # RBL
+    d.box(LI, 7.32, 1.0, 7.57, 2.58)
+
+    # met1 word lines and bit line contacts
+    d.box(MET1, 0.0, 1.0, CELL_WIDTH, 1.23)    # WR
+    d.box(MET1, 0.0, 1.37, CELL_WIDTH, 1.60)   # RD
+    d.box(MET1, 0.0, 1.74, CELL_WIDTH, 1.97)   # RDB
+    for lane, y in (("WBL", 0.63), ("WBLB", 0.63), ("RBL", 0.605)):
+        d.mcon(LANE[lane], y)
+        d.via1(LANE[lane], y)
+    d.via1(LANE["VSS"], 0.0)
+    d.via1(LANE["VDD"], 3.04)
+
+    # met2 bit lines and supplies
+    for lane in ("WBL", "WBLB", "RBL", "VSS", "VDD"):
+        d.box(MET2, LANE[lane] - 0.13, 0.0, LANE[lane] + 0.13, CELL_HEIGHT)
+    if labels:
+        for name, x, y in (("WR", 7.6, 1.115), ("RD", 7.6, 1.485), ("RDB", 7.6, 1.855)):
+            d.label(MET1, name, x, y)
+        for name in ("WBL", "WBLB", "RBL", "VSS", "VDD"):
+            d.label(MET2, name, LANE[name], 2.0)
+    return cell
+
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("rcol")
+    cell = bitcell(layout)
+    for row in range(ROWS):
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, nm(row * CELL_HEIGHT))))
+    d = Drawing(layout, top)
+    for row in range(ROWS):
+        y = row * CELL_HEIGHT
+        d.label(MET1, f"WR{row}", 7.6, y + 1.115)
+        d.label(MET1, f"RD{row}", 7.6, y + 1.485)
+        d.label(MET1, f"RDB{row}", 7.6, y + 1.855)
+    for lane in ("WBL", "WBLB", "VSS", "VDD"):
+        d.label(MET2, lane, LANE[lane], ROWS * CELL_HEIGHT - 0.3)
+    layout.write(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))
