@@ -21,13 +21,32 @@ ROWS = 16
 CELL_WIDTH = 7.9
 CELL_HEIGHT = 3.64
 
-# met2 lanes shared by the array and the sense amplifier
+# met2 lanes: the array's five, then one for each net of the precharge and sense amplifier
 LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
-        "DP": 0.945, "OP": 2.475, "ON": 2.875, "SAE": 4.13, "QI": 5.33,
-        "DN": 5.73, "QB": 6.13, "QN": 6.53, "Q": 6.93}
+        "VREF": 0.545, "DP": 0.945, "T": 1.345, "SAE": 2.475, "OP": 2.875, "ON": 3.275,
+        "DN": 4.13, "QI": 4.93, "QB": 5.33, "QN": 5.73, "Q": 6.13, "PCHB": 6.53}
+SUPPLY = ("VDD", "VSS")
 
-# sense amplifier input pair, drawn ABBA with dummy poly at both ends
-PAIR = {"w": 1.0, "l": 0.5, "fingers": 2}
+# sense amplifier and precharge rows, top to bottom: side +1 has the tracks above the devices
+ROWS_SA = [
+    ("p", +1, [(0.3, ["QN", ("QI", 0.84, 0.2), "VDD", ("QN", 1.26, 0.2), "Q", ("QN", 1.26, 0.2),
+                      "VDD", ("ON", 0.42, 0.2), "QI", ("QB", 0.42, 0.2), "VDD", ("QI", 0.42, 0.2),
+                      "QB", ("OP", 0.42, 0.2), "VDD"])]),
+    ("p", -1, [(0.3, ["DP", ("SAE", 0.42, 0.15), "VDD", ("SAE", 0.42, 0.15), "OP", ("ON", 1.0, 0.15),
+                      "VDD", ("OP", 1.0, 0.15), "ON", ("SAE", 0.42, 0.15), "VDD",
+                      ("SAE", 0.42, 0.15), "DN"]),
+               (5.9, ["RBL", ("PCHB", 0.84, 0.15), "VDD"])]),
+    ("n", +1, [(0.3, ["QI", ("ON", 0.84, 0.15), "", ("QB", 0.84, 0.15), "VSS", ("QI", 0.84, 0.15), "",
+                      ("OP", 0.84, 0.15), "QB"])]),
+    ("n", -1, [(0.3, ["DP", ("ON", 1.0, 0.15), "OP"]), (1.6, ["ON", ("OP", 1.0, 0.15), "DN"]),
+               (3.3, ["QN", ("QI", 0.42, 0.15), "VSS", ("QN", 1.26, 0.15), "Q"])]),
+    ("n", +1, [(1.0, ["DP", ("INP", 1.0, 0.5), "T", ("INN", 1.0, 0.5), "DN", ("INN", 1.0, 0.5), "T",
+                      ("INP", 1.0, 0.5), "DP"], "dummies"),
+               (5.4, ["T", ("SAE", 1.0, 0.3), "VSS"])]),
+]
+INPUTS = {"INP": "RBL", "INN": "VREF"}
+
+TRACK_PITCH = 0.40
 
 
 def nm(value):
@@ -177,6 +196,130 @@ def bitcell(layout, labels=False):
     return cell
 
 
+def reach(node, length):
+    if node == "":
+        return 0.165
+    return max(0.14, 0.34 - length / 2)
+
+
+def strip(d, x, rail, side, height, sequence, dummies=False):
+    """Draw one diffusion strip; return its signal terminals as (net, x, y)."""
+    pad = rail + side * (height + 0.35)
+    terminals = []
+
+    # node centres and gate edges along the strip
+    centres, gates = [x + 0.145], []
+    for k in range(1, len(sequence), 2):
+        net, width, length = sequence[k]
+        left = centres[-1] + reach(sequence[k - 1], length)
+        gates.append((net, width, length, left))
+        centres.append(left + length + reach(sequence[k + 1], length))
+
+    # diffusion
+    for k, (net, width, length, left) in enumerate(gates):
+        d.box(DIFF, centres[k], rail, centres[k + 1], rail + side * width)
+    for k, node in enumerate(sequence[::2]):
+        if node == "":
+            continue
+        near = [g[1] for g in gates[max(k - 1, 0):k + 1]]
+        tall = max(near)
+        d.box(DIFF, centres[k] - 0.145, rail, centres[k] + 0.145, rail + side * tall)
+
+        # contacts, to the rail or to the tracks
+        count = max(1, int((tall - 0.25) / 0.34 + 1e-6) + 1)
+        first = tall / 2 - (count - 1) * 0.17
+        for j in range(count):
+            d.square(LICON, centres[k], rail + side * (first + 0.34 * j), 0.17)
+        low, high = first - 0.165, first + 0.34 * (count - 1) + 0.165
+        if node in SUPPLY:
+            d.box(LI, centres[k] - 0.085, rail - side * 0.42, centres[k] + 0.085, rail + side * high)
+        else:
+            d.box(LI, centres[k] - 0.085, rail + side * low, centres[k] + 0.085, rail + side * high)
+            terminals.append((node, centres[k], rail + side * low))
+
+    # gates, with the two gates of one net around a supply node joined
+    joined = set()
+    for k, (net, width, length, left) in enumerate(gates):
+        half = max(0.135, length / 2)
+        middle = left + length / 2
+        d.box(POLY, left, rail - side * 0.13, left + length, pad)
+        node = sequence[2 * k + 2]
+        if k + 1 < len(gates) and node in SUPPLY and gates[k + 1][0] == net:
+            other = gates[k + 1][3] + gates[k + 1][2] / 2
+            d.box(POLY, middle - half, pad - 0.165, other + half, pad + 0.165)
+            d.poly_contact(centres[k + 1], pad)
+            terminals.append((INPUTS.get(net, net), centres[k + 1], pad))
+            joined.add(k + 1)
+        elif k not in joined:
+            d.box(POLY, middle - half, pad - 0.165, middle + half, pad + 0.165)
+            d.poly_contact(middle, pad)
+            terminals.append((INPUTS.get(net, net), middle, pad))
+    d.box(NPC, x, pad - 0.19, centres[-1] + 0.145, pad + 0.19)
+
+    # dummy poly at the pair's pitch, off the diffusion
+    if dummies:
+        length = gates[0][2]
+        for edge in (x - 0.14 - length, centres[-1] + 0.285):
+            d.box(POLY, edge, rail - side * 0.13, edge + length, rail + side * (height + 0.13))
+    return terminals, centres[-1] + 0.145
+
+
+def tracks(d, terminals, first, side):
+    """Take each terminal to its net's lane on its own met1 track."""
+    for k, (net, x, y) in enumerate(terminals):
+        track = first + side * TRACK_PITCH * k
+        d.box(LI, x - 0.085, y, x + 0.085, track + side * 0.085)
+        d.square(MCON, x, track, 0.17)
+        lane = LANE[net]
+        d.box(MET1, min(x, lane) - 0.16, track - 0.13, max(x, lane) + 0.16, track + 0.13)
+        d.via1(lane, track)
+    return first + side * TRACK_PITCH * (len(terminals) - 1)
+
+
+def periphery(layout):
+    cell = layout.create_cell("sa_precharge")
+    d = Drawing(layout, cell)
+    top = -0.45
+    vias = {"VDD": [], "VSS": []}
+    for kind, side, islands in ROWS_SA:
+        height = max(g[1] for island in islands for g in island[1][1::2])
+        span = height + 0.35 + 0.45
+        if side > 0:
+            rail = top - span - TRACK_PITCH * (sum_terminals(islands) - 1)
+            tap = rail - 0.42
+            tap_kind = PSDM if kind == "n" else NSDM
+            d.tap_strip(0.2, 7.7, tap, tap_kind)
+            vias["VSS" if kind == "n" else "VDD"].append(tap)
+        else:
+            rail = top - 0.42
+        implant = NSDM if kind == "n" else PSDM
+        d.box(implant, 0.0, rail - side * 0.15, CELL_WIDTH, rail + side * (height + 0.125))
+        if kind == "p":
+            d.box(NWELL, 0.0, rail - side * 0.6, CELL_WIDTH, rail + side * (height + 0.18))
+        terminals = []
+        for island in islands:
+            found, end = strip(d, island[0], rail, side, height, island[1], len(island) > 2)
+            terminals += found
+        last = tracks(d, terminals, rail + side * (span), side)
+        if side > 0:
+            top = tap
+        else:
+            top = last - TRACK_PITCH
+    bottom = top - 0.3
+    return cell, bottom, vias
+
+
+def sum_terminals(islands):
+    count = 0
+    for island in islands:
+        sequence = island[1]
+        count += sum(1 for node in sequence[::2] if node not in SUPPLY and node != "")
+        count += len(sequence[1::2])
+        count -= sum(1 for k in range(2, len(sequence) - 2, 2)
+                     if sequence[k] in SUPPLY and sequence[k - 1][0] == sequence[k + 1][0])
+    return count
+
+
 def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -184,14 +327,25 @@ def main(path):
     cell = bitcell(layout)
     for row in range(ROWS):
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, nm(row * CELL_HEIGHT))))
+    sense, bottom, vias = periphery(layout)
+    top.insert(db.CellInstArray(sense.cell_index(), db.Trans(0, 0)))
     d = Drawing(layout, top)
+
+    # lanes down through the periphery
+    for net, x in LANE.items():
+        d.box(MET2, x - 0.13, bottom, x + 0.13, 0.0 if net in ("WBL", "WBLB", "VSS", "VDD", "RBL") else -0.3)
+    for net, ys in vias.items():
+        for y in ys:
+            d.via1(LANE[net], y)
+
+    # ports
     for row in range(ROWS):
         y = row * CELL_HEIGHT
         d.label(MET1, f"WR{row}", 7.6, y + 1.115)
         d.label(MET1, f"RD{row}", 7.6, y + 1.485)
         d.label(MET1, f"RDB{row}", 7.6, y + 1.855)
-    for lane in ("WBL", "WBLB", "VSS", "VDD"):
-        d.label(MET2, lane, LANE[lane], ROWS * CELL_HEIGHT - 0.3)
+    for net in ("WBL", "WBLB", "VSS", "VDD", "PCHB", "SAE", "VREF", "Q"):
+        d.label(MET2, net, LANE[net], bottom + 0.2)
     layout.write(path)
     return 0
 

@@ -18,15 +18,12 @@ def rcol():
     out = [HEAD,
            "* rcol -- one read column: 16 bitcell9t on WBL/WBLB and RBL, the RBL precharge, and the\n"
            "* column's StrongARM sense amplifier comparing RBL with the shared VREF (Q = 1 when RBL < VREF).\n"
-           "* This is the column that the layout step draws; the wire loads below go when it is drawn.\n",
+           "* Drawn by layout/rcol.py; its wire loads come from the extracted layout.\n",
            f".subckt rcol {wr} {rd} {rdb} WBL WBLB PCHB SAE VREF Q VDD VSS\n"]
     for i in range(ROWS):
         out.append(f"XC{i} WBL WBLB RBL WR{i} RD{i} RDB{i} VDD VSS bitcell9t ; row {i}\n")
     out.append("XPC RBL PCHB VDD precharge ; one precharge pfet a column\n")
     out.append("XSA RBL VREF SAE Q VDD VSS sa ; column sense amplifier, INP = RBL, INN = VREF\n")
-    out.append("Cw_rbl RBL VSS 8f ; RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um\n")
-    out.append("Cw_wbl WBL VSS 8f ; WBL wire: same run as RBL, 42 um met1 at ~0.2 fF/um\n")
-    out.append("Cw_wblb WBLB VSS 8f ; WBLB wire: same run, 42 um met1 at ~0.2 fF/um\n")
     out.append(".ends rcol\n")
     return "".join(out)
 
