@@ -21,10 +21,11 @@ ROWS = 16
 CELL_WIDTH = 7.9
 CELL_HEIGHT = 3.64
 
-# met2 lanes: the array's five, then one for each net of the precharge and sense amplifier
+# met2 lanes: the array's five, then one for each net of the precharge and sense amplifier;
+# VREF between the supplies, RBL with an empty lane beside it, OP and ON on both sides of SAE
 LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
-        "VREF": 0.545, "DP": 0.945, "T": 1.345, "SAE": 2.475, "OP": 2.875, "ON": 3.275,
-        "DN": 4.13, "QI": 4.93, "QB": 5.33, "QN": 5.73, "Q": 6.13, "PCHB": 6.53}
+        "DP": 0.145, "OP": 0.945, "SAE": 1.345, "ON": 1.745, "DN": 2.545, "T": 3.33,
+        "VREF": 4.13, "PCHB": 4.93, "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53}
 SUPPLY = ("VDD", "VSS")
 
 # sense amplifier and precharge rows, top to bottom: side +1 has the tracks above the devices
@@ -264,7 +265,7 @@ def strip(d, x, rail, side, height, sequence, dummies=False):
     return terminals, centres[-1] + 0.145
 
 
-def tracks(d, terminals, first, side):
+def tracks(d, terminals, first, side, vias):
     """Take each terminal to its net's lane on its own met1 track."""
     for k, (net, x, y) in enumerate(terminals):
         track = first + side * TRACK_PITCH * k
@@ -273,6 +274,7 @@ def tracks(d, terminals, first, side):
         lane = LANE[net]
         d.box(MET1, min(x, lane) - 0.16, track - 0.13, max(x, lane) + 0.16, track + 0.13)
         d.via1(lane, track)
+        vias.setdefault(net, []).append(track)
     return first + side * TRACK_PITCH * (len(terminals) - 1)
 
 
@@ -300,7 +302,7 @@ def periphery(layout):
         for island in islands:
             found, end = strip(d, island[0], rail, side, height, island[1], len(island) > 2)
             terminals += found
-        last = tracks(d, terminals, rail + side * (span), side)
+        last = tracks(d, terminals, rail + side * span, side, vias)
         if side > 0:
             top = tap
         else:
@@ -331,12 +333,13 @@ def main(path):
     top.insert(db.CellInstArray(sense.cell_index(), db.Trans(0, 0)))
     d = Drawing(layout, top)
 
-    # lanes down through the periphery
-    for net, x in LANE.items():
-        d.box(MET2, x - 0.13, bottom, x + 0.13, 0.0 if net in ("WBL", "WBLB", "VSS", "VDD", "RBL") else -0.3)
+    # lanes through the periphery: supplies and RBL up to the array, the rest between their vias
     for net, ys in vias.items():
-        for y in ys:
-            d.via1(LANE[net], y)
+        high = 0.0 if net in ("VSS", "VDD", "RBL") else max(ys) + 0.16
+        d.box(MET2, LANE[net] - 0.13, min(ys) - 0.16, LANE[net] + 0.13, high)
+        if net in SUPPLY:
+            for y in ys:
+                d.via1(LANE[net], y)
 
     # ports
     for row in range(ROWS):
@@ -344,8 +347,10 @@ def main(path):
         d.label(MET1, f"WR{row}", 7.6, y + 1.115)
         d.label(MET1, f"RD{row}", 7.6, y + 1.485)
         d.label(MET1, f"RDB{row}", 7.6, y + 1.855)
-    for net in ("WBL", "WBLB", "VSS", "VDD", "PCHB", "SAE", "VREF", "Q"):
-        d.label(MET2, net, LANE[net], bottom + 0.2)
+    for net in ("WBL", "WBLB"):
+        d.label(MET2, net, LANE[net], ROWS * CELL_HEIGHT - 0.3)
+    for net in ("VSS", "VDD", "PCHB", "SAE", "VREF", "Q"):
+        d.label(MET2, net, LANE[net], min(vias[net]))
     layout.write(path)
     return 0
 
