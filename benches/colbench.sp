@@ -43,9 +43,9 @@ XPCN pchb pchb_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XSEP sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; into the 1 um tail gate
 XSEN sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
 
-* reference: one ladder tap's resistance and one column's share of the decoupling
+* reference: one column's share of the ladder tap and its decoupling, tau ~1.75 ns as the ladder's
 Vref vref_tap 0 {vref_level}
-XRREF vref_tap vref vss sky130_fd_pr__res_high_po_0p35 l=1.4 ; ~1.5 kohm, a mid-ladder tap
+XRREF vref_tap vref vss sky130_fd_pr__res_high_po_0p35 l=40 ; ~43 kohm, 16 x the tap's ~2.7 kohm
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 ; ~40 fF, C(VREF) / 16
 
 * Q load: pin and one inverter
