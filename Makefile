@@ -1,5 +1,6 @@
 # sram256 -- build, tests, one bench at one corner, and the whole sign-off.
 #   make build                 compile the calibration RTL for the macro bench (d_cosim on Icarus)
+#   make layout                draw the read column's GDS (layout/rcol.py)
 #   make test                  tests of the measurement code and the cal logic's own Icarus test
 #   make sim BENCH=macro CORNER=tt   one bench at one corner (signoff sim)
 #   make signoff               signoff run on every configuration in signoff/
@@ -12,11 +13,21 @@ SIGNOFF_JOBS ?= 5
 CORNER ?= tt
 PYTHON ?= python3
 IVERILOG ?= iverilog
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build gen test sim signoff clean
-all: build
+.PHONY: all build layout gen test sim signoff clean
+all: build layout
 
 build: build/sram256_cal.vvp
+
+layout: build/rcol.gds
+
+build/rcol.gds: layout/rcol.py
+	mkdir -p build
+	$(KLAYOUT_PYTHON) layout/rcol.py $@
+
+doc/rcol_layout.png: build/rcol.gds doc/rcol_layout.py
+	$(KLAYOUT_PYTHON) doc/rcol_layout.py build/rcol.gds $@
 
 build/sram256_cal.vvp: rtl/sram256_cal.sv
 	mkdir -p build
@@ -40,7 +51,7 @@ test: build build/cal_tb.vvp
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: build
+signoff: build layout
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
