@@ -116,3 +116,36 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   leak_settled fails when they differ by more than 5 %. `signoff sim` of the leak bench at ff on
   the schematic: column of 0s 2.69 nA, column of 1s 3.57 nA, array 0.057 uA, macro standby
   0.408 uA, windows 0.56 % apart.
+
+## Column layout: dummy poly drawn over the input pair's diffusion
+- Symptom: the first `signoff run signoff/rcol.toml --only drc,lvs` of the drawn column gave
+  poly.2, licon.5 and poly.7 errors beside the sense amplifier's input pair, and LVS found 109
+  nfets in the layout against 107 in the schematic.
+- Cause: layout/rcol.py placed the dummy gates 0.355 um outside the strip's end, but a dummy is
+  0.5 um long, so each overlapped the end diffusion and formed a transistor.
+- Fix: each dummy lies 0.14 um beyond the diffusion, at the pitch of the real gates. The next run
+  passed drc (KLayout and Magic) and lvs (168 devices, 56 ports).
+
+## Column layout: long met2 lanes coupled the reference to the write bitline
+- Symptom: the first extraction of the drawn column (`signoff extract signoff/rcol.toml rcol`)
+  gave 3.41 fF from VREF to WBL, 3.45 fF from SAE to WBLB, 3.44 fF from PCHB to Q, 2.19 fF from
+  PCHB to RBL and 3.66 fF from VREF to DP. A write swings every WBL of the macro, and 16 columns
+  at 3.4 fF each move the shared VREF.
+- Cause: every lane of the periphery ran the whole height of the sense amplifier and precharge,
+  and WBL and WBLB ran through it to the bottom edge, with VREF and SAE in the lanes beside them.
+- Fix: WBL and WBLB end at the array (their ports are at its top edge, where the write drivers
+  sit), each periphery lane spans only its own vias, and VREF lies between the VSS and VDD lanes.
+  The next extraction gave VREF 2.24 fF in all, none of it to a write bitline, and PCHB to RBL
+  0.44 fF.
+
+## Column bench read a 0 as a 1 at fs
+- Symptom: the first `signoff sim signoff/rcol.toml colbench --corner fs` on the extracted
+  column read both 0s as 1s (errors = 2), with RBL 79 mV above VREF at SAE. The other four
+  corners read all four bits right.
+- Cause: the bench held VREF through 1.5 kohm to a stiff source with 40 fF, a time constant of
+  60 ps. At SAE the input pair's gate charge pulled the floating RBL down by about 95 mV, while
+  VREF recovered within the evaluation and fell only 24 mV, so RBL ended below VREF. In the macro
+  all 16 sense amplifiers kick the one VREF node together, so the kick is common-mode.
+- Fix: VREF is one column's share of the ladder tap and its decoupling, 43 kohm and 40 fF
+  (tau about 1.75 ns, as the ladder's). The next runs of colbench on the extracted column read all
+  four bits right at every corner (errors = 0), with a 0-side margin of 74 mV at fs and ss.
