@@ -28,20 +28,21 @@ LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
         "VREF": 4.13, "PCHB": 4.93, "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53}
 SUPPLY = ("VDD", "VSS")
 
-# sense amplifier and precharge rows, top to bottom: side +1 has the tracks above the devices
+# sense amplifier and precharge rows, top to bottom: side +1 has the tracks above the devices;
+# then the met1 tracks from the devices out, one a net, nets joined by commas sharing one track
 ROWS_SA = [
-    ("p", +1, [(0.3, ["QN", ("QI", 0.84, 0.2), "VDD", ("QN", 1.26, 0.2), "Q", ("QN", 1.26, 0.2),
+    ("p", +1, "QN QI OP ON,QB Q", [(0.3, ["QN", ("QI", 0.84, 0.2), "VDD", ("QN", 1.26, 0.2), "Q", ("QN", 1.26, 0.2),
                       "VDD", ("ON", 0.42, 0.2), "QI", ("QB", 0.42, 0.2), "VDD", ("QI", 0.42, 0.2),
                       "QB", ("OP", 0.42, 0.2), "VDD"])]),
-    ("p", -1, [(0.3, ["DP", ("SAE", 0.42, 0.15), "VDD", ("SAE", 0.42, 0.15), "OP", ("ON", 1.0, 0.15),
+    ("p", -1, "DP,ON,PCHB OP,RBL SAE DN", [(0.3, ["DP", ("SAE", 0.42, 0.15), "VDD", ("SAE", 0.42, 0.15), "OP", ("ON", 1.0, 0.15),
                       "VDD", ("OP", 1.0, 0.15), "ON", ("SAE", 0.42, 0.15), "VDD",
                       ("SAE", 0.42, 0.15), "DN"]),
                (5.9, ["RBL", ("PCHB", 0.84, 0.15), "VDD"])]),
-    ("n", +1, [(0.3, ["QI", ("ON", 0.84, 0.15), "", ("QB", 0.84, 0.15), "VSS", ("QI", 0.84, 0.15), "",
+    ("n", +1, "QI ON OP QB", [(0.3, ["QI", ("ON", 0.84, 0.15), "", ("QB", 0.84, 0.15), "VSS", ("QI", 0.84, 0.15), "",
                       ("OP", 0.84, 0.15), "QB"])]),
-    ("n", -1, [(0.3, ["DP", ("ON", 1.0, 0.15), "OP"]), (1.6, ["ON", ("OP", 1.0, 0.15), "DN"]),
+    ("n", -1, "DP,DN,QN ON,QI OP,Q", [(0.3, ["DP", ("ON", 1.0, 0.15), "OP"]), (1.6, ["ON", ("OP", 1.0, 0.15), "DN"]),
                (3.3, ["QN", ("QI", 0.42, 0.15), "VSS", ("QN", 1.26, 0.15), "Q"])]),
-    ("n", +1, [(1.0, ["DP", ("INP", 1.0, 0.5), "T", ("INN", 1.0, 0.5), "DN", ("INN", 1.0, 0.5), "T",
+    ("n", +1, "DP SAE RBL T VREF DN", [(1.0, ["DP", ("INP", 1.0, 0.5), "T", ("INN", 1.0, 0.5), "DN", ("INN", 1.0, 0.5), "T",
                       ("INP", 1.0, 0.5), "DP"], "dummies"),
                (5.4, ["T", ("SAE", 1.0, 0.3), "VSS"])]),
 ]
@@ -265,17 +266,25 @@ def strip(d, x, rail, side, height, sequence, dummies=False):
     return terminals, centres[-1] + 0.145
 
 
-def tracks(d, terminals, first, side, vias):
-    """Take each terminal to its net's lane on its own met1 track."""
-    for k, (net, x, y) in enumerate(terminals):
-        track = first + side * TRACK_PITCH * k
-        d.box(LI, x - 0.085, y, x + 0.085, track + side * 0.085)
-        d.square(MCON, x, track, 0.17)
-        lane = LANE[net]
-        d.box(MET1, min(x, lane) - 0.16, track - 0.13, max(x, lane) + 0.16, track + 0.13)
-        d.via1(lane, track)
-        vias.setdefault(net, []).append(track)
-    return first + side * TRACK_PITCH * (len(terminals) - 1)
+def tracks(d, terminals, plan, first, side, vias):
+    """Take each net's terminals to its lane on the met1 track that the plan gives it."""
+    ends = {}
+    for index, group in enumerate(plan.split()):
+        track = first + side * TRACK_PITCH * index
+        for net in group.split(","):
+            xs = [x for name, x, y in terminals if name == net] + [LANE[net]]
+            left, right = min(xs) - 0.16, max(xs) + 0.16
+            assert all(right + 0.14 <= a or b + 0.14 <= left for a, b in ends.get(index, [])), net
+            ends.setdefault(index, []).append((left, right))
+            d.box(MET1, left, track - 0.13, right, track + 0.13)
+            d.via1(LANE[net], track)
+            vias.setdefault(net, []).append(track)
+            for name, x, y in terminals:
+                if name == net:
+                    d.box(LI, x - 0.085, y, x + 0.085, track + side * 0.085)
+                    d.square(MCON, x, track, 0.17)
+    assert {name for name, x, y in terminals} <= set(plan.replace(",", " ").split())
+    return first + side * TRACK_PITCH * (len(plan.split()) - 1)
 
 
 def periphery(layout):
@@ -283,11 +292,11 @@ def periphery(layout):
     d = Drawing(layout, cell)
     top = -0.45
     vias = {"VDD": [], "VSS": []}
-    for kind, side, islands in ROWS_SA:
+    for kind, side, plan, islands in ROWS_SA:
         height = max(g[1] for island in islands for g in island[1][1::2])
         span = height + 0.35 + 0.45
         if side > 0:
-            rail = top - span - TRACK_PITCH * (sum_terminals(islands) - 1)
+            rail = top - span - TRACK_PITCH * (len(plan.split()) - 1)
             tap = rail - 0.42
             tap_kind = PSDM if kind == "n" else NSDM
             d.tap_strip(0.2, 7.7, tap, tap_kind)
@@ -302,24 +311,13 @@ def periphery(layout):
         for island in islands:
             found, end = strip(d, island[0], rail, side, height, island[1], len(island) > 2)
             terminals += found
-        last = tracks(d, terminals, rail + side * span, side, vias)
+        last = tracks(d, terminals, plan, rail + side * span, side, vias)
         if side > 0:
             top = tap
         else:
             top = last - TRACK_PITCH
     bottom = top - 0.3
     return cell, bottom, vias
-
-
-def sum_terminals(islands):
-    count = 0
-    for island in islands:
-        sequence = island[1]
-        count += sum(1 for node in sequence[::2] if node not in SUPPLY and node != "")
-        count += len(sequence[1::2])
-        count -= sum(1 for k in range(2, len(sequence) - 2, 2)
-                     if sequence[k] in SUPPLY and sequence[k - 1][0] == sequence[k + 1][0])
-    return count
 
 
 def main(path):
