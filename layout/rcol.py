@@ -24,7 +24,7 @@ CELL_HEIGHT = 3.64
 # met2 lanes: the array's five, then one for each net of the precharge and sense amplifier;
 # VREF between the supplies, RBL with an empty lane beside it, OP and ON on both sides of SAE
 LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
-        "DP": 0.145, "OP": 0.945, "SAE": 1.345, "ON": 1.745, "DN": 2.545, "T": 3.33,
+        "DP": 0.145, "ON": 0.945, "SAE": 1.345, "OP": 1.745, "DN": 2.545, "T": 3.33,
         "VREF": 4.13, "PCHB": 4.93, "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53}
 SUPPLY = ("VDD", "VSS")
 
