@@ -28,23 +28,34 @@ LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
         "VREF": 4.13, "PCHB": 4.93, "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53}
 SUPPLY = ("VDD", "VSS")
 
-# sense amplifier and precharge rows, top to bottom: side +1 has the tracks above the devices;
-# then the met1 tracks from the devices out, one a net, nets joined by commas sharing one track
+# sense amplifier and precharge rows, top to bottom: kind, side (+1 puts the tracks above the
+# devices), the met1 tracks from the devices out (one a net, nets joined by commas share one),
+# and the diffusion strips as (x, nodes and gates (net, w, l) in turn)
 ROWS_SA = [
-    ("p", +1, "QN QI OP ON,QB Q", [(0.3, ["QN", ("QI", 0.84, 0.2), "VDD", ("QN", 1.26, 0.2), "Q", ("QN", 1.26, 0.2),
-                      "VDD", ("ON", 0.42, 0.2), "QI", ("QB", 0.42, 0.2), "VDD", ("QI", 0.42, 0.2),
-                      "QB", ("OP", 0.42, 0.2), "VDD"])]),
-    ("p", -1, "DP,ON,PCHB OP,RBL SAE DN", [(0.3, ["DP", ("SAE", 0.42, 0.15), "VDD", ("SAE", 0.42, 0.15), "OP", ("ON", 1.0, 0.15),
-                      "VDD", ("OP", 1.0, 0.15), "ON", ("SAE", 0.42, 0.15), "VDD",
-                      ("SAE", 0.42, 0.15), "DN"]),
-               (5.9, ["RBL", ("PCHB", 0.84, 0.15), "VDD"])]),
-    ("n", +1, "QI ON OP QB", [(0.3, ["QI", ("ON", 0.84, 0.15), "", ("QB", 0.84, 0.15), "VSS", ("QI", 0.84, 0.15), "",
-                      ("OP", 0.84, 0.15), "QB"])]),
-    ("n", -1, "DP,DN,QN ON,QI OP,Q", [(0.3, ["DP", ("ON", 1.0, 0.15), "OP"]), (1.6, ["ON", ("OP", 1.0, 0.15), "DN"]),
-               (3.3, ["QN", ("QI", 0.42, 0.15), "VSS", ("QN", 1.26, 0.15), "Q"])]),
-    ("n", +1, "DP SAE RBL T VREF DN", [(1.0, ["DP", ("INP", 1.0, 0.5), "T", ("INN", 1.0, 0.5), "DN", ("INN", 1.0, 0.5), "T",
-                      ("INP", 1.0, 0.5), "DP"], "dummies"),
-               (5.4, ["T", ("SAE", 1.0, 0.3), "VSS"])]),
+    # Q buffer and SR latch pfets
+    ("p", +1, "QN QI OP ON,QB Q",
+     [(0.3, ["QN", ("QI", 0.84, 0.2), "VDD", ("QN", 1.26, 0.2), "Q", ("QN", 1.26, 0.2), "VDD",
+             ("ON", 0.42, 0.2), "QI", ("QB", 0.42, 0.2), "VDD", ("QI", 0.42, 0.2), "QB",
+             ("OP", 0.42, 0.2), "VDD"])]),
+    # reset and latch pfets, precharge
+    ("p", -1, "DP,ON,PCHB OP,RBL SAE DN",
+     [(0.3, ["DP", ("SAE", 0.42, 0.15), "VDD", ("SAE", 0.42, 0.15), "OP", ("ON", 1.0, 0.15), "VDD",
+             ("OP", 1.0, 0.15), "ON", ("SAE", 0.42, 0.15), "VDD", ("SAE", 0.42, 0.15), "DN"]),
+      (5.9, ["RBL", ("PCHB", 0.84, 0.15), "VDD"])]),
+    # SR latch nfets
+    ("n", +1, "QI ON OP QB",
+     [(0.3, ["QI", ("ON", 0.84, 0.15), "", ("QB", 0.84, 0.15), "VSS", ("QI", 0.84, 0.15), "",
+             ("OP", 0.84, 0.15), "QB"])]),
+    # latch nfets, Q buffer nfets
+    ("n", -1, "DP,DN,QN ON,QI OP,Q",
+     [(0.3, ["DP", ("ON", 1.0, 0.15), "OP"]),
+      (1.6, ["ON", ("OP", 1.0, 0.15), "DN"]),
+      (3.3, ["QN", ("QI", 0.42, 0.15), "VSS", ("QN", 1.26, 0.15), "Q"])]),
+    # input pair ABBA between dummy gates, tail
+    ("n", +1, "DP SAE RBL T VREF DN",
+     [(1.0, ["DP", ("INP", 1.0, 0.5), "T", ("INN", 1.0, 0.5), "DN", ("INN", 1.0, 0.5), "T",
+             ("INP", 1.0, 0.5), "DP"], "dummies"),
+      (5.4, ["T", ("SAE", 1.0, 0.3), "VSS"])]),
 ]
 INPUTS = {"INP": "RBL", "INN": "VREF"}
 
@@ -101,100 +112,100 @@ class Drawing:
 
 def bitcell(layout, labels=False):
     cell = layout.create_cell("bitcell9t")
-    d = Drawing(layout, cell)
+    draw = Drawing(layout, cell)
 
     # taps and rails: ptap with VSS at the bottom edge, ntap with VDD over the nwell
-    d.tap_strip(0.0, 7.6, 0.0, PSDM)
-    d.tap_strip(0.38, 7.63, 3.04, NSDM)
-    d.box(NWELL, 0.0, 1.70, CELL_WIDTH, 3.365)
-    d.box(NSDM, -0.125, 0.27, 7.675, 1.385)
-    d.box(PSDM, 0.255, 2.08, 7.755, 2.77)
+    draw.tap_strip(0.0, 7.6, 0.0, PSDM)
+    draw.tap_strip(0.38, 7.63, 3.04, NSDM)
+    draw.box(NWELL, 0.0, 1.70, CELL_WIDTH, 3.365)
+    draw.box(NSDM, -0.125, 0.27, 7.675, 1.385)
+    draw.box(PSDM, 0.255, 2.08, 7.755, 2.77)
 
     # n row: WBL AX1 Q PD1 VSS PD2 QB AX2 WBLB, then VSS MR X TN RBL
-    d.box(DIFF, 0.0, 0.42, 2.22, 0.84)
-    d.box(DIFF, 0.52, 0.42, 1.70, 1.06)
-    d.box(DIFF, 2.49, 0.42, 6.86, 0.84)
-    d.box(DIFF, 6.86, 0.42, 7.55, 1.26)
+    draw.box(DIFF, 0.0, 0.42, 2.22, 0.84)
+    draw.box(DIFF, 0.52, 0.42, 1.70, 1.06)
+    draw.box(DIFF, 2.49, 0.42, 6.86, 0.84)
+    draw.box(DIFF, 6.86, 0.42, 7.55, 1.26)
     # p row: Q PU1 VDD PU2 QB, then X TP RBL
-    d.box(DIFF, 0.38, 2.205, 1.84, 2.625)
-    d.box(DIFF, 6.80, 2.205, 7.63, 2.625)
+    draw.box(DIFF, 0.38, 2.205, 1.84, 2.625)
+    draw.box(DIFF, 6.80, 2.205, 7.63, 2.625)
 
     # gates
-    d.box(POLY, 0.29, 0.29, 0.44, 1.28)        # AX1
-    d.box(POLY, 1.78, 0.29, 1.93, 1.28)        # AX2
-    d.box(POLY, 0.77, 0.29, 0.92, 2.075)       # PD1, QB line
-    d.box(POLY, 0.67, 2.075, 0.92, 2.755)      # PU1
-    d.box(POLY, 1.30, 0.29, 1.45, 2.075)       # PD2, Q line
-    d.box(POLY, 1.30, 2.075, 1.55, 2.755)      # PU2
-    d.box(POLY, 2.78, 0.29, 6.78, 0.97)        # MR
-    d.box(POLY, 1.45, 1.81, 3.00, 1.96)        # Q line to MR
-    d.box(POLY, 1.45, 1.81, 1.55, 2.075)
-    d.box(POLY, 2.85, 0.97, 3.00, 1.96)
-    d.box(POLY, 7.11, 0.29, 7.26, 1.54)        # TN
-    d.box(POLY, 6.42, 1.39, 7.26, 1.54)
-    d.box(POLY, 7.09, 1.90, 7.34, 2.755)       # TP
-    d.box(POLY, 5.935, 1.90, 7.34, 2.05)
+    draw.box(POLY, 0.29, 0.29, 0.44, 1.28)        # AX1
+    draw.box(POLY, 1.78, 0.29, 1.93, 1.28)        # AX2
+    draw.box(POLY, 0.77, 0.29, 0.92, 2.075)       # PD1, QB line
+    draw.box(POLY, 0.67, 2.075, 0.92, 2.755)      # PU1
+    draw.box(POLY, 1.30, 0.29, 1.45, 2.075)       # PD2, Q line
+    draw.box(POLY, 1.30, 2.075, 1.55, 2.755)      # PU2
+    draw.box(POLY, 2.78, 0.29, 6.78, 0.97)        # MR
+    draw.box(POLY, 1.45, 1.81, 3.00, 1.96)        # Q line to MR
+    draw.box(POLY, 1.45, 1.81, 1.55, 2.075)
+    draw.box(POLY, 2.85, 0.97, 3.00, 1.96)
+    draw.box(POLY, 7.11, 0.29, 7.26, 1.54)        # TN
+    draw.box(POLY, 6.42, 1.39, 7.26, 1.54)
+    draw.box(POLY, 7.09, 1.90, 7.34, 2.755)       # TP
+    draw.box(POLY, 5.935, 1.90, 7.34, 2.05)
 
     # gate contacts
-    d.box(POLY, 0.01, 0.95, 0.44, 1.28)        # WR on AX1
-    d.square(LICON, 0.145, 1.115, 0.17)
-    d.box(LI, -0.02, 1.03, 0.31, 1.20)
-    d.mcon(0.145, 1.115)
-    d.box(POLY, 1.78, 0.95, 2.21, 1.28)        # WR on AX2
-    d.square(LICON, 2.075, 1.115, 0.17)
-    d.box(LI, 1.91, 1.03, 2.24, 1.20)
-    d.mcon(2.075, 1.115)
-    d.poly_contact(0.955, 1.335)               # QB
-    d.poly_contact(1.265, 1.885)               # Q
-    d.poly_contact(6.555, 1.485)               # RD on TN
-    d.mcon(6.555, 1.485)
-    d.poly_contact(6.07, 1.885)                # RDB on TP
-    d.mcon(6.07, 1.885)
-    d.box(NPC, -0.04, 0.93, 0.33, 1.30)
-    d.box(NPC, 1.89, 0.93, 2.26, 1.30)
-    d.box(NPC, 0.77, 1.15, 1.45, 2.07)
-    d.box(NPC, 5.885, 1.30, 6.74, 2.07)
+    draw.box(POLY, 0.01, 0.95, 0.44, 1.28)        # WR on AX1
+    draw.square(LICON, 0.145, 1.115, 0.17)
+    draw.box(LI, -0.02, 1.03, 0.31, 1.20)
+    draw.mcon(0.145, 1.115)
+    draw.box(POLY, 1.78, 0.95, 2.21, 1.28)        # WR on AX2
+    draw.square(LICON, 2.075, 1.115, 0.17)
+    draw.box(LI, 1.91, 1.03, 2.24, 1.20)
+    draw.mcon(2.075, 1.115)
+    draw.poly_contact(0.955, 1.335)               # QB
+    draw.poly_contact(1.265, 1.885)               # Q
+    draw.poly_contact(6.555, 1.485)               # RD on TN
+    draw.mcon(6.555, 1.485)
+    draw.poly_contact(6.07, 1.885)                # RDB on TP
+    draw.mcon(6.07, 1.885)
+    draw.box(NPC, -0.04, 0.93, 0.33, 1.30)
+    draw.box(NPC, 1.89, 0.93, 2.26, 1.30)
+    draw.box(NPC, 0.77, 1.15, 1.45, 2.07)
+    draw.box(NPC, 5.885, 1.30, 6.74, 2.07)
 
     # diffusion contacts
     for x, y in ((0.145, 0.63), (0.58, 0.63), (1.11, 0.74), (1.64, 0.63), (2.075, 0.63),
                  (2.635, 0.63), (6.945, 0.63), (7.405, 0.605), (7.405, 1.075),
                  (0.525, 2.415), (1.11, 2.415), (1.695, 2.415), (6.945, 2.415), (7.485, 2.415)):
-        d.square(LICON, x, y, 0.17)
+        draw.square(LICON, x, y, 0.17)
 
     # local interconnect
-    d.box(LI, -0.02, 0.545, 0.31, 0.715)       # WBL
-    d.box(LI, 1.91, 0.545, 2.24, 0.715)        # WBLB
-    d.box(LI, 0.495, 0.465, 0.665, 2.05)       # Q
-    d.box(LI, 0.44, 1.80, 0.665, 2.58)
-    d.box(LI, 0.495, 1.80, 1.35, 1.97)
-    d.box(LI, 1.555, 0.465, 1.725, 2.58)      # QB
-    d.box(LI, 1.555, 1.40, 1.78, 2.58)
-    d.box(LI, 0.87, 1.25, 1.725, 1.42)
-    d.box(LI, 1.025, 0.0, 1.195, 0.905)        # VSS of PD1, PD2
-    d.box(LI, 2.55, 0.0, 2.72, 0.795)          # VSS of MR
-    d.box(LI, 1.025, 2.25, 1.195, 3.04)        # VDD of PU1, PU2
-    d.box(LI, 6.86, 0.465, 7.03, 2.58)         # X
-    d.box(LI, 7.32, 0.44, 7.49, 1.24)          # RBL
-    d.box(LI, 7.32, 1.0, 7.57, 2.58)
+    draw.box(LI, -0.02, 0.545, 0.31, 0.715)       # WBL
+    draw.box(LI, 1.91, 0.545, 2.24, 0.715)        # WBLB
+    draw.box(LI, 0.495, 0.465, 0.665, 2.05)       # Q
+    draw.box(LI, 0.44, 1.80, 0.665, 2.58)
+    draw.box(LI, 0.495, 1.80, 1.35, 1.97)
+    draw.box(LI, 1.555, 0.465, 1.725, 2.58)      # QB
+    draw.box(LI, 1.555, 1.40, 1.78, 2.58)
+    draw.box(LI, 0.87, 1.25, 1.725, 1.42)
+    draw.box(LI, 1.025, 0.0, 1.195, 0.905)        # VSS of PD1, PD2
+    draw.box(LI, 2.55, 0.0, 2.72, 0.795)          # VSS of MR
+    draw.box(LI, 1.025, 2.25, 1.195, 3.04)        # VDD of PU1, PU2
+    draw.box(LI, 6.86, 0.465, 7.03, 2.58)         # X
+    draw.box(LI, 7.32, 0.44, 7.49, 1.24)          # RBL
+    draw.box(LI, 7.32, 1.0, 7.57, 2.58)
 
     # met1 word lines and bit line contacts
-    d.box(MET1, 0.0, 1.0, CELL_WIDTH, 1.23)    # WR
-    d.box(MET1, 0.0, 1.37, CELL_WIDTH, 1.60)   # RD
-    d.box(MET1, 0.0, 1.74, CELL_WIDTH, 1.97)   # RDB
+    draw.box(MET1, 0.0, 1.0, CELL_WIDTH, 1.23)    # WR
+    draw.box(MET1, 0.0, 1.37, CELL_WIDTH, 1.60)   # RD
+    draw.box(MET1, 0.0, 1.74, CELL_WIDTH, 1.97)   # RDB
     for lane, y in (("WBL", 0.63), ("WBLB", 0.63), ("RBL", 0.605)):
-        d.mcon(LANE[lane], y)
-        d.via1(LANE[lane], y)
-    d.via1(LANE["VSS"], 0.0)
-    d.via1(LANE["VDD"], 3.04)
+        draw.mcon(LANE[lane], y)
+        draw.via1(LANE[lane], y)
+    draw.via1(LANE["VSS"], 0.0)
+    draw.via1(LANE["VDD"], 3.04)
 
     # met2 bit lines and supplies
     for lane in ("WBL", "WBLB", "RBL", "VSS", "VDD"):
-        d.box(MET2, LANE[lane] - 0.13, 0.0, LANE[lane] + 0.13, CELL_HEIGHT)
+        draw.box(MET2, LANE[lane] - 0.13, 0.0, LANE[lane] + 0.13, CELL_HEIGHT)
     if labels:
         for name, x, y in (("WR", 7.6, 1.115), ("RD", 7.6, 1.485), ("RDB", 7.6, 1.855)):
-            d.label(MET1, name, x, y)
+            draw.label(MET1, name, x, y)
         for name in ("WBL", "WBLB", "RBL", "VSS", "VDD"):
-            d.label(MET2, name, LANE[name], 2.0)
+            draw.label(MET2, name, LANE[name], 2.0)
     return cell
 
 
@@ -204,7 +215,7 @@ def reach(node, length):
     return max(0.14, 0.34 - length / 2)
 
 
-def strip(d, x, rail, side, height, sequence, dummies=False):
+def strip(draw, x, rail, side, height, sequence, dummies=False):
     """Draw one diffusion strip; return its signal terminals as (net, x, y)."""
     pad = rail + side * (height + 0.35)
     terminals = []
@@ -219,24 +230,24 @@ def strip(d, x, rail, side, height, sequence, dummies=False):
 
     # diffusion
     for k, (net, width, length, left) in enumerate(gates):
-        d.box(DIFF, centres[k], rail, centres[k + 1], rail + side * width)
+        draw.box(DIFF, centres[k], rail, centres[k + 1], rail + side * width)
     for k, node in enumerate(sequence[::2]):
         if node == "":
             continue
         near = [g[1] for g in gates[max(k - 1, 0):k + 1]]
         tall = max(near)
-        d.box(DIFF, centres[k] - 0.145, rail, centres[k] + 0.145, rail + side * tall)
+        draw.box(DIFF, centres[k] - 0.145, rail, centres[k] + 0.145, rail + side * tall)
 
         # contacts, to the rail or to the tracks
         count = max(1, int((tall - 0.25) / 0.34 + 1e-6) + 1)
         first = tall / 2 - (count - 1) * 0.17
         for j in range(count):
-            d.square(LICON, centres[k], rail + side * (first + 0.34 * j), 0.17)
+            draw.square(LICON, centres[k], rail + side * (first + 0.34 * j), 0.17)
         low, high = first - 0.165, first + 0.34 * (count - 1) + 0.165
         if node in SUPPLY:
-            d.box(LI, centres[k] - 0.085, rail - side * 0.42, centres[k] + 0.085, rail + side * high)
+            draw.box(LI, centres[k] - 0.085, rail - side * 0.42, centres[k] + 0.085, rail + side * high)
         else:
-            d.box(LI, centres[k] - 0.085, rail + side * low, centres[k] + 0.085, rail + side * high)
+            draw.box(LI, centres[k] - 0.085, rail + side * low, centres[k] + 0.085, rail + side * high)
             terminals.append((node, centres[k], rail + side * low))
 
     # gates, with the two gates of one net around a supply node joined
@@ -244,29 +255,29 @@ def strip(d, x, rail, side, height, sequence, dummies=False):
     for k, (net, width, length, left) in enumerate(gates):
         half = max(0.135, length / 2)
         middle = left + length / 2
-        d.box(POLY, left, rail - side * 0.13, left + length, pad)
+        draw.box(POLY, left, rail - side * 0.13, left + length, pad)
         node = sequence[2 * k + 2]
         if k + 1 < len(gates) and node in SUPPLY and gates[k + 1][0] == net:
             other = gates[k + 1][3] + gates[k + 1][2] / 2
-            d.box(POLY, middle - half, pad - 0.165, other + half, pad + 0.165)
-            d.poly_contact(centres[k + 1], pad)
+            draw.box(POLY, middle - half, pad - 0.165, other + half, pad + 0.165)
+            draw.poly_contact(centres[k + 1], pad)
             terminals.append((INPUTS.get(net, net), centres[k + 1], pad))
             joined.add(k + 1)
         elif k not in joined:
-            d.box(POLY, middle - half, pad - 0.165, middle + half, pad + 0.165)
-            d.poly_contact(middle, pad)
+            draw.box(POLY, middle - half, pad - 0.165, middle + half, pad + 0.165)
+            draw.poly_contact(middle, pad)
             terminals.append((INPUTS.get(net, net), middle, pad))
-    d.box(NPC, x, pad - 0.19, centres[-1] + 0.145, pad + 0.19)
+    draw.box(NPC, x, pad - 0.19, centres[-1] + 0.145, pad + 0.19)
 
     # dummy poly at the pair's pitch, off the diffusion
     if dummies:
         length = gates[0][2]
         for edge in (x - 0.14 - length, centres[-1] + 0.285):
-            d.box(POLY, edge, rail - side * 0.13, edge + length, rail + side * (height + 0.13))
-    return terminals, centres[-1] + 0.145
+            draw.box(POLY, edge, rail - side * 0.13, edge + length, rail + side * (height + 0.13))
+    return terminals
 
 
-def tracks(d, terminals, plan, first, side, vias):
+def tracks(draw, terminals, plan, first, side, vias):
     """Take each net's terminals to its lane on the met1 track that the plan gives it."""
     ends = {}
     for index, group in enumerate(plan.split()):
@@ -276,20 +287,20 @@ def tracks(d, terminals, plan, first, side, vias):
             left, right = min(xs) - 0.16, max(xs) + 0.16
             assert all(right + 0.14 <= a or b + 0.14 <= left for a, b in ends.get(index, [])), net
             ends.setdefault(index, []).append((left, right))
-            d.box(MET1, left, track - 0.13, right, track + 0.13)
-            d.via1(LANE[net], track)
+            draw.box(MET1, left, track - 0.13, right, track + 0.13)
+            draw.via1(LANE[net], track)
             vias.setdefault(net, []).append(track)
             for name, x, y in terminals:
                 if name == net:
-                    d.box(LI, x - 0.085, y, x + 0.085, track + side * 0.085)
-                    d.square(MCON, x, track, 0.17)
+                    draw.box(LI, x - 0.085, y, x + 0.085, track + side * 0.085)
+                    draw.square(MCON, x, track, 0.17)
     assert {name for name, x, y in terminals} <= set(plan.replace(",", " ").split())
     return first + side * TRACK_PITCH * (len(plan.split()) - 1)
 
 
 def periphery(layout):
     cell = layout.create_cell("sa_precharge")
-    d = Drawing(layout, cell)
+    draw = Drawing(layout, cell)
     top = -0.45
     vias = {"VDD": [], "VSS": []}
     for kind, side, plan, islands in ROWS_SA:
@@ -299,25 +310,23 @@ def periphery(layout):
             rail = top - span - TRACK_PITCH * (len(plan.split()) - 1)
             tap = rail - 0.42
             tap_kind = PSDM if kind == "n" else NSDM
-            d.tap_strip(0.2, 7.7, tap, tap_kind)
+            draw.tap_strip(0.2, 7.7, tap, tap_kind)
             vias["VSS" if kind == "n" else "VDD"].append(tap)
         else:
             rail = top - 0.42
         implant = NSDM if kind == "n" else PSDM
-        d.box(implant, 0.0, rail - side * 0.15, CELL_WIDTH, rail + side * (height + 0.125))
+        draw.box(implant, 0.0, rail - side * 0.15, CELL_WIDTH, rail + side * (height + 0.125))
         if kind == "p":
-            d.box(NWELL, 0.0, rail - side * 0.6, CELL_WIDTH, rail + side * (height + 0.18))
+            draw.box(NWELL, 0.0, rail - side * 0.6, CELL_WIDTH, rail + side * (height + 0.18))
         terminals = []
         for island in islands:
-            found, end = strip(d, island[0], rail, side, height, island[1], len(island) > 2)
-            terminals += found
-        last = tracks(d, terminals, plan, rail + side * span, side, vias)
+            terminals += strip(draw, island[0], rail, side, height, island[1], "dummies" in island)
+        last = tracks(draw, terminals, plan, rail + side * span, side, vias)
         if side > 0:
             top = tap
         else:
             top = last - TRACK_PITCH
-    bottom = top - 0.3
-    return cell, bottom, vias
+    return cell, vias
 
 
 def main(path):
@@ -327,28 +336,28 @@ def main(path):
     cell = bitcell(layout)
     for row in range(ROWS):
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, nm(row * CELL_HEIGHT))))
-    sense, bottom, vias = periphery(layout)
+    sense, vias = periphery(layout)
     top.insert(db.CellInstArray(sense.cell_index(), db.Trans(0, 0)))
-    d = Drawing(layout, top)
+    draw = Drawing(layout, top)
 
     # lanes through the periphery: supplies and RBL up to the array, the rest between their vias
     for net, ys in vias.items():
         high = 0.0 if net in ("VSS", "VDD", "RBL") else max(ys) + 0.16
-        d.box(MET2, LANE[net] - 0.13, min(ys) - 0.16, LANE[net] + 0.13, high)
+        draw.box(MET2, LANE[net] - 0.13, min(ys) - 0.16, LANE[net] + 0.13, high)
         if net in SUPPLY:
             for y in ys:
-                d.via1(LANE[net], y)
+                draw.via1(LANE[net], y)
 
     # ports
     for row in range(ROWS):
         y = row * CELL_HEIGHT
-        d.label(MET1, f"WR{row}", 7.6, y + 1.115)
-        d.label(MET1, f"RD{row}", 7.6, y + 1.485)
-        d.label(MET1, f"RDB{row}", 7.6, y + 1.855)
+        draw.label(MET1, f"WR{row}", 7.6, y + 1.115)
+        draw.label(MET1, f"RD{row}", 7.6, y + 1.485)
+        draw.label(MET1, f"RDB{row}", 7.6, y + 1.855)
     for net in ("WBL", "WBLB"):
-        d.label(MET2, net, LANE[net], ROWS * CELL_HEIGHT - 0.3)
+        draw.label(MET2, net, LANE[net], ROWS * CELL_HEIGHT - 0.3)
     for net in ("VSS", "VDD", "PCHB", "SAE", "VREF", "Q"):
-        d.label(MET2, net, LANE[net], min(vias[net]))
+        draw.label(MET2, net, LANE[net], min(vias[net]))
     layout.write(path)
     return 0
 
