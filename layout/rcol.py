@@ -52,7 +52,7 @@ ROWS_SA = [
       (1.6, ["ON", ("OP", 1.0, 0.15), "DN"]),
       (3.3, ["QN", ("QI", 0.42, 0.15), "VSS", ("QN", 1.26, 0.15), "Q"])]),
     # input pair ABBA between dummy gates, tail
-    ("n", +1, "DP SAE RBL T VREF DN",
+    ("n", +1, "SAE T DP RBL VREF DN",
      [(1.0, ["DP", ("INP", 1.0, 0.5), "T", ("INN", 1.0, 0.5), "DN", ("INN", 1.0, 0.5), "T",
              ("INP", 1.0, 0.5), "DP"], "dummies"),
       (5.4, ["T", ("SAE", 1.0, 0.3), "VSS"])]),
