@@ -1,5 +1,5 @@
 colbench -- one read column writes and reads a 1 and a 0 in its far and near rows
-.param vref_level = {0.92 * vdd}
+.param vref_level = {0.9 * vdd}
 
 * column
 Vdd vdd 0 {vdd}
@@ -43,7 +43,8 @@ XPCN pchb pchb_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XSEP sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; into the 1 um tail gate
 XSEN sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
 
-* reference: one column's share of the ladder tap and its decoupling, tau ~1.75 ns as the ladder's
+* reference: one column's share of the ladder tap and its decoupling, tau ~1.75 ns as the ladder's;
+* its level is trimmed to the midpoint of the column's own 1 and 0 levels at SAE, as cal does
 Vref vref_tap 0 {vref_level}
 XRREF vref_tap vref vss sky130_fd_pr__res_high_po_0p35 l=40 ; ~43 kohm, 16 x the tap's ~2.7 kohm
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 ; ~40 fF, C(VREF) / 16
@@ -65,10 +66,21 @@ Vrd0 rd0_n 0 pwl(0 {vdd} 40.6n {vdd} 40.7n 0 43n 0 43.1n {vdd} 80.6n {vdd} 80.7n
 Vwbl wbl_n 0 pwl(0 {vdd} 10.2n {vdd} 10.3n 0 13.3n 0 13.4n {vdd} 60.2n {vdd} 60.3n 0 63.3n 0 63.4n {vdd})
 Vwblb wblb_n 0 pwl(0 {vdd} 20.2n {vdd} 20.3n 0 23.3n 0 23.4n {vdd} 50.2n {vdd} 50.3n 0 53.3n 0 53.4n {vdd})
 
-* measurement: Q 0.5 ns before CLK falls against the bit written, RBL and VREF at SAE
+* trim: a first run finds RBL at SAE in the two reads of each bit
 .control
-tran 10p 90n
 let vh = @vdd[dc] / 2
+tran 10p 90n
+meas tran one_far find v(xcol.rbl) when v(sae)=vh rise=1
+meas tran zero_near find v(xcol.rbl) when v(sae)=vh rise=2
+meas tran zero_far find v(xcol.rbl) when v(sae)=vh rise=3
+meas tran one_near find v(xcol.rbl) when v(sae)=vh rise=4
+let trimmed = (one_far + one_near + zero_near + zero_far) / 4
+alterparam vref_level = $&trimmed
+reset
+
+* measurement: Q 0.5 ns before CLK falls against the bit written, RBL and VREF at SAE
+tran 10p 90n
+meas tran settled find v(vref) at=30n
 meas tran q1 find v(q) at=34.5n
 meas tran q2 find v(q) at=44.5n
 meas tran q3 find v(q) at=74.5n
@@ -96,7 +108,9 @@ let sense_ns = 1e9 * d2
 if d4 gt d2
   let sense_ns = 1e9 * d4
 end
+let vref_fraction = settled / @vdd[dc]
 print errors
+print vref_fraction
 print margin_one_mv
 print margin_zero_mv
 print sense_ns
