@@ -149,3 +149,16 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: VREF is one column's share of the ladder tap and its decoupling, 43 kohm and 40 fF
   (tau about 1.75 ns, as the ladder's). The next runs of colbench on the extracted column read all
   four bits right at every corner (errors = 0), with a 0-side margin of 74 mV at fs and ss.
+
+## Column bench with mismatch read a 0 as a 1: the reference sat above the midpoint
+- Symptom: the first run of the row column_errors_mismatch (`signoff run signoff/rcol.toml`,
+  extracted column, 8 samples at ss and at fs) gave errors = 1 in sample 5 at both corners. The
+  read of 0 in row 0 set Q to 1 with RBL 68 mV above VREF at SAE.
+- Cause: the bench held VREF at 0.92 VDD. At ss the column's 1 level at SAE was 1.368 V and its
+  0 level 1.577 V, so VREF sat 18 mV above their midpoint and left the 0 side 68 mV against
+  130 mV on the 1 side. Sample 5's sense amplifier needs more than 68 mV on that side: the same
+  sample read all four bits right with VREF at 0.91 VDD.
+- Fix: the bench trims VREF as cal trims the macro's. A first run finds RBL at SAE in the four
+  reads, and VREF is set to their midpoint. Sample 5 at ss then read all four bits right
+  (plain ngspice on signoff's deck for that sample), with 112 mV on the 1 side and 100 mV on
+  the 0 side.
