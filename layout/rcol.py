@@ -99,7 +99,7 @@ class Drawing:
 
     def tap_strip(self, x1, x2, y, implant):
         self.box(TAP, x1, y - 0.145, x2, y + 0.145)
-        self.box(implant, x1 - 0.125, y - 0.27, x2 + 0.125, y + 0.27)
+        self.box(implant, -0.125, y - 0.27, CELL_WIDTH - 0.125, y + 0.27)
         self.box(LI, x1 + 0.1, y - 0.165, x2 - 0.1, y + 0.165)
         self.box(MET1, x1, y - 0.17, x2, y + 0.17)
         count = int((x2 - x1 - 0.41) / 0.34) + 1
@@ -118,7 +118,7 @@ def bitcell(layout, labels=False):
     draw.tap_strip(0.0, 7.6, 0.0, PSDM)
     draw.tap_strip(0.38, 7.63, 3.04, NSDM)
     draw.box(NWELL, 0.0, 1.70, CELL_WIDTH, 3.365)
-    draw.box(NSDM, -0.125, 0.27, 7.675, 1.385)
+    draw.box(NSDM, -0.125, 0.27, CELL_WIDTH - 0.125, 1.385)
     draw.box(PSDM, 0.255, 2.08, 7.755, 2.77)
 
     # n row: WBL AX1 Q PD1 VSS PD2 QB AX2 WBLB, then VSS MR X TN RBL
@@ -310,7 +310,7 @@ def periphery(layout):
             rail = top - span - TRACK_PITCH * (len(plan.split()) - 1)
             tap = rail - 0.42
             tap_kind = PSDM if kind == "n" else NSDM
-            draw.tap_strip(0.2, 7.7, tap, tap_kind)
+            draw.tap_strip(0.2, 7.6, tap, tap_kind)
             vias["VSS" if kind == "n" else "VDD"].append(tap)
         else:
             rail = top - 0.42
