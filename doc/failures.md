@@ -162,3 +162,13 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   reads, and VREF is set to their midpoint. Sample 5 at ss then read all four bits right
   (plain ngspice on signoff's deck for that sample), with 112 mV on the 1 side and 100 mV on
   the 0 side.
+
+## Column layout: abutted columns broke the implant spacing
+- Symptom: two drawn columns placed side by side at the 7.9 um pitch (a two-instance GDS run
+  through the KLayout deck and Magic, the way `signoff run --only drc` runs a cell) gave 17
+  nsdm.1 and 18 psdm.1 errors at the shared edge.
+- Cause: the cell's n-row NSDM and its tap implants stopped 0.1 to 0.15 um short of the next
+  column's, under the 0.38 um spacing that the rules ask between separate implant shapes.
+- Fix: every implant that spans the column runs from -0.125 um to 0.125 um short of the pitch, so
+  neighbours' implants meet and merge. The same two-column run then passed drc, and rcol alone
+  still passed drc and lvs.
