@@ -54,16 +54,17 @@ XCQ q vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 ; ~20 fF pin load
 XQP qo q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; next stage
 XQN qo q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; next stage
 
-* stimulus: row 15 <- 1, row 0 <- 0, read both, row 15 <- 0, row 0 <- 1, read both
+* stimulus: row 15 <- 1, row 0 <- 0, read both, then row 15 <- 0 and row 0 <- 1, each read in
+* the next cycle, when the read stack's middle node still holds the charge of the flip
 * driver inputs, active low, cycles of 10 ns from 10 ns, 100 ps edges
 Vpc pchb_n 0 pulse({vdd} 0 10.2n 0.1n 0.1n 4.7n 10n)
 Vse sae_n 0 pwl(0 {vdd} 31.6n {vdd} 31.7n 0 35n 0 35.1n {vdd} 41.6n {vdd} 41.7n 0 45n 0 45.1n {vdd}
-+ 71.6n {vdd} 71.7n 0 75n 0 75.1n {vdd} 81.6n {vdd} 81.7n 0 85n 0 85.1n {vdd})
++ 61.6n {vdd} 61.7n 0 65n 0 65.1n {vdd} 81.6n {vdd} 81.7n 0 85n 0 85.1n {vdd})
 Vwr15 wr15_n 0 pwl(0 {vdd} 10.5n {vdd} 10.6n 0 13n 0 13.1n {vdd} 50.5n {vdd} 50.6n 0 53n 0 53.1n {vdd})
-Vwr0 wr0_n 0 pwl(0 {vdd} 20.5n {vdd} 20.6n 0 23n 0 23.1n {vdd} 60.5n {vdd} 60.6n 0 63n 0 63.1n {vdd})
-Vrd15 rd15_n 0 pwl(0 {vdd} 30.6n {vdd} 30.7n 0 33n 0 33.1n {vdd} 70.6n {vdd} 70.7n 0 73n 0 73.1n {vdd})
+Vwr0 wr0_n 0 pwl(0 {vdd} 20.5n {vdd} 20.6n 0 23n 0 23.1n {vdd} 70.5n {vdd} 70.6n 0 73n 0 73.1n {vdd})
+Vrd15 rd15_n 0 pwl(0 {vdd} 30.6n {vdd} 30.7n 0 33n 0 33.1n {vdd} 60.6n {vdd} 60.7n 0 63n 0 63.1n {vdd})
 Vrd0 rd0_n 0 pwl(0 {vdd} 40.6n {vdd} 40.7n 0 43n 0 43.1n {vdd} 80.6n {vdd} 80.7n 0 83n 0 83.1n {vdd})
-Vwbl wbl_n 0 pwl(0 {vdd} 10.2n {vdd} 10.3n 0 13.3n 0 13.4n {vdd} 60.2n {vdd} 60.3n 0 63.3n 0 63.4n {vdd})
+Vwbl wbl_n 0 pwl(0 {vdd} 10.2n {vdd} 10.3n 0 13.3n 0 13.4n {vdd} 70.2n {vdd} 70.3n 0 73.3n 0 73.4n {vdd})
 Vwblb wblb_n 0 pwl(0 {vdd} 20.2n {vdd} 20.3n 0 23.3n 0 23.4n {vdd} 50.2n {vdd} 50.3n 0 53.3n 0 53.4n {vdd})
 
 * trim: a first run finds RBL at SAE in the two reads of each bit
@@ -83,7 +84,7 @@ tran 10p 90n
 meas tran settled find v(vref) at=30n
 meas tran q1 find v(q) at=34.5n
 meas tran q2 find v(q) at=44.5n
-meas tran q3 find v(q) at=74.5n
+meas tran q3 find v(q) at=64.5n
 meas tran q4 find v(q) at=84.5n
 let errors = (q1 lt vh) + (q2 gt vh) + (q3 gt vh) + (q4 lt vh)
 meas tran r1 find v(xcol.rbl) when v(sae)=vh rise=1
