@@ -15,9 +15,9 @@ def main(gds, png):
     box = view.active_cellview().cell.dbbox()
 
     # sense amplifier, precharge and the two nearest cells
-    view.zoom_box(db.DBox(box.left - 0.3, box.bottom - 0.3, box.right + 0.3, 7.6))
+    view.zoom_box(db.DBox(box.left - 0.3, box.bottom - 0.3, box.right + 0.3, 6.4))
     height = 1400
-    width = int(height * (box.width() + 0.6) / (7.9 - box.bottom))
+    width = int(height * (box.width() + 0.6) / (6.7 - box.bottom))
     view.save_image(png, width, height)
     return 0
 

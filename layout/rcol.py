@@ -19,7 +19,7 @@ LABEL = {MET1: (68, 5), MET2: (69, 5)}
 
 ROWS = 16
 CELL_WIDTH = 7.9
-CELL_HEIGHT = 3.64
+CELL_HEIGHT = 3.04          # row pitch: odd rows are mirrored about the shared ntap
 
 # met2 lanes: the array's five, then one for each net of the precharge and sense amplifier;
 # VREF between the supplies, RBL with an empty lane beside it, OP and ON on both sides of SAE
@@ -329,13 +329,20 @@ def periphery(layout):
     return cell, vias
 
 
+def placement(row):
+    base = nm((row - row % 2) * CELL_HEIGHT)
+    if row % 2:
+        return db.Trans(db.Trans.M0, 0, base + nm(2 * CELL_HEIGHT))
+    return db.Trans(0, base)
+
+
 def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("rcol")
     cell = bitcell(layout)
     for row in range(ROWS):
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, nm(row * CELL_HEIGHT))))
+        top.insert(db.CellInstArray(cell.cell_index(), placement(row)))
     sense, vias = periphery(layout)
     top.insert(db.CellInstArray(sense.cell_index(), db.Trans(0, 0)))
     draw = Drawing(layout, top)
@@ -350,10 +357,9 @@ def main(path):
 
     # ports
     for row in range(ROWS):
-        y = row * CELL_HEIGHT
-        draw.label(MET1, f"WR{row}", 7.6, y + 1.115)
-        draw.label(MET1, f"RD{row}", 7.6, y + 1.485)
-        draw.label(MET1, f"RDB{row}", 7.6, y + 1.855)
+        for name, y in (("WR", 1.115), ("RD", 1.485), ("RDB", 1.855)):
+            point = placement(row) * db.Point(nm(7.6), nm(y))
+            draw.label(MET1, f"{name}{row}", 7.6, point.y / 1000)
     for net in ("WBL", "WBLB"):
         draw.label(MET2, net, LANE[net], ROWS * CELL_HEIGHT - 0.3)
     for net in ("VSS", "VDD", "PCHB", "SAE", "VREF", "Q"):
