@@ -4,16 +4,20 @@
 #   make sim BENCH=macro CORNER=tt   one bench at one corner (signoff sim)
 #   make signoff               signoff run on every configuration in signoff/
 #   make gen                   retype the generated netlists and stimulus
+#   make crossings             outside CI: the short benches and the macro at the four crossings
+#   make macro-mismatch        outside CI: the macro at ss and fs, 3 fixed-seed mismatch samples each
+#   make trim-drift            outside CI: one die trimmed cold at 1.62 V and read hot at 1.98 V, and back
 CONFIG ?= signoff/sram256.toml
 BENCH ?= macro
 # Cores for signoff run: each macro point holds ~3.6 GB in ngspice (the kit's models cost ~0.75 MB a
 # device instance, ~4,600 devices), so 8 at once would exceed this 23 GB machine; 5 fit.
 SIGNOFF_JOBS ?= 5
+SWEEP_JOBS ?= 5
 CORNER ?= tt
 PYTHON ?= python3
 IVERILOG ?= iverilog
 
-.PHONY: all build gen test sim signoff clean
+.PHONY: all build gen test sim signoff crossings macro-mismatch trim-drift clean
 all: build
 
 build: build/sram256_cal.vvp
@@ -43,6 +47,17 @@ sim: build
 signoff: build
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
+
+crossings: build
+	signoff run -j $(SWEEP_JOBS) signoff/sweeps/crossings.toml
+
+macro-mismatch: build
+	signoff run -j $(SWEEP_JOBS) signoff/sweeps/macro_mismatch.toml
+
+trim-drift: build
+	@rc=0; signoff sim -j 2 --out build/trim_drift signoff/sweeps/trim_drift.toml macro || rc=1; \
+	  $(PYTHON) scripts/trim_drift.py build/trim_drift/spec/macro/tt_cold_low 1.62 \
+	    build/trim_drift/spec/macro/tt_hot_high 1.98 || rc=1; exit $$rc
 
 clean:
 	rm -rf build
