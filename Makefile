@@ -52,20 +52,20 @@ test: build build/cal_tb.vvp
 	vvp -n build/cal_tb.vvp | tee build/cal_tb.log
 	grep -q '^failures = 0$$' build/cal_tb.log
 
-sim: build
+sim: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: build layout
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
-crossings: build
+crossings: build layout
 	signoff run -j $(SWEEP_JOBS) signoff/sweeps/crossings.toml
 
-macro-mismatch: build
+macro-mismatch: build layout
 	signoff run -j $(SWEEP_JOBS) signoff/sweeps/macro_mismatch.toml
 
-trim-drift: build
+trim-drift: build layout
 	@rc=0; signoff sim -j 2 --out build/trim_drift signoff/sweeps/trim_drift.toml macro || rc=1; \
 	  $(PYTHON) scripts/trim_drift.py build/trim_drift/spec/macro/tt_cold_low 1.62 \
 	    build/trim_drift/spec/macro/tt_hot_high 1.98 || rc=1; exit $$rc

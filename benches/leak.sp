@@ -2,7 +2,6 @@ sram256 standby leakage: the array and the whole macro
 * The current is taken from a 20 us transient, once the read stacks' middle nodes have settled
 * (after a write of 0 the read nfet's channel charge leaves that node below ground for microseconds).
 * Two late windows must agree: window_change_pct is the largest change between them.
-.include $ROOT/circuits/rcol.spice
 .include $ROOT/circuits/repcol.spice
 .include $ROOT/circuits/ctrl.spice
 .include $ROOT/circuits/sram256.spice

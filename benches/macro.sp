@@ -15,7 +15,6 @@ sram256 macro bench: power-up, self-trim, checkerboard and inverse on every row 
 *   within 4 mV, in 0.6 of the time.
 * Measurement: benches/macro_post.py on the waveforms written to macro.dat (only these are saved).
 .include $ROOT/benches/macro_stim.inc
-.include $ROOT/circuits/rcol.spice
 .include $ROOT/circuits/repcol.spice
 .include $ROOT/circuits/ctrl.spice
 .include $ROOT/circuits/sram256.spice
