@@ -172,3 +172,21 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: every implant that spans the column runs from -0.125 um to 0.125 um short of the pitch, so
   neighbours' implants meet and merge. The same two-column run then passed drc, and rcol alone
   still passed drc and lvs.
+
+## Macro run time: solver settings tried, none kept (CI time, attempts 1 to 3)
+- Symptom: one macro point took 22.7 min at tt in the landing's CI run (5 points at once) and
+  36.5 min in a `signoff sim` run at tt beside seven other ngspice runs, against 10 min a point.
+- Cause: about 4,200 kit transistors, each evaluated at every Newton iteration; a 250 ns stretch
+  of the run (power-up and calibration) took 7,861 time points and 30,264 iterations, with 71 % of
+  the time in device evaluation. The step is set by truncation-error control at the edges that
+  every cycle has (CLK, inputs at the setup and hold edges, pulses), not by the 100 ps cap.
+- Tried, on that 250 ns stretch at tt (schematic) and, for the last two, the whole run:
+  1. a 1 ns cap on the step: 6 % faster, no other change;
+  2. abstol 1e-10 with vntol 1e-4: 7 % fewer iterations; rshunt 1e12: none; Gear integration:
+     slower; a tighter chgtol (1e-15): twice the time points;
+  3. looser truncation control: chgtol 1e-13 cut the iterations 43 % (whole run 16 min beside
+     other runs), and reltol 2e-3 with chgtol 3e-14 cut them 32 %, but against the default
+     settings the whole run moved dv_far by up to 12 mV, VREF by up to 7 mV and ref_error from
+     0.5 to 3.4 mV, the size of the trim's own quarter-LSB bound.
+- Fix: none kept. The default tolerances stay, because the bench must resolve a few mV on RBL
+  and VREF; the macro's time is recorded in README as measured, and the row stays open.
