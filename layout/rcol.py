@@ -22,40 +22,67 @@ CELL_WIDTH = 7.9
 CELL_HEIGHT = 3.04          # row pitch: odd rows are mirrored about the shared ntap
 
 # met2 lanes: the array's five, then one for each net of the precharge and sense amplifier;
-# VREF between the supplies, RBL with an empty lane beside it, OP and ON on both sides of SAE
+# the core's five symmetric about the input pair's axis, VREF between the supplies, RBL with an
+# empty lane beside it; nets of the upper rows share an x with nets of the lower rows
+AXIS = 2.5
 LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
-        "DP": 0.145, "ON": 0.945, "SAE": 1.345, "OP": 1.745, "DN": 2.545, "T": 3.33,
-        "VREF": 4.13, "PCHB": 4.93, "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53}
+        "DP": AXIS - 0.8, "ON": AXIS - 0.4, "SAE": AXIS, "OP": AXIS + 0.4, "DN": AXIS + 0.8,
+        "T": 1.3, "VREF": 4.13, "PCHB": 4.93, "SS": 0.145, "RR": 0.545,
+        "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53, "SAEB": 5.73, "SAED": 6.13}
 SUPPLY = ("VDD", "VSS")
+
+# sense amplifier and precharge devices as in circuits/sa.spice: total width, length, fingers
+SIZE = {
+    "E1P": (0.84, 0.15, 1), "E1N": (1.0, 0.15, 1), "E2P": (4.0, 0.15, 4), "E2N": (0.84, 0.15, 1),
+    "K1": (1.2, 0.5, 2), "K2": (1.2, 0.5, 2),
+    "M0": (1.0, 0.4, 1), "M1": (6.0, 0.5, 4), "M2": (6.0, 0.5, 4),
+    "M3": (3.0, 0.25, 2), "M4": (3.0, 0.25, 2), "M5": (1.0, 0.15, 1), "M6": (1.0, 0.15, 1),
+    "S1": (0.42, 0.15, 1), "S2": (0.42, 0.15, 1), "S3": (0.42, 0.15, 1), "S4": (0.42, 0.15, 1),
+    "I1P": (0.42, 0.2, 1), "I2P": (0.42, 0.2, 1), "I1N": (0.84, 0.15, 1), "I2N": (0.84, 0.15, 1),
+    "L1P": (0.84, 0.2, 1), "L2P": (0.84, 0.2, 1), "L3P": (0.84, 0.2, 1), "L4P": (0.84, 0.2, 1),
+    "L1N": (0.42, 0.15, 1), "L2N": (0.42, 0.15, 1), "L3N": (0.42, 0.15, 1), "L4N": (0.42, 0.15, 1),
+    "B1P": (0.84, 0.2, 1), "B1N": (0.42, 0.15, 1), "B2P": (2.52, 0.2, 2), "B2N": (1.26, 0.15, 2),
+    "PC": (0.84, 0.15, 1),
+}
 
 # sense amplifier and precharge rows, top to bottom: kind, side (+1 puts the tracks above the
 # devices), the met1 tracks from the devices out (one a net, nets joined by commas share one),
-# and the diffusion strips as (x, nodes and gates (net, w, l) in turn)
+# and the diffusion strips as (x, nodes and gates (net, device) in turn)
 ROWS_SA = [
-    # Q buffer and SR latch pfets
-    ("p", +1, "QN QI OP ON,QB Q",
-     [(0.3, ["QN", ("QI", 0.84, 0.2), "VDD", ("QN", 1.26, 0.2), "Q", ("QN", 1.26, 0.2), "VDD",
-             ("ON", 0.42, 0.2), "QI", ("QB", 0.42, 0.2), "VDD", ("QI", 0.42, 0.2), "QB",
-             ("OP", 0.42, 0.2), "VDD"])]),
-    # reset and latch pfets, precharge
-    ("p", -1, "DP,ON,PCHB OP,RBL SAE DN",
-     [(0.3, ["DP", ("SAE", 0.42, 0.15), "VDD", ("SAE", 0.42, 0.15), "OP", ("ON", 1.0, 0.15), "VDD",
-             ("OP", 1.0, 0.15), "ON", ("SAE", 0.42, 0.15), "VDD", ("SAE", 0.42, 0.15), "DN"]),
-      (5.9, ["RBL", ("PCHB", 0.84, 0.15), "VDD"])]),
-    # SR latch nfets
-    ("n", +1, "QI ON OP QB",
-     [(0.3, ["QI", ("ON", 0.84, 0.15), "", ("QB", 0.84, 0.15), "VSS", ("QI", 0.84, 0.15), "",
-             ("OP", 0.84, 0.15), "QB"])]),
-    # latch nfets, Q buffer nfets
-    ("n", -1, "DP,DN,QN ON,QI OP,Q",
-     [(0.3, ["DP", ("ON", 1.0, 0.15), "OP"]),
-      (1.6, ["ON", ("OP", 1.0, 0.15), "DN"]),
-      (3.3, ["QN", ("QI", 0.42, 0.15), "VSS", ("QN", 1.26, 0.15), "Q"])]),
-    # input pair ABBA between dummy gates, tail
-    ("n", +1, "SAE T DP RBL VREF DN",
-     [(1.0, ["DP", ("INP", 1.0, 0.5), "T", ("INN", 1.0, 0.5), "DN", ("INN", 1.0, 0.5), "T",
-             ("INP", 1.0, 0.5), "DP"], "dummies"),
-      (5.4, ["T", ("SAE", 1.0, 0.3), "VSS"])]),
+    # output inverter, NOR latch and Q buffer pfets
+    ("p", +1, "SS,QI ON,QN OP,Q RR QB",
+     [(0.18, ["SS", ("ON", "I1P"), "VDD", ("OP", "I2P"), "RR"]),
+      (2.10, ["QB", ("SS", "L3P"), "", ("QI", "L4P"), "VDD", ("QB", "L2P"), "", ("RR", "L1P"), "QI"]),
+      (5.08, ["QN", ("QI", "B1P"), "VDD", ("QN", "B2P"), "Q", ("QN", "B2P"), "VDD"])]),
+    # reset and latch pfets about the axis, precharge
+    ("p", -1, "DP,PCHB ON SAE OP DN,RBL",
+     [(AXIS - 2.185, ["DP", ("SAE", "S3"), "VDD", ("SAE", "S1"), "OP", ("ON", "M5"), "VDD",
+                      ("OP", "M6"), "ON", ("SAE", "S2"), "VDD", ("SAE", "S4"), "DN"]),
+      (5.9, ["RBL", ("PCHB", "PC"), "VDD"])]),
+    # output inverter, NOR latch and Q buffer nfets
+    ("n", +1, "SS QI RR,QB ON,QN OP,Q",
+     [(0.18, ["SS", ("ON", "I1N"), "VSS", ("OP", "I2N"), "RR"]),
+      (2.10, ["VSS", ("RR", "L1N"), "QI", ("QB", "L2N"), "VSS", ("QI", "L4N"), "QB", ("SS", "L3N"), "VSS"]),
+      (5.38, ["QN", ("QI", "B1N"), "VSS", ("QN", "B2N"), "Q", ("QN", "B2N"), "VSS"])]),
+    # latch nfets about the axis, tail and enable buffer nfets
+    ("n", -1, "DP,DN ON OP T SAE,SAED SAEB",
+     [(AXIS - 1.785, ["OP", ("ON", "M3"), "DP", ("ON", "M3"), "OP"]),
+      (AXIS + 0.135, ["ON", ("OP", "M4"), "DN", ("OP", "M4"), "ON"]),
+      (4.55, ["T", ("SAE", "M0"), "VSS", ("SAE", "E1N"), "SAEB"]),
+      (6.47, ["VSS", ("SAEB", "E2N"), "SAED"])]),
+    # input pair and kick compensation as cross-coupled quads: this row A B, the next B A
+    ("n", +1, "SAED T DP RBL VREF DN",
+     [(AXIS - 1.705, ["T", ("INP", "M1"), "DP", ("INP", "M1"), "T", ("INN", "M2"), "DN",
+                      ("INN", "M2"), "T"], "dummies"),
+      (AXIS + 2.45, ["SAED", ("INP", "K1"), "SAED", ("INN", "K2"), "SAED"])]),
+    ("n", -1, "SAED T DN VREF RBL DP",
+     [(AXIS - 1.705, ["T", ("INN", "M2"), "DN", ("INN", "M2"), "T", ("INP", "M1"), "DP",
+                      ("INP", "M1"), "T"], "dummies"),
+      (AXIS + 2.45, ["SAED", ("INN", "K2"), "SAED", ("INP", "K1"), "SAED"])]),
+    # enable buffer pfets
+    ("p", +1, "SAE SAEB SAED",
+     [(3.7, ["SAEB", ("SAE", "E1P"), "VDD", ("SAEB", "E2P"), "SAED", ("SAEB", "E2P"), "VDD",
+             ("SAEB", "E2P"), "SAED", ("SAEB", "E2P"), "VDD"])]),
 ]
 INPUTS = {"INP": "RBL", "INN": "VREF"}
 
@@ -215,6 +242,11 @@ def reach(node, length):
     return max(0.14, 0.34 - length / 2)
 
 
+def finger(device):
+    width, length, fingers = SIZE[device]
+    return round(width / fingers, 3), length
+
+
 def strip(draw, x, rail, side, height, sequence, dummies=False):
     """Draw one diffusion strip; return its signal terminals as (net, x, y)."""
     pad = rail + side * (height + 0.35)
@@ -223,7 +255,8 @@ def strip(draw, x, rail, side, height, sequence, dummies=False):
     # node centres and gate edges along the strip
     centres, gates = [x + 0.145], []
     for k in range(1, len(sequence), 2):
-        net, width, length = sequence[k]
+        net, device = sequence[k]
+        width, length = finger(device)
         left = centres[-1] + reach(sequence[k - 1], length)
         gates.append((net, width, length, left))
         centres.append(left + length + reach(sequence[k + 1], length))
@@ -259,7 +292,7 @@ def strip(draw, x, rail, side, height, sequence, dummies=False):
         node = sequence[2 * k + 2]
         if k + 1 < len(gates) and node in SUPPLY and gates[k + 1][0] == net:
             other = gates[k + 1][3] + gates[k + 1][2] / 2
-            draw.box(POLY, middle - half, pad - 0.165, other + half, pad + 0.165)
+            draw.box(POLY, middle - half, pad - 0.165, other + max(0.135, gates[k + 1][2] / 2), pad + 0.165)
             draw.poly_contact(centres[k + 1], pad)
             terminals.append((INPUTS.get(net, net), centres[k + 1], pad))
             joined.add(k + 1)
@@ -303,8 +336,12 @@ def periphery(layout):
     draw = Drawing(layout, cell)
     top = -0.45
     vias = {"VDD": [], "VSS": []}
+    drawn = {}
     for kind, side, plan, islands in ROWS_SA:
-        height = max(g[1] for island in islands for g in island[1][1::2])
+        devices = [gate[1] for island in islands for gate in island[1][1::2]]
+        for device in devices:
+            drawn[device] = drawn.get(device, 0) + 1
+        height = max(finger(device)[0] for device in devices)
         span = height + 0.35 + 0.45
         if side > 0:
             rail = top - span - TRACK_PITCH * (len(plan.split()) - 1)
@@ -326,6 +363,7 @@ def periphery(layout):
             top = tap
         else:
             top = last - TRACK_PITCH
+    assert drawn == {device: size[2] for device, size in SIZE.items()}, drawn
     return cell, vias
 
 
@@ -347,9 +385,14 @@ def main(path):
     top.insert(db.CellInstArray(sense.cell_index(), db.Trans(0, 0)))
     draw = Drawing(layout, top)
 
-    # lanes through the periphery: supplies and RBL up to the array, the rest between their vias
+    # lanes through the periphery: supplies and RBL up to the array, the rest between their vias;
+    # nets that share an x must keep their spans apart
+    spans = {}
     for net, ys in vias.items():
         high = 0.0 if net in ("VSS", "VDD", "RBL") else max(ys) + 0.16
+        for low, top in spans.get(LANE[net], []):
+            assert high + 0.14 <= low or top + 0.14 <= min(ys) - 0.16, net
+        spans.setdefault(LANE[net], []).append((min(ys) - 0.16, high))
         draw.box(MET2, LANE[net] - 0.13, min(ys) - 0.16, LANE[net] + 0.13, high)
         if net in SUPPLY:
             for y in ys:
