@@ -63,13 +63,13 @@ ROWS_SA = [
     ("n", +1, "SS QI RR,QB ON,QN OP,Q",
      [(0.18, ["SS", ("ON", "I1N"), "VSS", ("OP", "I2N"), "RR"]),
       (2.10, ["VSS", ("RR", "L1N"), "QI", ("QB", "L2N"), "VSS", ("QI", "L4N"), "QB", ("SS", "L3N"), "VSS"]),
-      (5.38, ["QN", ("QI", "B1N"), "VSS", ("QN", "B2N"), "Q", ("QN", "B2N"), "VSS"])]),
+      (5.38, ["VSS", ("QN", "B2N"), "Q", ("QN", "B2N"), "VSS", ("QI", "B1N"), "QN"])]),
     # latch nfets about the axis, tail and enable buffer nfets
     ("n", -1, "DP,DN ON OP T SAE,SAED SAEB",
      [(AXIS - 1.785, ["OP", ("ON", "M3"), "DP", ("ON", "M3"), "OP"]),
       (AXIS + 0.135, ["ON", ("OP", "M4"), "DN", ("OP", "M4"), "ON"]),
-      (4.55, ["T", ("SAE", "M0"), "VSS", ("SAE", "E1N"), "SAEB"]),
-      (6.47, ["VSS", ("SAEB", "E2N"), "SAED"])]),
+      (4.6, ["T", ("SAE", "M0"), "VSS", ("SAE", "E1N"), "SAEB"]),
+      (6.52, ["VSS", ("SAEB", "E2N"), "SAED"])]),
     # input pair and kick compensation as cross-coupled quads: this row A B, the next B A
     ("n", +1, "SAED T DP RBL VREF DN",
      [(AXIS - 1.705, ["T", ("INP", "M1"), "DP", ("INP", "M1"), "T", ("INN", "M2"), "DN",
@@ -354,7 +354,7 @@ def periphery(layout):
         implant = NSDM if kind == "n" else PSDM
         draw.box(implant, 0.0, rail - side * 0.15, CELL_WIDTH, rail + side * (height + 0.125))
         if kind == "p":
-            draw.box(NWELL, 0.0, rail - side * 0.6, CELL_WIDTH, rail + side * (height + 0.18))
+            draw.box(NWELL, 0.0, rail - side * 0.745, CELL_WIDTH, rail + side * (height + 0.18))
         terminals = []
         for island in islands:
             terminals += strip(draw, island[0], rail, side, height, island[1], "dummies" in island)
