@@ -22,12 +22,13 @@ CELL_WIDTH = 7.9
 CELL_HEIGHT = 3.04          # row pitch: odd rows are mirrored about the shared ntap
 
 # met2 lanes: the array's five, then one for each net of the precharge and sense amplifier;
-# the core's five symmetric about the input pair's axis, VREF between the supplies, RBL with an
-# empty lane beside it; nets of the upper rows share an x with nets of the lower rows
+# the core's five symmetric about the input pair's axis between VSS and its mirror, VREF between
+# the supplies, RBL with an empty lane beside it; nets of the upper rows share an x with nets of
+# the lower rows
 AXIS = 2.5
 LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
         "DP": AXIS - 0.8, "ON": AXIS - 0.4, "SAE": AXIS, "OP": AXIS + 0.4, "DN": AXIS + 0.8,
-        "T": 1.3, "VREF": 4.13, "PCHB": 4.93, "SS": 0.145, "RR": 0.545,
+        "T": 0.545, "VREF": 4.13, "PCHB": 4.93, "SS": 0.145, "RR": 0.545,
         "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53, "SAEB": 5.73, "SAED": 6.13}
 SUPPLY = ("VDD", "VSS")
 
@@ -69,7 +70,7 @@ ROWS_SA = [
      [(AXIS - 1.785, ["OP", ("ON", "M3"), "DP", ("ON", "M3"), "OP"]),
       (AXIS + 0.135, ["ON", ("OP", "M4"), "DN", ("OP", "M4"), "ON"]),
       (4.6, ["T", ("SAE", "M0"), "VSS", ("SAE", "E1N"), "SAEB"]),
-      (6.52, ["VSS", ("SAEB", "E2N"), "SAED"])]),
+      (6.52, ["SAED", ("SAEB", "E2N"), "VSS"])]),
     # input pair and kick compensation as cross-coupled quads: this row A B, the next B A
     ("n", +1, "SAED T DP RBL VREF DN",
      [(AXIS - 1.705, ["T", ("INP", "M1"), "DP", ("INP", "M1"), "T", ("INN", "M2"), "DN",
@@ -397,6 +398,14 @@ def main(path):
         if net in SUPPLY:
             for y in ys:
                 draw.via1(LANE[net], y)
+
+    # vss shield beside DP, the mirror of the VSS lane beside DN
+    shield = 2 * AXIS - LANE["VSS"]
+    low, high = min(vias["DP"]) - 0.16, max(vias["DP"]) + 0.16
+    draw.box(MET2, shield - 0.13, low, shield + 0.13, high)
+    for y in vias["VSS"]:
+        if low < y < high:
+            draw.via1(shield, y)
 
     # ports
     for row in range(ROWS):
