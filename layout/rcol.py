@@ -56,7 +56,7 @@ ROWS_SA = [
       (2.10, ["QB", ("SS", "L3P"), "", ("QI", "L4P"), "VDD", ("QB", "L2P"), "", ("RR", "L1P"), "QI"]),
       (5.08, ["QN", ("QI", "B1P"), "VDD", ("QN", "B2P"), "Q", ("QN", "B2P"), "VDD"])]),
     # reset and latch pfets about the axis, precharge
-    ("p", -1, "DP,PCHB ON SAE OP DN,RBL",
+    ("p", -1, "DP,DN ON,PCHB SAE OP,RBL",
      [(AXIS - 2.185, ["DP", ("SAE", "S3"), "VDD", ("SAE", "S1"), "OP", ("ON", "M5"), "VDD",
                       ("OP", "M6"), "ON", ("SAE", "S2"), "VDD", ("SAE", "S4"), "DN"]),
       (5.9, ["RBL", ("PCHB", "PC"), "VDD"])]),
@@ -66,7 +66,7 @@ ROWS_SA = [
       (2.10, ["VSS", ("RR", "L1N"), "QI", ("QB", "L2N"), "VSS", ("QI", "L4N"), "QB", ("SS", "L3N"), "VSS"]),
       (5.38, ["VSS", ("QN", "B2N"), "Q", ("QN", "B2N"), "VSS", ("QI", "B1N"), "QN"])]),
     # latch nfets about the axis, tail and enable buffer nfets
-    ("n", -1, "DP,DN ON OP T SAE,SAED SAEB",
+    ("n", -1, "ON DP,DN OP SAED T SAE SAEB",
      [(AXIS - 1.785, ["OP", ("ON", "M3"), "DP", ("ON", "M3"), "OP"]),
       (AXIS + 0.135, ["ON", ("OP", "M4"), "DN", ("OP", "M4"), "ON"]),
       (4.6, ["T", ("SAE", "M0"), "VSS", ("SAE", "E1N"), "SAEB"]),
@@ -386,10 +386,12 @@ def main(path):
     top.insert(db.CellInstArray(sense.cell_index(), db.Trans(0, 0)))
     draw = Drawing(layout, top)
 
-    # lanes through the periphery: supplies and RBL up to the array, the rest between their vias;
-    # nets that share an x must keep their spans apart
+    # lanes through the periphery: supplies and RBL up to the array, the rest between their vias,
+    # a matched pair's two alike; nets that share an x must keep their spans apart
+    twin = {"DP": "DN", "DN": "DP", "OP": "ON", "ON": "OP"}
     spans = {}
     for net, ys in vias.items():
+        ys = ys + vias.get(twin.get(net), [])
         high = 0.0 if net in ("VSS", "VDD", "RBL") else max(ys) + 0.16
         for low, top in spans.get(LANE[net], []):
             assert high + 0.14 <= low or top + 0.14 <= min(ys) - 0.16, net
