@@ -29,7 +29,7 @@ AXIS = 2.5
 LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
         "DP": AXIS - 0.8, "ON": AXIS - 0.4, "SAE": AXIS, "OP": AXIS + 0.4, "DN": AXIS + 0.8,
         "T": 0.545, "VREF": 4.13, "PCHB": 4.93, "SS": 0.145, "RR": 0.545,
-        "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53, "SAEB": 5.73, "SAED": 6.13}
+        "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53, "SAEB": 5.33, "SAED": 4.93}
 SUPPLY = ("VDD", "VSS")
 
 # sense amplifier and precharge devices as in circuits/sa.spice: total width, length, fingers
