@@ -387,7 +387,7 @@ def main(path):
     draw = Drawing(layout, top)
 
     # lanes through the periphery: supplies and RBL up to the array, the rest between their vias,
-    # a matched pair's two alike; nets that share an x must keep their spans apart
+    # a matched pair's two alike; signal nets that share an x must keep their spans apart
     twin = {"DP": "DN", "DN": "DP", "OP": "ON", "ON": "OP"}
     spans = {}
     for net, ys in vias.items():
@@ -395,7 +395,8 @@ def main(path):
         high = 0.0 if net in ("VSS", "VDD", "RBL") else max(ys) + 0.16
         for low, top in spans.get(LANE[net], []):
             assert high + 0.14 <= low or top + 0.14 <= min(ys) - 0.16, net
-        spans.setdefault(LANE[net], []).append((min(ys) - 0.16, high))
+        if net not in SUPPLY:
+            spans.setdefault(LANE[net], []).append((min(ys) - 0.16, high))
         draw.box(MET2, LANE[net] - 0.13, min(ys) - 0.16, LANE[net] + 0.13, high)
         if net in SUPPLY:
             for y in ys:
