@@ -190,3 +190,29 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
      0.5 to 3.4 mV, the size of the trim's own quarter-LSB bound.
 - Fix: none kept. The default tolerances stay, because the bench must resolve a few mV on RBL
   and VREF; the macro's time is recorded in README as measured, and the row stays open.
+
+## Column layout: the redrawn sense amplifier failed DRC at three places
+- Symptom: the first `signoff run signoff/rcol.toml --only drc,lvs` after the sense amplifier
+  was redrawn for the new sa (pair and kick-compensation devices, enable buffer, NOR latch)
+  passed lvs but gave difftap.3 and npc.2 in the latch row, an li.1 notch at the right end of the
+  Q buffer's nfets (KLayout and Magic), and 47 diff/tap.10 (Magic) along the bottom ntap.
+- Cause: the tail island stood 0.265 um from the latch nfets, under the 0.27 um spacing. The Q
+  buffer's last node was VSS at x = 7.565 um, and its li reached the tap's li, which ends at
+  7.5 um, by only 0.02 um. The enable buffer's pfet row is the only p row without a partner
+  below, so its nwell covered its ntap by 0.035 um against 0.18 um.
+- Fix: the tail island moved 0.05 um, the Q buffer's nfets end on QN instead of VSS, and every p
+  row's nwell reaches 0.745 um past its rail. The next run passed drc (KLayout and Magic) and lvs,
+  and two columns abutted at 7.9 um passed drc.
+
+## Column layout: the sense amplifier's matched nets extracted unequal
+- Symptom: the first extraction of the redrawn column (`signoff extract signoff/rcol.toml rcol`)
+  gave DP 6.71 fF against DN 6.95 fF, with 1.51 fF from DP to T against 0.63 fF from DN to T,
+  and 1.30 fF from SAED to RBL against 0.58 fF from SAED to VREF.
+- Cause: the T lane ran beside the DP lane while the VSS lane ran beside DN, and DP's lane was
+  2.8 um longer than DN's because the reset row and the lower pair row put DP on the track
+  farthest out. The SAED lane ran beside RBL's over the pair and its track in the latch row
+  crossed the RBL lane.
+- Fix: a VSS shield lane mirrors the VSS lane about the pair's axis, the T lane moved out, DP and
+  DN share a track in the reset row and both lanes span alike, and the SAED and SAEB lanes lie
+  beside VDD. The next extraction gave DP 7.50 fF against DN 7.61 fF and SAED to RBL 0.86 fF
+  against 0.58 fF to VREF, with SAEB, which falls as SAED rises, at 0.50 fF against 0.19 fF.
