@@ -402,9 +402,10 @@ def main(path):
             for y in ys:
                 draw.via1(LANE[net], y)
 
-    # vss shield beside DP, the mirror of the VSS lane beside DN
+    # vss shield beside the core's lanes, the mirror of the VSS lane
     shield = 2 * AXIS - LANE["VSS"]
-    low, high = min(vias["DP"]) - 0.16, max(vias["DP"]) + 0.16
+    core = [y for net in ("DP", "DN", "OP", "ON") for y in vias[net]]
+    low, high = min(core) - 0.16, max(core) + 0.16
     draw.box(MET2, shield - 0.13, low, shield + 0.13, high)
     for y in vias["VSS"]:
         if low < y < high:
