@@ -50,16 +50,16 @@ SIZE = {
 # devices), the met1 tracks from the devices out (one a net, nets joined by commas share one),
 # and the diffusion strips as (x, nodes and gates (net, device) in turn)
 ROWS_SA = [
-    # output inverter, NOR latch and Q buffer pfets
-    ("p", +1, "SS,QI ON,QN OP,Q RR QB",
-     [(0.18, ["SS", ("ON", "I1P"), "VDD", ("OP", "I2P"), "RR"]),
-      (2.10, ["QB", ("SS", "L3P"), "", ("QI", "L4P"), "VDD", ("QB", "L2P"), "", ("RR", "L1P"), "QI"]),
-      (5.08, ["QN", ("QI", "B1P"), "VDD", ("QN", "B2P"), "Q", ("QN", "B2P"), "VDD"])]),
     # reset and latch pfets about the axis, precharge
-    ("p", -1, "DP,DN ON,PCHB SAE OP,RBL",
+    ("p", +1, "DP,DN ON,PCHB SAE OP,RBL",
      [(AXIS - 2.185, ["DP", ("SAE", "S3"), "VDD", ("SAE", "S1"), "OP", ("ON", "M5"), "VDD",
                       ("OP", "M6"), "ON", ("SAE", "S2"), "VDD", ("SAE", "S4"), "DN"]),
       (5.9, ["RBL", ("PCHB", "PC"), "VDD"])]),
+    # output inverter, NOR latch and Q buffer pfets
+    ("p", -1, "SS,QI ON,QN OP,Q RR QB",
+     [(0.18, ["SS", ("ON", "I1P"), "VDD", ("OP", "I2P"), "RR"]),
+      (2.10, ["QB", ("SS", "L3P"), "", ("QI", "L4P"), "VDD", ("QB", "L2P"), "", ("RR", "L1P"), "QI"]),
+      (5.08, ["QN", ("QI", "B1P"), "VDD", ("QN", "B2P"), "Q", ("QN", "B2P"), "VDD"])]),
     # output inverter, NOR latch and Q buffer nfets
     ("n", +1, "SS QI RR,QB ON,QN OP,Q",
      [(0.18, ["SS", ("ON", "I1N"), "VSS", ("OP", "I2N"), "RR"]),
