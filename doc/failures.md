@@ -216,3 +216,19 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   DN share a track in the reset row and both lanes span alike, and the SAED and SAEB lanes lie
   beside VDD. The next extraction gave DP 7.50 fF against DN 7.61 fF and SAED to RBL 0.86 fF
   against 0.58 fF to VREF, with SAEB, which falls as SAED rises, at 0.50 fF against 0.19 fF.
+
+## Column bench: SAE to Q twice the schematic's in the redrawn column
+- Symptom: the first `signoff run signoff/rcol.toml` of the redrawn column passed every row, but
+  colbench gave sense_ns = 1.52 ns at tt and 2.41 ns at ss on the extracted column, against
+  0.78 ns and 1.22 ns when the same decks ran the schematic column (plain ngspice on signoff's
+  run.sp with the schematic cells, tt and ss, no mismatch). The Q sample lies 2.85 ns after SAE.
+- Cause: the sense amplifier's own wiring, 4 to 9 fF on each of its 18 nets. The same tt deck
+  with the capacitance of the sense amplifier's internal nets removed gave 0.82 ns. Removing it
+  from SS, RR, QI, QB and QN alone gave 1.01 ns, and from OP and ON alone 1.40 ns: the output
+  inverters' 0.42 um pull-ups charge SS and RR through lanes that ran from the top pfet row to
+  the nfet rows.
+- Fix: the output inverter, NOR latch and Q buffer pfets moved to the row whose tracks face the
+  matching nfet row, so their lanes cross one track bundle, and the reset and latch pfets took the
+  top row. SS, RR, QI, QB and QN fell from 4.2 to 5.7 fF to 3.4 to 4.4 fF, and sense_ns to
+  1.43 ns at tt and 2.25 ns at ss (same decks, extracted). The remainder is open: it needs
+  stronger output inverters in sa or a denser core.
