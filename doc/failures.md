@@ -249,3 +249,45 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   sarep.
 - Fix: sarep's INP-side compensation XK1 at 4/0.5, 1.7 times XK2. The same deck gives 0.6 mV at tt,
   4.8 mV at ss and -8.4 mV at ff. The macro has not been rerun with it.
+
+## Column layout: the redrawn sense amplifier failed DRC at three places
+- Symptom: the first `signoff run signoff/rcol.toml --only drc,lvs` after the sense amplifier
+  was redrawn for the new sa (pair and kick-compensation devices, enable buffer, NOR latch)
+  passed lvs but gave difftap.3 and npc.2 in the latch row, an li.1 notch at the right end of the
+  Q buffer's nfets (KLayout and Magic), and 47 diff/tap.10 (Magic) along the bottom ntap.
+- Cause: the tail island stood 0.265 um from the latch nfets, under the 0.27 um spacing. The Q
+  buffer's last node was VSS at x = 7.565 um, and its li reached the tap's li, which ends at
+  7.5 um, by only 0.02 um. The enable buffer's pfet row is the only p row without a partner
+  below, so its nwell covered its ntap by 0.035 um against 0.18 um.
+- Fix: the tail island moved 0.05 um, the Q buffer's nfets end on QN instead of VSS, and every p
+  row's nwell reaches 0.745 um past its rail. The next run passed drc (KLayout and Magic) and lvs,
+  and two columns abutted at 7.9 um passed drc.
+
+## Column layout: the sense amplifier's matched nets extracted unequal
+- Symptom: the first extraction of the redrawn column (`signoff extract signoff/rcol.toml rcol`)
+  gave DP 6.71 fF against DN 6.95 fF, with 1.51 fF from DP to T against 0.63 fF from DN to T,
+  and 1.30 fF from SAED to RBL against 0.58 fF from SAED to VREF.
+- Cause: the T lane ran beside the DP lane while the VSS lane ran beside DN, and DP's lane was
+  2.8 um longer than DN's because the reset row and the lower pair row put DP on the track
+  farthest out. The SAED lane ran beside RBL's over the pair and its track in the latch row
+  crossed the RBL lane.
+- Fix: a VSS shield lane mirrors the VSS lane about the pair's axis, the T lane moved out, DP and
+  DN share a track in the reset row and both lanes span alike, and the SAED and SAEB lanes lie
+  beside VDD. The next extraction gave DP 7.50 fF against DN 7.61 fF and SAED to RBL 0.86 fF
+  against 0.58 fF to VREF, with SAEB, which falls as SAED rises, at 0.50 fF against 0.19 fF.
+
+## Column bench: SAE to Q twice the schematic's in the redrawn column
+- Symptom: the first `signoff run signoff/rcol.toml` of the redrawn column passed every row, but
+  colbench gave sense_ns = 1.52 ns at tt and 2.41 ns at ss on the extracted column, against
+  0.78 ns and 1.22 ns when the same decks ran the schematic column (plain ngspice on signoff's
+  run.sp with the schematic cells, tt and ss, no mismatch). The Q sample lies 2.85 ns after SAE.
+- Cause: the sense amplifier's own wiring, 4 to 9 fF on each of its 18 nets. The same tt deck
+  with the capacitance of the sense amplifier's internal nets removed gave 0.82 ns. Removing it
+  from SS, RR, QI, QB and QN alone gave 1.01 ns, and from OP and ON alone 1.40 ns: the output
+  inverters' 0.42 um pull-ups charge SS and RR through lanes that ran from the top pfet row to
+  the nfet rows.
+- Fix: the output inverter, NOR latch and Q buffer pfets moved to the row whose tracks face the
+  matching nfet row, so their lanes cross one track bundle, and the reset and latch pfets took the
+  top row. SS, RR, QI, QB and QN fell from 4.2 to 5.7 fF to 3.4 to 4.4 fF, and sense_ns to
+  1.43 ns at tt and 2.25 ns at ss (same decks, extracted). The remainder is open: it needs
+  stronger output inverters in sa or a denser core.
