@@ -13,8 +13,9 @@
 * Timing replica: a dummy row (the rowdec RD row's NAND3, drivers, wires and 16 TG gate loads) fired
 * by RPULSE turns on 14 replica read stacks (read nfet gate at VDD) onto a replica RBL loaded like
 * a column (the read ports of two cells with RD off, precharge, a column SA input held in reset, 8 fF of wire). The
-* replica RBL falls 14x faster than a column RBL reading 1; a skewed inverter trips near 0.6 VDD,
-* so SAE_raw rises when a column RBL has fallen about 0.175 VDD (window 0.15-0.20 VDD).
+* replica RBL falls 14x faster than a column RBL reading 1; a skewed inverter trips near 0.75 VDD,
+* so SAE rises when a column RBL has fallen 0.15-0.18 VDD at every corner. Most of the window is the
+* SAE chain's delay times the cell's slew, so the chain is sized for speed at sf (slow pfet, fast cell).
 * Needs: precharge, sa.
 .subckt ctrl CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS
 * clock buffer
@@ -82,18 +83,18 @@ XMgrp2 RP_N SDLY_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.
 XMirn RPULSE RP_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; RPULSE driver: 18 row NAND3 inputs + replica row + 50 um wire (~55 fF)
 XMirp RPULSE RP_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
 * timing replica: dummy row, a copy of a rowdec RD row
-XMrepgn0 rep_n RPULSE repg_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; row NAND3: 1.0 um series nfets pull the driver input down in ~50 ps
-XMrepgn1 repg_s0 VDD repg_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series nfet 2 of 3
-XMrepgn2 repg_s1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series nfet 3 of 3
+XMrepgn0 rep_n RPULSE repg_s0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; row NAND3, three times a rowdec row's: the dummy row leads the array rows by ~30 ps, part of the window
+XMrepgn1 repg_s0 VDD repg_s1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series nfet 2 of 3
+XMrepgn2 repg_s1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series nfet 3 of 3
 XMrepgp0 rep_n RPULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
 XMrepgp1 rep_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 2
 XMrepgp2 rep_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3
-XMrepdn RDREP rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; RD driver: 3 um pfet raises 16 TG nfet gates + 48 um wire (~35 fF) in ~0.1 ns at tt
-XMrepdp RDREP rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pull-up of the same gate
-XMrepbn rep_x rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB pre-inverter: small, to keep the row NAND3 load light
-XMrepbp rep_x rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
-XMrepen RDBREP rep_x VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; RDB driver: 1.5 um nfet drops 16 TG pfet gates + wire (~30 fF)
-XMrepep RDBREP rep_x VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; pull-up of the same gate
+XMrepdn RDREP rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; RD driver, three times a rowdec row's: leads the array RD
+XMrepdp RDREP rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; pull-up of the same gate
+XMrepbn rep_x rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; RDB pre-inverter, three times a rowdec row's
+XMrepbp rep_x rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; pull-up of the same gate
+XMrepen RDBREP rep_x VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; RDB driver, three times a rowdec row's
+XMrepep RDBREP rep_x VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; pull-up of the same gate
 Cw_reprd RDREP VSS 9.6f ; RD wire: 16 cells x 3 um pitch = 48 um of met at 0.2 fF/um
 Cw_reprdb RDBREP VSS 9.6f ; RDB wire: same run as RD
 XMdn0 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
@@ -153,28 +154,28 @@ XRPC RBLREP PCHB VDD precharge ; the column's precharge
 XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as until SAE
 Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um
 * detector: skewed inverter, trips near 0.6 VDD as RBLREP falls
-XMdtn SAE_RAW RBLREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; detector nfet: weak (L = 0.5) so the trip point sits high
-XMdtp SAE_RAW RBLREP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; detector pfet: strong, raises the trip point and drives 2 NAND3 + delay chain
+XMdtn SAE_RAW RBLREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; detector nfet: long (L = 1) so the trip point sits near 0.75 VDD
+XMdtp SAE_RAW RBLREP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; detector pfet: strong, so SAE_RAW rises in ~60 ps even at sf (slow pfet)
 * sense enables
-XMgsn0 SAE_N SAE_RAW gs_s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SAE gate, not(SAE_RAW & CLKI & (RDEN | RDCAL)): series nfet 1, 2 um to cut the SAE chain's delay (window)
-XMgsn1 gs_s0 CLKI gs_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series nfet 2
+XMgsn0 SAE_N SAE_RAW gs_s0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; SAE gate, not(SAE_RAW & CLKI & (RDEN | RDCAL)): series nfet 1, 3 um to cut the SAE chain's delay (window)
+XMgsn1 gs_s0 CLKI gs_s1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series nfet 2
 XMgsn2 gs_s1 RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; RDEN and RDCAL in parallel at the foot: column SAs fire in array reads and in cal reads
 XMgsn3 gs_s1 RDCAL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; so VREF takes the same kick in cal as in a read (repcol header)
 XMgsp0 SAE_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up 1
 XMgsp1 SAE_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up 2
 XMgsp2 SAE_N RDEN gs_p VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pull-up pair for the OR: 2x for the stack
 XMgsp3 gs_p RDCAL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pull-up 2 of the pair
-XMisn SAE SAE_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; SAE driver: 16 SA tails and reset pfets + wire (~100 fF); 4/9 um so SAE rises in ~0.1 ns and the window closes early
-XMisp SAE SAE_N VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; pull-up of the same gate
+XMisn SAE SAE_N VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; SAE driver: 16 SA tails and reset pfets + wire (~100 fF); 7/20 um so SAE rises in ~0.1 ns even at sf
+XMisp SAE SAE_N VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; pull-up of the same gate
 Cw_sae SAE VSS 10f ; SAE wire: across 16 columns at 3 um pitch = 48 um of met at 0.2 fF/um
-XMgcn0 SAEREP_N SAE_RAW gc_s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SAE_REP gate, not(SAE_RAW & CLKI & RDCAL): sized as the SAE gate so both edges match (review R2)
-XMgcn1 gc_s0 CLKI gc_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series nfet 2, as XMgsn1
+XMgcn0 SAEREP_N SAE_RAW gc_s0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; SAE_REP gate, not(SAE_RAW & CLKI & RDCAL): sized as the SAE gate so both edges match (review R2)
+XMgcn1 gc_s0 CLKI gc_s1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series nfet 2, as XMgsn1
 XMgcn2 gc_s1 RDCAL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; foot, as XMgsn3
 XMgcp0 SAEREP_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up 1, as XMgsp0
 XMgcp1 SAEREP_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up 2, as XMgsp1
 XMgcp2 SAEREP_N RDCAL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up 3, the width of the SAE gate's series pair
-XMicn SAE_REP SAEREP_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; SAE_REP driver: as the SAE driver, into a load matched to SAE's
-XMicp SAE_REP SAEREP_N VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; pull-up of the same gate
+XMicn SAE_REP SAEREP_N VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; SAE_REP driver: as the SAE driver, into a load matched to SAE's
+XMicp SAE_REP SAEREP_N VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; pull-up of the same gate
 XMsln VSS SAE_REP VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; load match: the tails of 14 more sa (sarep's tail counts 2), as gate area
 XMslp VDD SAE_REP VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98 ; load match: the 60 more reset pfet gates (0.42/0.15) of 15 sa, as gate area
 Cw_saerep SAE_REP VSS 10f ; as cw_sae: the same run of wire, so the edge matches SAE's

@@ -10,18 +10,18 @@ import sys
 OUT = "circuits/refladder.spice"
 TAPS = 16
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
-UNIT = "sky130_fd_pr__res_high_po_5p73 l=0.86"   # one LSB; the half-LSB is two in parallel
-RB = "sky130_fd_pr__res_high_po_0p69 l=13.8"     # the rest of the string
+UNIT = "sky130_fd_pr__res_high_po_5p73 l=1.5"   # one LSB; the half-LSB is two in parallel
+RB = "sky130_fd_pr__res_high_po_0p69 l=18.25"     # the rest of the string
 W_MIN, L_MIN = 0.42, 0.15     # static logic: minimum devices
 L_LEAK = 0.25                 # static-logic pfets: L = 0.25 for standby leakage
 W_FOOT = 8
-W_TGP, W_TGN = 6, 0.42        # mux TG, both at L_MIN (reasons in WHY_TGP/WHY_TGN)
-MIM = "w=12.05 l=12.05"
+W_TGP, W_TGN = 12, 0.42        # mux TG, both at L_MIN (reasons in WHY_TGP/WHY_TGN)
+MIM = "w=11.2 l=11.2"
 C_WIRE = "9f"
 
-WHY_UNIT = "one LSB: unit 5p73 l=0.86, ~121.5 ohm (0.0135 x 9 kohm)"
+WHY_UNIT = "one LSB: unit 5p73 l=1.5, ~151 ohm (0.0135 x 11.2 kohm)"
 WHY_RH = "half-LSB top segment: unit || unit"
-WHY_RB = "rest of the string: ~7.0 kohm so tap0 = VDD - 15.5 LSB with the footer"
+WHY_RB = "rest of the string: ~8.8 kohm so tap0 = VDD - 15.5 LSB with the footer"
 WHY_FOOT = "footer: ~60 ohm on (<1 % of the string, so the LSB barely depends on it); off with ENL low"
 WHY_TB = ("complement of TRIM: minimum, L=0.25 for standby leakage (speed not needed: 6.5 ns to settle)",
           "complement of TRIM: minimum nfet")
@@ -32,11 +32,10 @@ WHY_PRE = ("predecode NAND pull-up: minimum, L=0.25 for leakage",) * 2 + (
 WHY_DEC = ("decode NAND pull-up: minimum, L=0.25 for leakage",) * 2 + (
     "decode NAND series nfet: minimum",) * 2 + (
     "SEL inverter: minimum, L=0.25 for leakage", "SEL inverter nfet: minimum")
-WHY_TGP = ("TG pfet: carries the tap (Vsg 1.3-1.8 V); w=2 gave tau 2.0 ns at ss (15 -> 0), "
-           "w=6 cuts its share ~3x")
+WHY_TGP = ("TG pfet: carries the tap (Vsg 1.3-1.8 V); w=12 keeps tau with the 1.4x ladder")
 WHY_TGN = ("TG nfet: minimum; near VDD it barely conducts (Vgs < 0.4 V at the taps), "
            "it completes the TG at low supply")
-WHY_MIM = "decoupling: 298 fF, with the TGs and wire ~16 x C(RBL) (header)"
+WHY_MIM = "decoupling: 258 fF, with the TGs and wire ~16 x C(RBL) (header)"
 WHY_WIRE = "wire: VREF along the 16-column sense row, ~45 um of met2 at ~0.2 fF/um (est.)"
 
 HEAD = """\
@@ -44,18 +43,18 @@ HEAD = """\
 * refladder -- trimmed sense reference: res_high_po ladder, NMOS footer, 4:16 decode, 16:1 TG mux, MIM.
 * Ports: TRIM3 TRIM2 TRIM1 TRIM0 ENL VREF VDD VSS
 * TRIM = k selects VREF = VDD - (15.5 - k) * LSB, LSB = 0.0135 VDD: code 15 = VDD - LSB/2 (top tap),
-*   code 0 = VDD - 15.5 LSB. ENL high: ladder on (~220 uA at 1.98 V, design); ENL low: footer off, no
+*   code 0 = VDD - 15.5 LSB. ENL high: ladder on (~160 uA at 1.98 V); ENL low: footer off, no
 *   current, every tap and VREF park at VDD. TRIM comes from cal through two inverters (full CMOS).
 * Ladder (VDD down): RH = two unit segments in parallel (LSB/2), 15 unit segments (one LSB each,
-*   tap15 .. tap0), RB (the rest, 79 % of the string), footer. Unit = res_high_po_5p73, l = 0.86:
-*   ~121.5 ohm at tt (head 58.8 + body 62.7 ohm from the kit model's equations); every LSB and the
+*   tap15 .. tap0), RB (the rest, 79 % of the string), footer. Unit = res_high_po_5p73, l = 1.5:
+*   ~151 ohm at tt (measured through the ladder bench); every LSB and the
 *   half-LSB are the same device, so tap ratios hold over res corners and temperature. RB is a
 *   narrow 0p69 (area), so its head share differs from the unit's: the LSB moves a little with res
 *   corner and temperature (measured at tt in a block bench that was not kept; not rerun here).
 * Decoupling: C(VREF) is sized to 16 x C(RBL) of a column without its SA (22 fF measured at tt in
 *   a block bench that was not kept), so the kickback of the 16 SAs firing together moves VREF as much as each
 *   SA's kick moves its RBL (saoff: 30 fF against 40.6 fF gave +39 mV systematic offset).
-*   MIM 12.05 x 12.05 um = 2 fF/um^2 x 12.2^2 = 298 fF + 16 TG junctions (~40 fF est.) + cw_vref = ~350 fF.
+*   MIM 11.2 x 11.2 um = 2 fF/um^2 x 11.35^2 = 258 fF + 16 TG junctions (~80 fF est.) + cw_vref = ~350 fF.
 * Settling: tau(VREF) = (R_thevenin of the tap + R_TG) x C(VREF); worst at code 0 (deepest tap).
 """
 

@@ -1,0 +1,66 @@
+sram256 ladder bench: settling of VREF after the largest code step, tau at the deepest tap
+* circuit
+* the sense inputs on VREF: 16 column sa and the replica sa, held in reset
+.subckt senseloads VREF VDD VSS
+XS0 VDD VREF VSS Q0 VDD VSS sa
+XS1 VDD VREF VSS Q1 VDD VSS sa
+XS2 VDD VREF VSS Q2 VDD VSS sa
+XS3 VDD VREF VSS Q3 VDD VSS sa
+XS4 VDD VREF VSS Q4 VDD VSS sa
+XS5 VDD VREF VSS Q5 VDD VSS sa
+XS6 VDD VREF VSS Q6 VDD VSS sa
+XS7 VDD VREF VSS Q7 VDD VSS sa
+XS8 VDD VREF VSS Q8 VDD VSS sa
+XS9 VDD VREF VSS Q9 VDD VSS sa
+XS10 VDD VREF VSS Q10 VDD VSS sa
+XS11 VDD VREF VSS Q11 VDD VSS sa
+XS12 VDD VREF VSS Q12 VDD VSS sa
+XS13 VDD VREF VSS Q13 VDD VSS sa
+XS14 VDD VREF VSS Q14 VDD VSS sa
+XS15 VDD VREF VSS Q15 VDD VSS sa
+XSR VDD VREF VSS QR VDD VSS sarep
+.ends senseloads
+
+* drivers and loads
+Vdd vdd 0 {vdd}
+Vt3 s_t3 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+Vt2 s_t2 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+Vt1 s_t1 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+Vt0 s_t0 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+XB3 s_t3 trim3 vdd 0 dbuf
+XB2 s_t2 trim2 vdd 0 dbuf
+XB1 s_t1 trim1 vdd 0 dbuf
+XB0 s_t0 trim0 vdd 0 dbuf
+XREF trim3 trim2 trim1 trim0 vdd vref vdd 0 refladder
+XLOAD vref vdd 0 senseloads
+
+* stimulus: code 15 until 20 ns, then code 0
+.tran 5p 40n 0 20p
+
+* measurement
+.control
+run
+meas tran v15 find v(vref) at=19n
+meas tran v0 find v(vref) at=40n
+meas tran t0 find v(xref.t0) at=40n
+meas tran t15 find v(xref.t15) at=40n
+meas tran idd find i(vdd) at=40n
+meas tran tstep when v(trim0)={vdd/2} fall=1
+let vtau = v0 + (v15 - v0) * exp(-1)
+meas tran ttau when v(vref)=vtau fall=1
+let vlsb = 0.0135 * v(vdd)[0]
+let vquarter = v0 + 0.25 * vlsb
+meas tran tquarter when v(vref)=vquarter fall=1
+let tau_ns = (ttau - tstep) * 1e9
+let settle_ns = (tquarter - tstep) * 1e9
+let lsb_pct = (t15 - t0) / 15 / v(vdd)[0] * 100
+let ladder_ua = abs(idd) * 1e6
+let tap0_lsb = (v(vdd)[0] - t0) / vlsb
+echo "tau_ns = $&tau_ns"
+echo "settle_ns = $&settle_ns"
+echo "lsb_pct = $&lsb_pct"
+echo "tap0_lsb = $&tap0_lsb"
+echo "ladder_ua = $&ladder_ua"
+quit
+.endc
+.end
