@@ -11,8 +11,12 @@ $SIGNOFF_DIR/macro.dat and prints the figures of the rows and of the design revi
                  the last SAR step on R1 and on R0
     e_read_pj    supply energy of the macro per pattern read cycle (CLK rise to the next)
   review prints: dv_rep_mv, dv_far_mv (column 15, the far end of RD), dv_gap_pct (R2);
-                 vref_settle_lsb, the worst distance of VREF at a SAR sense from the value it holds
-                 just before the next CLK fall, in LSB = 0.0135 VDD (R3, R13).
+                 vref_settle_lsb, the worst distance of VREF at a SAR sense from the settled level of
+                 the code under trial (its ladder tap), in LSB = 0.0135 VDD (R3, R13, R18);
+                 c1, c0, trim: the two SAR results, replayed from the code and SA_REP of each
+                 sense, and the code loaded at the first access (R16);
+                 margin_1_mv, margin_0_mv: the worst of VREF - RBL over the bits read as 1 and of
+                 RBL - VREF over the bits read as 0, at SAE, over all 16 columns and all reads.
 The schedule comes from scripts/macro_stim.py. Any missing column, unparsed line, missing edge or
 empty set of measurements is an error (exit 1): a check that can't run fails."""
 import bisect
@@ -24,9 +28,12 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import macro_stim as ms  # noqa: E402
 
 NS = 1e-9
+RBLS = [f"v(xm.xcol{j}.rbl)" for j in range(ms.COLS)]
+TRIMS = [f"v(cal_trim{b})" for b in range(4)]
+TAPS = [f"v(xm.xref.t{k})" for k in range(16)]
 COLUMNS = (["v(vdd)", "v(clk)"] + [f"v(q{j})" for j in range(ms.COLS)]
-           + ["v(xm.sae)", "v(xm.sae_rep)", "v(xm.vref)", "v(xm.xrep.rbl)", "v(xm.xcol15.rbl)",
-              "i(vddm)"])
+           + ["v(xm.sae)", "v(xm.sae_rep)", "v(xm.vref)", "v(xm.xrep.rbl)", "i(vddm)", "v(sa_rep)"]
+           + RBLS + TRIMS + TAPS)
 
 
 class MeasureError(Exception):
@@ -144,12 +151,19 @@ def measure(t, cols):
     rbl = cols["v(xm.xrep.rbl)"]
     v1, v0 = at(t, rbl, sense[3]), at(t, rbl, sense[7])
     lsb = 0.0135 * vdd
-    settle = []
+    codes, decisions, settle = [], [], []
     for x in sense:
         nf = [f for f in falls if f > x]
         if not nf:
             raise MeasureError("no CLK fall after a SAR sense")
-        settle.append(abs(at(t, cols["v(xm.vref)"], x) - at(t, cols["v(xm.vref)"], nf[0] - 0.05 * NS)))
+        code = trim_code(t, cols, x, half)
+        codes.append(code)
+        decisions.append(at(t, cols["v(sa_rep)"], nf[0] - 0.05 * NS) > half)
+        tap = at(t, cols[TAPS[code]], x - 0.1 * NS)
+        settle.append(abs(at(t, cols["v(xm.vref)"], x) - tap))
+    c1 = sar(codes[:4], decisions[:4])
+    c0 = sar(codes[4:], decisions[4:])
+    trim = trim_code(t, cols, t_first, half)
     # first array read's SAE, and the far column's dV at SAE in reads of a 1 there
     reads = [c for c in ms.SCHEDULE if c["op"] == "R"]
     sae_first = crossings(t, cols["v(xm.sae)"], half, True, rises[reads[0]["cycle"]],
@@ -165,6 +179,20 @@ def measure(t, cols):
                 dv_far.append(vdd - at(t, cols["v(xm.xcol15.rbl)"], s[0]))
     if not dv_far:
         raise MeasureError("no SAE in a read of a 1 in column 15")
+    margin1, margin0 = [], []
+    for c in reads:
+        s = crossings(t, cols["v(xm.sae)"], half, True, rises[c["cycle"]], rises[c["cycle"] + 1])
+        if not s:
+            continue
+        vref = at(t, cols["v(xm.vref)"], s[0])
+        for j in range(ms.COLS):
+            v = at(t, cols[RBLS[j]], s[0])
+            if c["expect"] >> j & 1:
+                margin1.append(vref - v)
+            else:
+                margin0.append(v - vref)
+    if not margin1 or not margin0:
+        raise MeasureError("no SAE in the reads for the margins")
     dv_rep = vdd - v1
     return {
         "errors": errors,
@@ -175,10 +203,32 @@ def measure(t, cols):
         "dv_far_mv": min(dv_far) * 1e3,
         "dv_gap_pct": abs(min(dv_far) - dv_rep) / dv_rep * 100,
         "vref_settle_lsb": max(settle) / lsb,
+        "c1": c1,
+        "c0": c0,
+        "trim": trim,
+        "margin_1_mv": min(margin1) * 1e3,
+        "margin_0_mv": min(margin0) * 1e3,
         "vref_read_v": vref_read,
         "v1_v": v1,
         "v0_v": v0,
     }
+
+
+def trim_code(t, cols, x, half):
+    """TRIM as cal drives it at time x (cal_trim3 the MSB)."""
+    return sum(1 << b for b in range(4) if at(t, cols[TRIMS[b]], x) > half)
+
+
+def sar(codes, decisions):
+    """Result of one 4-step SAR: the trial bit of step i is 8 >> i, cleared when SA_REP was 1.
+    The trial codes must follow from the earlier decisions, or the replay fails."""
+    kept = 0
+    for i, (code, high) in enumerate(zip(codes, decisions)):
+        mask = 8 >> i
+        if code != kept | mask:
+            raise MeasureError(f"SAR step {i}: code {code}, expected {kept | mask}")
+        kept = code & ~mask if high else code
+    return kept
 
 
 def cycle_energy(t, cols, a, b):

@@ -18,10 +18,36 @@ CASES = json.load(open(os.path.join(ROOT, "tests", "cases", "macro_cases.json"))
 NS = 1e-9
 
 
+def tap(vdd, k):
+    return vdd * (1 - (15.5 - k) * 0.0135)
+
+
+def calibrate(p):
+    """Trial code and SA_REP of each of the 8 SAR cycles, as the cal logic runs them on ideal taps."""
+    vdd = p["vdd"]
+    steps = []
+    for level in (p["v1"], p["v0"]):
+        kept = 0
+        for i in range(4):
+            code = kept | 8 >> i
+            high = level < tap(vdd, code)
+            steps.append((code, high))
+            kept = code & ~(8 >> i) if high else code
+        steps.append(kept)
+    c1, c0 = steps[4], steps[9]
+    return [x for x in steps if isinstance(x, tuple)], (c0 + c1 + 1) >> 1
+
+
 def build(p):
     """Ideal waveforms: Q moves to the read word at q_delay after CLK rise over 0.1 ns; SAE and
-    SAE_REP pulse at sae_ns; the replica RBL is v1 in the R1 steps and v0 in the R0 steps."""
+    SAE_REP pulse at sae_ns; the replica RBL is v1 in the R1 steps and v0 in the R0 steps. In the
+    SAR cycles TRIM holds the trial code from the CLK fall before, VREF sits settle_lsb above its
+    tap until SAE and is kicked down by kick_mv 0.2 ns after it; SA_REP moves at SAE. An RBL reading 1
+    is dv_far below VDD in every column, one reading 0 is at VDD unless listed in droop0."""
     vdd = p["vdd"]
+    lsb = 0.0135 * vdd
+    steps, trim = calibrate(p)
+    droop = {(c, b): mv for c, b, mv in p.get("droop0", [])}
     flips = {(c, b) for c, b in p.get("flip", [])}
     skips = set(p.get("skip_read", []))
     glitch = {(c, b) for c, b in p.get("glitch", [])}
@@ -71,13 +97,40 @@ def build(p):
             qprev = q
         pulse = vdd if 0 <= ph and p["sae_ns"] <= ph < p["sae_ns"] + 1.0 else 0.0
         read = c is not None and c["op"] == "R" and cyc not in skips
+        # the trial code of cycle n holds from the CLK fall before it to the next fall
+        code_cycle = cyc if ph < ms.PERIOD / 2 else cyc + 1
+        if code_cycle in cal:
+            code = steps[code_cycle - 4][0]
+        elif code_cycle > 11:
+            code = trim
+        else:
+            code = 0
+        sensed = cyc in cal and ph >= p["sae_ns"]
+        last = [st for n, st in zip(cal, steps) if n < cyc or (n == cyc and sensed)]
+        vals["v(sa_rep)"] = vdd if last and last[-1][1] else 0.0
+        for b in range(4):
+            vals[f"v(cal_trim{b})"] = vdd * (code >> b & 1)
+        for k in range(16):
+            vals[f"v(xm.xref.t{k})"] = tap(vdd, k)
+        if cyc in cal or code_cycle in cal:
+            vref = tap(vdd, code) + p.get("settle_lsb", 0.0) * lsb
+            if cyc in cal and ph >= p["sae_ns"] + 0.2:
+                vref -= p.get("kick_mv", 0.0) * 1e-3
+        else:
+            vref = p["vref"]
+        for b in range(ms.COLS):
+            if read and c["expect"] >> b & 1:
+                vals[f"v(xm.xcol{b}.rbl)"] = vdd - p["dv_far"]
+            elif read:
+                vals[f"v(xm.xcol{b}.rbl)"] = vdd - droop.get((cyc, b), 0.0) * 1e-3
+            else:
+                vals[f"v(xm.xcol{b}.rbl)"] = vdd
         vals["v(vdd)"] = vdd
         vals["v(clk)"] = clk
         vals["v(xm.sae)"] = pulse if read else 0.0
         vals["v(xm.sae_rep)"] = pulse if cyc in cal else 0.0
-        vals["v(xm.vref)"] = p["vref"]
+        vals["v(xm.vref)"] = vref
         vals["v(xm.xrep.rbl)"] = p["v1"] if cyc in range(4, 8) else p["v0"]
-        vals["v(xm.xcol15.rbl)"] = vdd - p["dv_far"] if read else vdd
         vals["i(vddm)"] = -p["i_ma"] * 1e-3
         rows.append([tn * NS] + [vals[h] for h in mp.COLUMNS])
     return head, rows
@@ -110,6 +163,23 @@ class MacroPost(unittest.TestCase):
                 fig = self.run_case(case)
                 for k, v in case["expect"].items():
                     self.assertAlmostEqual(fig[k], v, delta=max(0.02 * abs(v), 0.06), msg=k)
+
+    def test_sar_replay(self):
+        self.assertEqual(mp.sar([8, 4, 2, 1], [True] * 4), 0)
+        self.assertEqual(mp.sar([8, 12, 14, 15], [False] * 4), 15)
+        self.assertEqual(mp.sar([8, 4, 6, 7], [True, False, False, True]), 6)
+
+    def test_sar_out_of_order_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.sar([8, 4, 2, 1], [False, True, True, True])
+
+    def test_flip_case_in_schedule(self):
+        tags = [c["tag"] for c in ms.SCHEDULE]
+        i = tags.index("flip_r")
+        self.assertEqual(tags[i - 2:i], ["flip_w1", "flip_w0"])
+        c = ms.SCHEDULE[i]
+        self.assertEqual((c["op"], c["addr"], c["expect"]), ("R", ms.SCHEDULE[i - 1]["addr"], 0))
+        self.assertEqual(ms.SCHEDULE[i - 2]["data"], 0xFFFF)
 
     def test_missing_file_fails(self):
         r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "macro_post.py"), self.d],
