@@ -32,7 +32,7 @@ RBLS = [f"v(xm.xcol{j}.rbl)" for j in range(ms.COLS)]
 TRIMS = [f"v(cal_trim{b})" for b in range(4)]
 TAPS = [f"v(xm.xref.t{k})" for k in range(16)]
 COLUMNS = (["v(vdd)", "v(clk)"] + [f"v(q{j})" for j in range(ms.COLS)]
-           + ["v(xm.sae)", "v(xm.sae_rep)", "v(xm.vref)", "v(xm.xrep.rbl)", "i(vddm)", "v(sa_rep)"]
+           + ["v(xm.sae)", "v(xm.sae_rep)", "v(xm.vref)", "v(xm.rbl_rep)", "i(vddm)", "v(sa_rep)"]
            + RBLS + TRIMS + TAPS)
 
 
@@ -148,7 +148,7 @@ def measure(t, cols):
     sense = crossings(t, cols["v(xm.sae_rep)"], half, True, 0.0, t_first)
     if len(sense) != 8:
         raise MeasureError(f"{len(sense)} SAE_REP edges during calibration, expected 8")
-    rbl = cols["v(xm.xrep.rbl)"]
+    rbl = cols["v(xm.rbl_rep)"]
     v1, v0 = at(t, rbl, sense[3]), at(t, rbl, sense[7])
     lsb = 0.0135 * vdd
     codes, decisions, settle = [], [], []

@@ -1,19 +1,23 @@
 * repcol -- replica column: the replica RBL with two tied replica cells and the replica SA.
-* Ports: RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP VDD VSS
-* The replica RBL is TWO columns' worth in parallel: two R1 and two R0 read stacks + the read ports of 28 more cells
-*   (read ports off) = 32 cells' TG junctions, two precharge pfets, two wires cw_rbl, and
-*   the replica SA sarep, whose input pair is twice sa's (8 um^2 a device, sigma(Vos) <= 3 mV).
-*   Why doubled: the StrongARM kicks its inputs by about 0.3 V on a floating 22 fF RBL. In a read
+* Ports: RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS (RBL brought out for the replica-path bench)
+* The replica RBL is FOUR columns' worth: two columns' cells (two R1 and two R0 read stacks and the
+*   read ports of 28 more cells), two precharge pfets and two wires cw_rbl, then two more R1 stacks
+*   and a MIM of two columns' C; and the replica SA sarep, whose input pair is twice sa's.
+*   Why more than one column: the StrongARM kicks its inputs by about 0.3 V on a floating 22 fF RBL. In a read
 *   the 16 column SAs kick VREF as much as their RBLs (C_VREF ~ 16 C_RBL), so the kick is common
 *   mode; in a cal read the replica SA alone would kick its RBL and barely move VREF, shifting both
-*   trip codes (failures note). With twice the SA on twice the RBL, the kick per fF equals a
-*   column's; ctrl fires the column SAs in cal reads too, so VREF takes the same kick as in a read.
-*   Twice the cells on twice the C keep the replica's dV(t) equal to a column's.
+*   trip codes (failures note). ctrl fires the column SAs in cal reads too, but they resolve at
+*   once (their RBLs sit at VDD) and VREF is the losing side of each, while the replica SA sits
+*   near balance: with sarep on two columns' C the replica RBL took about 1.5x VREF's kick and the
+*   clocked trip lay 1.25 LSB above the static level. On four columns' C it lies within 0.25 LSB
+*   (benches/reptrip.sp). Four R1 stacks on four columns' C keep the replica's dV(t) a column's.
+* RR1/RRB1 and RR0/RRB0 carry 16 TG gates each, as an array RD row does, so the replica rows rise
+*   as late as an array row.
 * R1: read nfet gate tied to VDD (stores 1), TG on RR1 / RRB1: discharges RBL like a cell reading 1.
 * R0: read nfet gate tied to VSS (stores 0), TG on RR0 / RRB0: leaves RBL at VDD, with the same TG.
 * RR1 / RR0 come from the row decoder like an array RD line; cal reads R1 for 4 SAR cycles, R0 for 4.
 * SA_REP = 1 when the replica RBL is below VREF at SAE_REP.
-.subckt repcol RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP VDD VSS
+.subckt repcol RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS
 * replica cell R1 (stores 1): bitcell9t read port, sizes as bitcell9t (change together)
 XR1MR X1  VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; read driver, as bitcell9t XMR, gate tied high
 XR1TN RBL RR1  X1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet, as bitcell9t XTN
@@ -21,6 +25,14 @@ XR1TP RBL RRB1 X1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218
 XR1BMR X1B VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second R1 read driver: twice the cells for twice the RBL
 XR1BTN RBL RR1  X1B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the second R1
 XR1BTP RBL RRB1 X1B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the second R1
+* two more R1 read drivers and the kick capacitor: four columns' worth of current and C
+XR1CMR X1C VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; third R1 read driver, as bitcell9t XMR
+XR1CTN RBL RR1  X1C VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the third R1
+XR1CTP RBL RRB1 X1C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the third R1
+XR1DMR X1D VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fourth R1 read driver
+XR1DTN RBL RR1  X1D VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the fourth R1
+XR1DTP RBL RRB1 X1D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the fourth R1
+XCK RBL VSS sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; kick balance: two columns' C (~44 fF), so the replica RBL takes VREF's kick per fF
 * replica cell R0 (stores 0)
 XR0MR X0  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; read driver, as bitcell9t XMR, gate tied low
 XR0TN RBL RR0  X0  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet, as bitcell9t XTN
@@ -85,6 +97,59 @@ XL26N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XL26P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
 XL27N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
 XL27P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+* replica row loads: the TG gates of the rest of a 16-cell row (devices as bitcell9t XTN, XTP)
+XGRR1_0 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; row load: TG nfet gate of an off cell
+XGRR1_1 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR1_2 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR1_3 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR1_4 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR1_5 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR1_6 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR1_7 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR1_8 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR1_9 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR1_10 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR1_11 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRRB1_0 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; row load: TG pfet gate of an off cell
+XGRRB1_1 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB1_2 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB1_3 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB1_4 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB1_5 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB1_6 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB1_7 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB1_8 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB1_9 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB1_10 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB1_11 VDD RRB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRR0_0 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; row load: TG nfet gate of an off cell
+XGRR0_1 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_2 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_3 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_4 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_5 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_6 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_7 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_8 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_9 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_10 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_11 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_12 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRR0_13 VSS RR0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGRRB0_0 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; row load: TG pfet gate of an off cell
+XGRRB0_1 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_2 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_3 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_4 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_5 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_6 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_7 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_8 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_9 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_10 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_11 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_12 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRRB0_13 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPC RBL PCHB VDD precharge ; first precharge: the first column's share, as rcol's
 XPC2 RBL PCHB VDD precharge ; second precharge: the second column's share
 XSA RBL VREF SAE_REP SA_REP VDD VSS sarep ; replica SA: 2x sa on 2x the RBL, so its kick per fF is a column's

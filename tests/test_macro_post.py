@@ -130,7 +130,7 @@ def build(p):
         vals["v(xm.sae)"] = pulse if read else 0.0
         vals["v(xm.sae_rep)"] = pulse if cyc in cal else 0.0
         vals["v(xm.vref)"] = vref
-        vals["v(xm.xrep.rbl)"] = p["v1"] if cyc in range(4, 8) else p["v0"]
+        vals["v(xm.rbl_rep)"] = p["v1"] if cyc in range(4, 8) else p["v0"]
         vals["i(vddm)"] = -p["i_ma"] * 1e-3
         rows.append([tn * NS] + [vals[h] for h in mp.COLUMNS])
     return head, rows
