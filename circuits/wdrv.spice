@@ -5,8 +5,8 @@
 * (both driven full swing through the write cycle; WR alone times the write). With WEN low (reads,
 * idle cycles, standby, before the trim) both are low, so D moving there swings no WBL.
 * Load: the column's WBL (16 access-nfet junctions + cw_wbl 8 fF, which sits in rcol), ~12 fF each.
-* Budget: WBL settled before WR rises (CLK rise + ~0.3 ns): the data is latched while CLK is low,
-*   WEN comes from the same latches (setup 0.7 ns), ~0.3 ns before CLK rise at tt. The pfets off in standby use
+* Budget: WBL driven ~0.15 ns after CLK rise (WEN is gated by CLKI in rowdec, so nothing moves
+*   while CLK is low), within the ~1.7 ns WR pulse that starts ~0.3 ns after CLK rise. The pfets off in standby use
 *   L = 0.18 (off-current 0.63 nA against 3.7 nA at L = 0.15, 0.42 um, ff, 1.98 V, 85 C).
 .subckt wdrv D CLKI WEN WBL WBLB VDD VSS
 * local inverted clock

@@ -21,7 +21,7 @@ SIZE = {
     "l_inv": (0.42, 0.84, None),   # latch inverters: reasons in LATCH_WHY
     "rden":  (0.84, 0.84, "RDEN NAND3"),
     "irden": (0.84, 1.68, "RDEN buffer: 4 predecode gates + ctrl's SAE gate + wire"),
-    "wen":   (0.64, 0.84, "write-enable NAND2"),
+    "wen":   (0.84, 0.84, "write-enable NAND3 with CLKI: WEN and the WBLs stay still while CLK is low and the inputs move"),
     "iwen":  (2, 4, "WEN buffer: 4 predecode gates + 16 wdrv (2 NAND2 gates each, ~2 fF) + ~100 um wire (~60 fF)"),
     "cal":   (0.42, 1.26, "RDCAL NOR2"),
     "ical":  (0.42, 0.84, "RDCAL out to ctrl's SAE_REP gate"),
@@ -57,8 +57,8 @@ HEAD = """\
 *   RD[i] = RPULSE & RDEN & row_i, RDB[i] = not RD[i]
 *   RDEN = REL & !WEL & READYL (WE with RE writes; Q holds), RDCAL = RDR1L | RDR0L
 *   RR1 = RPULSE & RDR1L, RR0 = RPULSE & RDR0L, RRB = not RR.
-*   WEN = WEL & READYL, out to the 16 wdrv: the WBLs are driven only in a write cycle (both low
-*   otherwise), so D moving in reads, idle cycles and standby costs no WBL swing.
+*   WEN = WEL & READYL & CLKI, out to the 16 wdrv: the WBLs are driven only in a write cycle after
+*   CLK rise (both low otherwise), so WE and D moving while CLK is low cost no WBL swing.
 * Budget: CLK rise to RD at the far cell <= 0.6 ns at the slowest corner (RD path: RPULSE, row
 *   NAND3, driver). Standby (READY, WE, RE low): every row driver's output is held; the pfets that
 *   are off in standby use L = 0.18 (off-current 6x below L = 0.15 at ff, 1.98 V, 85 C).
@@ -133,7 +133,7 @@ def rowdec():
     out.append("* modes\n")
     out.append(nand("gre", "RDEN_N", ["RE_L", "WE_LB", "READY_L"], "rden"))
     out.append(inv("ire", "RDEN", "RDEN_N", "irden"))
-    out.append(nand("gwe", "WEN_N", ["WE_L", "READY_L"], "wen"))
+    out.append(nand("gwe", "WEN_N", ["WE_L", "READY_L", "CLKI"], "wen"))
     out.append(inv("iwe", "WEN", "WEN_N", "iwen"))
     wn, wp, why = SIZE["cal"]   # NOR2: parallel nfets, series pfets 1.5x for the stack
     out.append(fet("gcaln0", "RDCAL_N", "RDR1_L", "VSS", "VSS", wn, why)
