@@ -2,7 +2,8 @@ sram256 macro bench: power-up, self-trim, checkerboard and inverse on every row 
 * What: the whole macro at transistor level (every analog block, the 9T array typed out by
 *   scripts/gen_array.py) with the calibration logic rtl/sram256_cal.sv running in Icarus through
 *   d_cosim. RSTN is released at 22 ns with EN high; cal trims VREF (4 + 4 SAR reads of the replica
-*   rows); from cycle 14 the checkerboard is written to rows 0..15 and read, then its inverse; then a
+*   rows); from cycle 14 the checkerboard is written to rows 0..15 and read, then its inverse; then
+*   row 5 is written to all 1s, to all 0s and read in the next cycle (read after a flip); then a
 *   cycle with WE = RE = 1 and an idle cycle (Q must hold), a read of that write, a write with EN
 *   falling 0.3 ns after its rising edge, standby, wake and a read of that word (scripts/macro_stim.py).
 * Inputs: ideal levels from benches/macro_stim.inc (generated), each through a transistor driver
