@@ -52,19 +52,19 @@ Cwp wpulse 0 45f ; the row decoder's WPULSE load
 Cck clki 0 60f ; 16 wdrv and the row decoder's latches on CLKI
 Cen enl 0 30f ; 16 wdrv on ENL
 
-* stimulus: code 3 for cycles 0-28, code 12 for cycles 29-57, moved on a CLK fall as cal does; in
-* each block two cycles at 1.2 LSB above the tap, then the level falls 0.2 LSB a cycle to 1.2 LSB
+* stimulus: code 3 for cycles 0-36, code 12 for cycles 37-73, moved on a CLK fall as cal does; in
+* each block two cycles at 0.8 LSB above the tap, then the level falls 0.1 LSB a cycle to 0.8 LSB
 * below it and rises again, so a trip that hangs on the last decision shows
 .param lsb={0.0135*vdd}
 .param tapa={vdd*(1-(15.5-3)*0.0135)}
 .param tapb={vdd*(1-(15.5-12)*0.0135)}
-Vt3 s_t3 0 pwl(0 0 289.95n 0 290.05n {vdd})
-Vt2 s_t2 0 pwl(0 0 289.95n 0 290.05n {vdd})
-Vt1 s_t1 0 pwl(0 {vdd} 289.95n {vdd} 290.05n 0)
-Vt0 s_t0 0 pwl(0 {vdd} 289.95n {vdd} 290.05n 0)
-.func stair(k) {k < 13 ? 1.2 - 0.2*k : -1.2 + 0.2*(k - 13)}
-Bx vx 0 v = time < 290n ? tapa + lsb*stair(max(0, floor((time - 10n)/10n) - 1)) : tapb + lsb*stair(max(0, floor((time - 290n)/10n) - 1))
-.tran 10p 576n 0 50p
+Vt3 s_t3 0 pwl(0 0 369.95n 0 370.05n {vdd})
+Vt2 s_t2 0 pwl(0 0 369.95n 0 370.05n {vdd})
+Vt1 s_t1 0 pwl(0 {vdd} 369.95n {vdd} 370.05n 0)
+Vt0 s_t0 0 pwl(0 {vdd} 369.95n {vdd} 370.05n 0)
+.func stair(k) {k < 17 ? 0.8 - 0.1*k : -0.8 + 0.1*(k - 17)}
+Bx vx 0 v = time < 370n ? tapa + lsb*stair(max(0, floor((time - 10n)/10n) - 1)) : tapb + lsb*stair(max(0, floor((time - 370n)/10n) - 1))
+.tran 10p 736n 0 50p
 
 * measurement: benches/reptrip.py on the waveforms in reptrip.dat
 .save v(vdd) v(clk) v(sae_rep) v(sa_rep) v(rbl) v(vref) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -17,11 +17,11 @@ LSB = 0.0135 * VDD
 
 
 def stair(k):
-    return 1.2 - 0.2 * k if k < 13 else -1.2 + 0.2 * (k - 13)
+    return 0.8 - 0.1 * k if k < 17 else -0.8 + 0.1 * (k - 17)
 
 
-def build(trip_lsb, hysteresis_lsb=0.0, codes=(3, 12), swap_sign=False):
-    """Two blocks of 29 cycles as the bench runs them; the comparator says 1 below its trip, which
+def build(trip_lsb, hysteresis_lsb=0.0, codes=(3, 12), swap_sign=False, dead=None):
+    """Two blocks of 37 cycles as the bench runs them; the comparator says 1 below its trip, which
     moves hysteresis_lsb towards the last decision."""
     head = ["time"] + rt.COLUMNS
     rows = []
@@ -30,14 +30,16 @@ def build(trip_lsb, hysteresis_lsb=0.0, codes=(3, 12), swap_sign=False):
     decision = False
     for block, code in enumerate(codes):
         vref = VDD * (1 - (15.5 - code) * 0.0135) - 0.004
-        for n in range(29):
+        for n in range(37):
             k = max(0, n - 2)
             level = vref + stair(k) * LSB
             shift = hysteresis_lsb if last else -hysteresis_lsb
             decision = (level - vref) / LSB < trip_lsb[block] + shift
+            if dead and dead[0] < (level - vref) / LSB < dead[1]:
+                decision = False
             if swap_sign:
                 decision = not decision
-            start = (block * 29 + n) * 10.0
+            start = (block * 37 + n) * 10.0
             for i in range(int(10.0 / step)):
                 ph = i * step
                 tn = start + ph
@@ -73,27 +75,31 @@ class RepTrip(unittest.TestCase):
         return rt.measure(*rt.load(os.path.join(self.d, "reptrip.dat")))
 
     def test_known_trip(self):
-        fig = self.figures((0.25, -0.45))
-        self.assertAlmostEqual(fig["trip_down_lsb_c3"], 0.3, delta=0.01)
-        self.assertAlmostEqual(fig["trip_up_lsb_c3"], 0.3, delta=0.01)
-        self.assertAlmostEqual(fig["trip_down_lsb_c12"], -0.5, delta=0.01)
-        self.assertAlmostEqual(fig["trip_error_lsb"], 0.5, delta=0.01)
+        fig = self.figures((0.27, -0.43))
+        self.assertAlmostEqual(fig["trip_down_lsb_c3"], 0.25, delta=0.01)
+        self.assertAlmostEqual(fig["trip_up_lsb_c3"], 0.25, delta=0.01)
+        self.assertAlmostEqual(fig["trip_down_lsb_c12"], -0.45, delta=0.01)
+        self.assertAlmostEqual(fig["trip_error_lsb"], 0.45, delta=0.01)
 
     def test_worst_in_either_order(self):
-        fig = self.figures((-0.65, 0.05))
-        self.assertAlmostEqual(fig["trip_error_lsb"], 0.7, delta=0.01)
-        fig = self.figures((0.05, -0.65))
-        self.assertAlmostEqual(fig["trip_error_lsb"], 0.7, delta=0.01)
+        fig = self.figures((-0.62, 0.03))
+        self.assertAlmostEqual(fig["trip_error_lsb"], 0.65, delta=0.01)
+        fig = self.figures((0.03, -0.62))
+        self.assertAlmostEqual(fig["trip_error_lsb"], 0.65, delta=0.01)
 
     def test_hysteresis_shows(self):
-        fig = self.figures((0.0, 0.0), hysteresis_lsb=0.45)
-        self.assertAlmostEqual(fig["trip_down_lsb_c3"], -0.5, delta=0.01)
-        self.assertAlmostEqual(fig["trip_up_lsb_c3"], 0.5, delta=0.01)
-        self.assertAlmostEqual(fig["trip_error_lsb"], 0.5, delta=0.01)
+        fig = self.figures((0.0, 0.0), hysteresis_lsb=0.32)
+        self.assertAlmostEqual(fig["trip_down_lsb_c3"], -0.35, delta=0.01)
+        self.assertAlmostEqual(fig["trip_up_lsb_c3"], 0.35, delta=0.01)
+        self.assertAlmostEqual(fig["trip_error_lsb"], 0.35, delta=0.01)
 
     def test_trip_outside_sweep_fails(self):
         with self.assertRaises(rt.MeasureError):
-            self.figures((1.5, 0.0))
+            self.figures((1.0, 0.0))
+
+    def test_dead_zone_fails(self):
+        with self.assertRaises(rt.MeasureError):
+            self.figures((0.05, 0.05), dead=(-0.45, -0.25))
 
     def test_inverted_decision_fails(self):
         with self.assertRaises(rt.MeasureError):

@@ -116,3 +116,50 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   leak_settled fails when they differ by more than 5 %. `signoff sim` of the leak bench at ff on
   the schematic: column of 0s 2.69 nA, column of 1s 3.57 nA, array 0.057 uA, macro standby
   0.408 uA, windows 0.56 % apart.
+
+## Sense window: the R1 replica level below the ladder's bottom tap (c1 = 0)
+- Symptom: in the landing's CI run c1 was 0 and TRIM 8 at tt, ss and ff, and the R1 level lay
+  below the bottom tap at sf. A short deck of the read path (ctrl, rowdec, repcol, refladder, one
+  rcol and 15 column sense loads, not kept) gave the replica's dV at SAE_REP on this schematic as
+  0.208 VDD at tt, 0.206 at ss, 0.206 at ff, 0.184 at fs and 0.242 at sf, against 0.182 VDD for
+  c1 = 2.
+- Cause: most of the window is the delay from the timing replica's trip to SAE times the cell's
+  slew: the timing replica trips 40-100 ps after RD rises, then the detector and the SAE driver
+  took 0.31 ns at tt and 0.45 ns at sf. Both of their rising edges ride on the pfet, so at sf (slow
+  pfet, fast cell) the chain is slowest while the cell discharges fastest. The replica rows were
+  also lighter than an array row (2 TG gates against 16) and rose first.
+- Fix: detector 8/0.15 pfet against a 0.84/1 nfet (trip near 0.75 VDD, ~60 ps), SAE and SAE_REP
+  gates at 3 um, drivers 7/20 um, the timing replica's dummy row at twice a row's drive, and the
+  replica rows of repcol loaded with a row's 16 TG gates. The same deck then gave 0.162 VDD at tt,
+  0.150 at ss, 0.177 at ff, 0.157 at fs and 0.170 at sf (schematic).
+
+## Replica comparison biased and sticky (c1 = 0 with the R1 level at code 3)
+- Symptom: the macro at tt (`signoff sim` macro, tt, 1.8 V, schematic, with the window fix and the
+  old two-column repcol) printed dv_rep_mv = 291.7 (0.162 VDD, between taps 3 and 4), yet c1 = 0,
+  c0 = 15, TRIM = 8 and ref_error_mv = 43.1. The first run of benches/reptrip.sp at tt found no
+  flip of the replica decision over the whole sweep of +-1.2 LSB ("0 flips in a sweep").
+- Cause: two. The replica SA repeats its last decision unless the level moves about 1.4 LSB the
+  other way: the NAND SR latch loads OP and ON with gate capacitances that depend on the state it
+  holds, so the StrongARM favours its last result, and in cal the replica sits near balance (a
+  deck with the RBL stepped +2, -2, +1, -1, +0.5 ... LSB, not kept). With two inverters between
+  OP, ON and the latch (a scratch copy of sarep) the decisions follow the level. Second, the
+  kick: the column SAs resolve at once with VREF as their losing side, while the near-balanced
+  replica keeps pulling its RBL down, so with two columns' C the replica RBL took about 1.5 times
+  VREF's kick in the first 100 ps and the trip lay 1.25 LSB above the static level (same deck,
+  isolated latch).
+- Fix: repcol at four columns' C (two more R1 stacks and a 44 fF MIM), so the replica RBL's kick
+  per fF is VREF's. With the isolated latch, benches/reptrip.sp (`signoff sim`, schematic, sarep
+  replaced by the scratch copy) gave trip errors of 0.076 LSB at tt, 0.241 at fs and 0.244 at ss.
+  The latch isolation itself belongs to sarep (and sa), which this branch does not change: with
+  the committed sarep the bench still fails at every corner.
+
+## Read energy: the ladder, and WBLs driven while CLK is low
+- Symptom: 11.21 pJ at tt in the landing; 10.67 pJ in the macro at tt above (ladder already at
+  161 uA).
+- Cause: besides the ladder's 206 uA (3.6 pJ a cycle), WE sits at its complement while CLK is low
+  in the bench's setup-and-hold cycles: the rowdec latches are open, so WEN rose and the 16 write
+  drivers drove their WBLs from the rippling D for about 4 ns of every read cycle.
+- Fix: the ladder's unit at l = 1.5 um and its rest at 18.25 um (161 uA at tt, LSB 1.3525 % of
+  VDD, benches/ladder.sp at tt) with the mux pfets at 12 um and the MIM at 258 fF, so tau(VREF)
+  after the 15-to-0 step stays 1.48 ns at tt and 1.49 ns at ff with high res and cap; and WEN
+  gated by CLKI in rowdec, so nothing moves on the WBLs while CLK is low.
