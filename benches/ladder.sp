@@ -1,4 +1,4 @@
-sram256 ladder bench: settling of VREF after the largest code step, tau at the deepest tap
+sram256 ladder bench: settling of VREF after the largest code step (15 to 0), tau at the deepest tap
 * circuit
 * the sense inputs on VREF: 16 column sa and the replica sa, held in reset
 .subckt senseloads VREF VDD VSS
@@ -37,7 +37,7 @@ XLOAD vref vdd 0 senseloads
 * stimulus: code 15 until 20 ns, then code 0
 .tran 5p 40n 0 20p
 
-* measurement
+* measurement: tau from the tail (50 % to 10 % of the step), settle_ns from the TRIM edge to 0.25 LSB
 .control
 run
 meas tran v15 find v(vref) at=19n
@@ -46,12 +46,14 @@ meas tran t0 find v(xref.t0) at=40n
 meas tran t15 find v(xref.t15) at=40n
 meas tran idd find i(vdd) at=40n
 meas tran tstep when v(trim0)={vdd/2} fall=1
-let vtau = v0 + (v15 - v0) * exp(-1)
-meas tran ttau when v(vref)=vtau fall=1
+let vhalf = v0 + (v15 - v0) * 0.5
+let vtenth = v0 + (v15 - v0) * 0.1
+meas tran thalf when v(vref)=vhalf fall=1
+meas tran ttenth when v(vref)=vtenth fall=1
 let vlsb = 0.0135 * v(vdd)[0]
 let vquarter = v0 + 0.25 * vlsb
 meas tran tquarter when v(vref)=vquarter fall=1
-let tau_ns = (ttau - tstep) * 1e9
+let tau_ns = (ttenth - thalf) / ln(5) * 1e9
 let settle_ns = (tquarter - tstep) * 1e9
 let lsb_pct = (t15 - t0) / 15 / v(vdd)[0] * 100
 let ladder_ua = abs(idd) * 1e6

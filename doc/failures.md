@@ -161,5 +161,6 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   drivers drove their WBLs from the rippling D for about 4 ns of every read cycle.
 - Fix: the ladder's unit at l = 1.5 um and its rest at 18.25 um (161 uA at tt, LSB 1.3525 % of
   VDD, benches/ladder.sp at tt) with the mux pfets at 12 um and the MIM at 258 fF, so tau(VREF)
-  after the 15-to-0 step stays 1.48 ns at tt and 1.49 ns at ff with high res and cap; and WEN
+  (from the tail of the 15-to-0 step) is 1.08 ns at tt, 1.39 ns at ss and 1.28 ns at ff with high
+  res and cap (scratch configuration, that crossing alone), within 1.75 ns; and WEN
   gated by CLKI in rowdec, so nothing moves on the WBLs while CLK is low.
