@@ -150,8 +150,11 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: repcol at four columns' C (two more R1 stacks and a 44 fF MIM), so the replica RBL's kick
   per fF is VREF's. With the isolated latch, benches/reptrip.sp (`signoff sim`, schematic, sarep
   replaced by the scratch copy) gave trip errors of 0.076 LSB at tt, 0.241 at fs and 0.244 at ss.
-  The latch isolation itself belongs to sarep (and sa), which this branch does not change: with
-  the committed sarep the bench still fails at every corner.
+  With 0.1 LSB steps the same configuration gave 0.127 LSB at tt, 0.191 at fs and 0.194 at ss,
+  and the macro at tt (`signoff sim` macro, tt, 1.8 V, schematic, same sarep copy) gave c1 = 2,
+  c0 = 15, TRIM = 9 and ref_error_mv = 17.5. The latch isolation itself belongs to sarep (and
+  sa), which this branch does not change: with the committed sarep the replica decision does not
+  flip inside the sweep at tt.
 
 ## Read energy: the ladder, and WBLs driven while CLK is low
 - Symptom: 11.21 pJ at tt in the landing; 10.67 pJ in the macro at tt above (ladder already at
@@ -163,4 +166,6 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   VDD, benches/ladder.sp at tt) with the mux pfets at 12 um and the MIM at 258 fF, so tau(VREF)
   (from the tail of the 15-to-0 step) is 1.08 ns at tt, 1.39 ns at ss and 1.28 ns at ff with high
   res and cap (scratch configuration, that crossing alone), within 1.75 ns; and WEN
-  gated by CLKI in rowdec, so nothing moves on the WBLs while CLK is low.
+  gated by CLKI in rowdec, so nothing moves on the WBLs while CLK is low. The macro at tt
+  (`signoff sim` macro, tt, 1.8 V, schematic, with the isolated sarep copy, which fires only in
+  cal) then printed e_read_pj = 8.18 with errors = 0.
