@@ -1,5 +1,6 @@
 # sram256 -- build, tests, one bench at one corner, and the whole sign-off.
 #   make build                 compile the calibration RTL for the macro bench (d_cosim on Icarus)
+#   make layout                draw the read column's GDS (layout/rcol.py)
 #   make test                  tests of the measurement code and the cal logic's own Icarus test
 #   make sim BENCH=macro CORNER=tt   one bench at one corner (signoff sim)
 #   make signoff               signoff run on every configuration in signoff/
@@ -16,11 +17,21 @@ SWEEP_JOBS ?= 5
 CORNER ?= tt
 PYTHON ?= python3
 IVERILOG ?= iverilog
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build gen test sim signoff crossings macro-mismatch trim-drift clean
-all: build
+.PHONY: all build layout gen test sim signoff crossings macro-mismatch trim-drift clean
+all: build layout
 
 build: build/sram256_cal.vvp
+
+layout: build/rcol.gds
+
+build/rcol.gds: layout/rcol.py
+	mkdir -p build
+	$(KLAYOUT_PYTHON) layout/rcol.py $@
+
+doc/rcol_layout.png: build/rcol.gds doc/rcol_layout.py
+	$(KLAYOUT_PYTHON) doc/rcol_layout.py build/rcol.gds $@
 
 build/sram256_cal.vvp: rtl/sram256_cal.sv
 	mkdir -p build
@@ -41,20 +52,20 @@ test: build build/cal_tb.vvp
 	vvp -n build/cal_tb.vvp | tee build/cal_tb.log
 	grep -q '^failures = 0$$' build/cal_tb.log
 
-sim: build
+sim: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: build
+signoff: build layout
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
-crossings: build
+crossings: build layout
 	signoff run -j $(SWEEP_JOBS) signoff/sweeps/crossings.toml
 
-macro-mismatch: build
+macro-mismatch: build layout
 	signoff run -j $(SWEEP_JOBS) signoff/sweeps/macro_mismatch.toml
 
-trim-drift: build
+trim-drift: build layout
 	@rc=0; signoff sim -j 2 --out build/trim_drift signoff/sweeps/trim_drift.toml macro || rc=1; \
 	  $(PYTHON) scripts/trim_drift.py build/trim_drift/spec/macro/tt_cold_low 1.62 \
 	    build/trim_drift/spec/macro/tt_hot_high 1.98 || rc=1; exit $$rc

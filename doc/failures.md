@@ -117,6 +117,80 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   the schematic: column of 0s 2.69 nA, column of 1s 3.57 nA, array 0.057 uA, macro standby
   0.408 uA, windows 0.56 % apart.
 
+## Column layout: dummy poly drawn over the input pair's diffusion
+- Symptom: the first `signoff run signoff/rcol.toml --only drc,lvs` of the drawn column gave
+  poly.2, licon.5 and poly.7 errors beside the sense amplifier's input pair, and LVS found 109
+  nfets in the layout against 107 in the schematic.
+- Cause: layout/rcol.py placed the dummy gates 0.355 um outside the strip's end, but a dummy is
+  0.5 um long, so each overlapped the end diffusion and formed a transistor.
+- Fix: each dummy lies 0.14 um beyond the diffusion, at the pitch of the real gates. The next run
+  passed drc (KLayout and Magic) and lvs (168 devices, 56 ports).
+
+## Column layout: long met2 lanes coupled the reference to the write bitline
+- Symptom: the first extraction of the drawn column (`signoff extract signoff/rcol.toml rcol`)
+  gave 3.41 fF from VREF to WBL, 3.45 fF from SAE to WBLB, 3.44 fF from PCHB to Q, 2.19 fF from
+  PCHB to RBL and 3.66 fF from VREF to DP. A write swings every WBL of the macro, and 16 columns
+  at 3.4 fF each move the shared VREF.
+- Cause: every lane of the periphery ran the whole height of the sense amplifier and precharge,
+  and WBL and WBLB ran through it to the bottom edge, with VREF and SAE in the lanes beside them.
+- Fix: WBL and WBLB end at the array (their ports are at its top edge, where the write drivers
+  sit), each periphery lane spans only its own vias, and VREF lies between the VSS and VDD lanes.
+  The next extraction gave VREF 2.24 fF in all, none of it to a write bitline, and PCHB to RBL
+  0.44 fF.
+
+## Column bench read a 0 as a 1 at fs
+- Symptom: the first `signoff sim signoff/rcol.toml colbench --corner fs` on the extracted
+  column read both 0s as 1s (errors = 2), with RBL 79 mV above VREF at SAE. The other four
+  corners read all four bits right.
+- Cause: the bench held VREF through 1.5 kohm to a stiff source with 40 fF, a time constant of
+  60 ps. At SAE the input pair's gate charge pulled the floating RBL down by about 95 mV, while
+  VREF recovered within the evaluation and fell only 24 mV, so RBL ended below VREF. In the macro
+  all 16 sense amplifiers kick the one VREF node together, so the kick is common-mode.
+- Fix: VREF is one column's share of the ladder tap and its decoupling, 43 kohm and 40 fF
+  (tau about 1.75 ns, as the ladder's). The next runs of colbench on the extracted column read all
+  four bits right at every corner (errors = 0), with a 0-side margin of 74 mV at fs and ss.
+
+## Column bench with mismatch read a 0 as a 1: the reference sat above the midpoint
+- Symptom: the first run of the row column_errors_mismatch (`signoff run signoff/rcol.toml`,
+  extracted column, 8 samples at ss and at fs) gave errors = 1 in sample 5 at both corners. The
+  read of 0 in row 0 set Q to 1 with RBL 68 mV above VREF at SAE.
+- Cause: the bench held VREF at 0.92 VDD. At ss the column's 1 level at SAE was 1.368 V and its
+  0 level 1.577 V, so VREF sat 18 mV above their midpoint and left the 0 side 68 mV against
+  130 mV on the 1 side. Sample 5's sense amplifier needs more than 68 mV on that side: the same
+  sample read all four bits right with VREF at 0.91 VDD.
+- Fix: the bench trims VREF as cal trims the macro's. A first run finds RBL at SAE in the four
+  reads, and VREF is set to their midpoint. Sample 5 at ss then read all four bits right
+  (plain ngspice on signoff's deck for that sample), with 112 mV on the 1 side and 100 mV on
+  the 0 side.
+
+## Column layout: abutted columns broke the implant spacing
+- Symptom: two drawn columns placed side by side at the 7.9 um pitch (a two-instance GDS run
+  through the KLayout deck and Magic, the way `signoff run --only drc` runs a cell) gave 17
+  nsdm.1 and 18 psdm.1 errors at the shared edge.
+- Cause: the cell's n-row NSDM and its tap implants stopped 0.1 to 0.15 um short of the next
+  column's, under the 0.38 um spacing that the rules ask between separate implant shapes.
+- Fix: every implant that spans the column runs from -0.125 um to 0.125 um short of the pitch, so
+  neighbours' implants meet and merge. The same two-column run then passed drc, and rcol alone
+  still passed drc and lvs.
+
+## Macro run time: solver settings tried, none kept (CI time, attempts 1 to 3)
+- Symptom: one macro point took 22.7 min at tt in the landing's CI run (5 points at once) and
+  36.5 min in a `signoff sim` run at tt beside seven other ngspice runs, against 10 min a point.
+- Cause: about 4,200 kit transistors, each evaluated at every Newton iteration; a 250 ns stretch
+  of the run (power-up and calibration) took 7,861 time points and 30,264 iterations, with 71 % of
+  the time in device evaluation. The step is set by truncation-error control at the edges that
+  every cycle has (CLK, inputs at the setup and hold edges, pulses), not by the 100 ps cap.
+- Tried, on that 250 ns stretch at tt (schematic) and, for the last two, the whole run:
+  1. a 1 ns cap on the step: 6 % faster, no other change;
+  2. abstol 1e-10 with vntol 1e-4: 7 % fewer iterations; rshunt 1e12: none; Gear integration:
+     slower; a tighter chgtol (1e-15): twice the time points;
+  3. looser truncation control: chgtol 1e-13 cut the iterations 43 % (whole run 16 min beside
+     other runs), and reltol 2e-3 with chgtol 3e-14 cut them 32 %, but against the default
+     settings the whole run moved dv_far by up to 12 mV, VREF by up to 7 mV and ref_error from
+     0.5 to 3.4 mV, the size of the trim's own quarter-LSB bound.
+- Fix: none kept. The default tolerances stay, because the bench must resolve a few mV on RBL
+  and VREF; the macro's time is recorded in README as measured, and the row stays open.
+
 ## Sense window: the R1 replica level below the ladder's bottom tap (c1 = 0)
 - Symptom: in the landing's CI run c1 was 0 and TRIM 8 at tt, ss and ff, and the R1 level lay
   below the bottom tap at sf. A short deck of the read path (ctrl, rowdec, repcol, refladder, one
