@@ -243,3 +243,11 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   gated by CLKI in rowdec, so nothing moves on the WBLs while CLK is low. The macro at tt
   (`signoff sim` macro, tt, 1.8 V, schematic, with the isolated sarep copy, which fires only in
   cal) then printed e_read_pj = 8.18 with errors = 0.
+
+## Replica trip not monotonic at sf
+- Symptom: benches/reptrip.sp at sf (`signoff sim`, schematic, before the merge of the new sa,
+  with the isolated sarep copy) read the replica as 1 from 0.3 to -0.1 LSB, as 0 again from -0.2
+  to -0.5 LSB and as 1 below that at code 3, and the same band at code 12, in both sweep
+  directions ("3 flips in a sweep"). The other four corners gave one flip each.
+- Cause: not found. The band repeats in both directions, so it is not memory.
+- Fix: none yet. The bench fails at sf, which is the row's intent.
