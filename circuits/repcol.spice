@@ -25,14 +25,13 @@ XR1TP RBL RRB1 X1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218
 XR1BMR X1B VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second R1 read driver: twice the cells for twice the RBL
 XR1BTN RBL RR1  X1B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the second R1
 XR1BTP RBL RRB1 X1B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the second R1
-* two more R1 read drivers and the kick capacitor: four columns' worth of current and C
+* two more R1 read drivers: four columns' worth of current
 XR1CMR X1C VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; third R1 read driver, as bitcell9t XMR
 XR1CTN RBL RR1  X1C VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the third R1
 XR1CTP RBL RRB1 X1C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the third R1
 XR1DMR X1D VDD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fourth R1 read driver
 XR1DTN RBL RR1  X1D VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the fourth R1
 XR1DTP RBL RRB1 X1D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the fourth R1
-XCK RBL VSS sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; kick balance: two columns' C (~44 fF), so the replica RBL takes VREF's kick per fF
 * replica cell R0 (stores 0)
 XR0MR X0  VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; read driver, as bitcell9t XMR, gate tied low
 XR0TN RBL RR0  X0  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet, as bitcell9t XTN
@@ -154,4 +153,8 @@ XPC RBL PCHB VDD precharge ; first precharge: the first column's share, as rcol'
 XPC2 RBL PCHB VDD precharge ; second precharge: the second column's share
 XSA RBL VREF SAE_REP SA_REP VDD VSS sarep ; replica SA: 2x sa on 2x the RBL, so its kick per fF is a column's
 cw_rbl RBL VSS 16f ; wire: two columns' RBL, each 16 cells x 2.6 um = 42 um of met1 at ~0.2 fF/um
+* kick replicas: column sas with the replica rbl on their vref side, fired with the replica sa
+XKR0 VDD RBL SAE_REP KQ0 VDD VSS sa ; kicks the rbl as a cal read's column sas kick vref, per fF
+XKR1 VDD RBL SAE_REP KQ1 VDD VSS sa ; second kick replica
+XKR2 VDD RBL SAE_REP KQ2 VDD VSS sa ; third kick replica
 .ends repcol
