@@ -1,21 +1,8 @@
-* repcol -- replica column: the replica RBL with two tied replica cells and the replica SA.
-* Ports: RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS (RBL brought out for the replica-path bench)
-* The replica RBL is FOUR columns' worth: two columns' cells (two R1 and two R0 read stacks and the
-*   read ports of 28 more cells), two precharge pfets and two wires cw_rbl, then two more R1 stacks
-*   and a MIM of two columns' C; and the replica SA sarep, whose input pair is twice sa's.
-*   Why more than one column: the StrongARM kicks its inputs by about 0.3 V on a floating 22 fF RBL. In a read
-*   the 16 column SAs kick VREF as much as their RBLs (C_VREF ~ 16 C_RBL), so the kick is common
-*   mode; in a cal read the replica SA alone would kick its RBL and barely move VREF, shifting both
-*   trip codes (failures note). ctrl fires the column SAs in cal reads too, but they resolve at
-*   once (their RBLs sit at VDD) and VREF is the losing side of each, while the replica SA sits
-*   near balance: with sarep on two columns' C the replica RBL took about 1.5x VREF's kick and the
-*   clocked trip lay 1.25 LSB above the static level. On four columns' C it lies within 0.25 LSB
-*   (benches/reptrip.sp). Four R1 stacks on four columns' C keep the replica's dV(t) a column's.
-* RR1/RRB1 and RR0/RRB0 carry 16 TG gates each, as an array RD row does, so the replica rows rise
-*   as late as an array row.
-* R1: read nfet gate tied to VDD (stores 1), TG on RR1 / RRB1: discharges RBL like a cell reading 1.
-* R0: read nfet gate tied to VSS (stores 0), TG on RR0 / RRB0: leaves RBL at VDD, with the same TG.
-* RR1 / RR0 come from the row decoder like an array RD line; cal reads R1 for 4 SAR cycles, R0 for 4.
+* replica column: replica rbl, replica cells, kick replicas and the replica sa
+* The replica RBL carries four R1 stacks, so that its dV(t) follows a column's on the C of its own loads,
+* the three kick replicas and sarep. In a cal read the column SAs fire on VREF with their RBLs at VDD,
+* and each kicks VREF by an amount that depends on VDD - VREF. The kick replicas are column SAs in the
+* same state with the replica RBL in VREF's place, so the replica RBL takes VREF's kick at every code.
 * SA_REP = 1 when the replica RBL is below VREF at SAE_REP.
 .subckt repcol RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS
 * replica cell R1 (stores 1): bitcell9t read port, sizes as bitcell9t (change together)
