@@ -1,4 +1,5 @@
 colbench -- one read column writes and reads a 1 and a 0 in its far and near rows
+* reference level: a first guess, trimmed by the first run below
 .param vref_level = {0.9 * vdd}
 
 * column

@@ -1,7 +1,5 @@
 sram256 standby leakage: the array and the whole macro
-* The current is taken from a 20 us transient, once the read stacks' middle nodes have settled
-* (after a write of 0 the read nfet's channel charge leaves that node below ground for microseconds).
-* Two late windows must agree: window_change_pct is the largest change between them.
+* circuit
 .include $ROOT/circuits/repcol.spice
 .include $ROOT/circuits/ctrl.spice
 .include $ROOT/circuits/sram256.spice
@@ -30,7 +28,10 @@ XM vddm 0 low low low low low low low low
 + qm0 qm1 qm2 qm3 qm4 qm5 qm6 qm7 qm8 qm9 qm10 qm11 qm12 qm13 qm14 qm15
 + readym sarepm low low low low low low low sram256
 
-* measurement: windows 16-18 us and 18-20 us
+* measurement: windows 16-18 us and 18-20 us of a 20 us transient; window_change_pct is the largest
+* change between them
+* The current is read late because after a write of 0 the read nfet's channel charge leaves the read
+* stack's middle node below ground for microseconds.
 .tran 10n 20u
 .control
 run

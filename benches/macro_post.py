@@ -16,7 +16,8 @@ $SIGNOFF_DIR/macro.dat and prints the figures of the rows and of the design revi
                  c1, c0, trim: the two SAR results, replayed from the code and SA_REP of each
                  sense, and the code loaded at the first access (R16);
                  margin_1_mv, margin_0_mv: the worst of VREF - RBL over the bits read as 1 and of
-                 RBL - VREF over the bits read as 0, at SAE, over all 16 columns and all reads.
+                 RBL - VREF over the bits read as 0, at SAE, over all 16 columns and all reads;
+                 vref_read_v, v1_v, v0_v: VREF at the first array SAE, V1 and V0 of ref_error_mv.
 The schedule comes from scripts/macro_stim.py. Any missing column, unparsed line, missing edge or
 empty set of measurements is an error (exit 1): a check that can't run fails."""
 import bisect

@@ -71,7 +71,7 @@ Bx vx 0 v = time < 370n ? tapa + lsb*stair(max(0, floor((time - 10n)/10n) - 1)) 
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 run
 wrdata reptrip.dat v(vdd) v(clk) v(sae_rep) v(sa_rep) v(rbl) v(vref) v(trim3) v(trim2) v(trim1) v(trim0)
 quit

@@ -110,7 +110,8 @@ Cq15 q15 0 20f
 * stimulus: every sr latch starts at q = 0, so an sa that has not decided reads 0
 .ic v(x0.qi)=0 v(x1.qi)=0 v(x2.qi)=0 v(x3.qi)=0 v(x4.qi)=0 v(x5.qi)=0 v(x6.qi)=0 v(x7.qi)=0
 .ic v(x8.qi)=0 v(x9.qi)=0 v(x10.qi)=0 v(x11.qi)=0 v(x12.qi)=0 v(x13.qi)=0 v(x14.qi)=0 v(x15.qi)=0
-* measurement: two end points at -80 and +80 mV, then 11 bisection steps (0.08 mV)
+* measurement: two end points at -80 and +80 mV, then 11 bisection steps (0.08 mV); each sa's bracket
+* goes to saoff.dat, from which benches/saoff.py prints the offsets
 .control
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd inn
 * the search's vectors live in the const plot, so each step's transient can be destroyed

@@ -1,18 +1,6 @@
 snm -- hold and read static noise margin of bitcell9t (butterfly, largest inscribed square)
-* Measures: hold_mv and read_mv (printed by the post script benches/butterfly.py), at the run's
-*   {vdd} (rows hold_snm / read_snm run it at 1.62 V) and corner, one mismatch sample a run.
-* Method: one cell instance; the loop is opened by two probe sources, each through a resistor, on Q
-*   and on QB. Forcing one node (1 ohm) with the other probe open (1e12 ohm), a DC sweep of the
-*   forced node 0..vdd records the other node: two sweeps give the two halves of the butterfly.
-*   The resistors are swapped with `alter`, so both halves belong to the same mismatch draw.
-*   Curves go to files in the run folder (hold_fq.dat, hold_fqb.dat, read_fq.dat, read_fqb.dat:
-*   columns sweep, v(q), v(qb)); the post script finds the largest square in each lobe.
-* Hold (standby): WR = RD = 0, RDB = vdd, WBL = WBLB = 0 (wdrv holds both low with EN low),
-*   RBL held at vdd by the real precharge cell (PCHB = 0).
-* Read: RD = vdd, RDB = 0 (read port on), WR = 0, RBL precharged by the same precharge cell,
-*   WBL = WBLB = vdd (chosen: both write bitlines high, the case in which the off access devices
-*   leak into the 0 node). The latch never sees RBL, so read SNM should equal hold SNM.
-* Levels are DC bias (no current in gates); the probe sources are the measurement itself.
+* bias: hold (standby) levels, DC as no current flows into the gates; WBL = WBLB = 0 as wdrv holds them
+* with EN low, RBL held at vdd by the real precharge cell (PCHB = 0)
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vwr wr 0 0
@@ -21,13 +9,22 @@ Vrdb rdb 0 {vdd}
 Vwbl wbl 0 0
 Vwblb wblb 0 0
 Vpchb pchb 0 0
+* circuit: one cell, one mismatch sample a run
 xcell wbl wblb rbl wr rd rdb vdd vss bitcell9t
 xpch rbl pchb vdd precharge
-* probes on the cell's inner nodes (flattened names xcell.q / xcell.qb)
+* probes on the cell's inner nodes (flattened names xcell.q / xcell.qb), which open the loop: 1 ohm forces
+* a node, 1e12 ohm leaves it open
 Vfq fq 0 0
 Vfqb fqb 0 0
 Rfq fq xcell.q 1
 Rfqb fqb xcell.qb 1e12
+* stimulus: a DC sweep of the forced node 0..vdd records the other, one half of the butterfly; the
+* resistors are swapped with alter, so both halves belong to the same mismatch draw
+* read: port on (RD = vdd, RDB = 0), WR = 0, WBL = WBLB = vdd, the case in which the off access devices
+* leak into the 0 node. The latch never sees RBL, so read SNM should equal hold SNM.
+* measurement: benches/butterfly.py finds the largest square in each lobe of hold_fq.dat, hold_fqb.dat,
+* read_fq.dat and read_fqb.dat (columns sweep, v(q), v(qb)) and prints hold_mv and read_mv at the run's
+* {vdd} and corner
 .control
 let vv = @vdd[dc]
 let vstep = vv/1000

@@ -1,24 +1,6 @@
-* Hand-maintained: a first draft was typed out by a script that was not kept; edited by hand since.
-* ctrl -- clock buffer, enable latch, precharge, write and read pulses, and the timing replica of sram256.
-* Ports: CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS
-*   CLKI    buffered CLK, same polarity; clocks the input latches of rowdec and wdrv.
-*   ENL     EN through a latch transparent while CLK is low.
-*   PCHB    = CLKI & ENL (active low precharge: on while CLK low, and always in standby).
-*   WPULSE  = CLKI & ENL & not(CLKI delayed ~1.7 ns): a self-timed write pulse after CLK rise.
-*   RPULSE  = CLKI & ENL & not(SAE_raw delayed ~0.6 ns): the read row is cut one SA decision after SAE.
-*   SAE     = SAE_raw & (RDEN | RDCAL) & CLKI, SAE_REP = SAE_raw & RDCAL & CLKI, through the same gate
-*             and driver into a matched load, so both rise together (a first cut's small SAE_REP
-*             driver fired the replica SA 130 ps before the column SAs). The column SAs also
-*             fire in cal reads, so VREF is kicked in cal as in an array read (Q is not used before READY).
-* Timing replica: a dummy row (the rowdec RD row's NAND3, drivers, wires and 16 TG gate loads) fired
-* by RPULSE turns on 14 replica read stacks (read nfet gate at VDD) onto a replica RBL loaded like
-* a column (the read ports of two cells with RD off, precharge, a column SA input held in reset, 8 fF of wire). The
-* replica RBL falls 14x faster than a column RBL reading 1; a skewed inverter trips near 0.75 VDD,
-* so SAE rises when a column RBL has fallen 0.15-0.18 VDD at every corner. Most of the window is the
-* SAE chain's delay times the cell's slew, so the chain is sized for speed at sf (slow pfet, fast cell).
-* Needs: precharge, sa.
+* ctrl: clock buffer, enable latch, precharge, write and read pulses, timing replica and sense enables
 .subckt ctrl CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS
-* clock buffer
+* clock buffer: CLKI, same polarity, clocks the input latches of rowdec and wdrv
 XMc1n CLK_N CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pre-driver: 1/4 of the CLKI driver
 XMc1p CLK_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pull-up of the same gate
 XMc2n CLKI CLK_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; CLKI driver: ~120 fF (16 wdrv + rowdec latches + wire) in ~0.1 ns
@@ -40,7 +22,7 @@ XMe1p ENL_N EN_L VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.48
 XMe2n ENL ENL_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ENL driver: 16 wdrv gates x 2 + ladder footer + wire (~70 fF)
 XMe2p ENL ENL_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
 Cw_enl ENL VSS 20f ; ENL wire: along 16 wdrv and to the ladder, ~100 um of met at 0.2 fF/um
-* precharge: PCHB = CLKI & ENL
+* precharge: PCHB = CLKI & ENL, active low: on while CLK low and always in standby
 XMgpn0 PCHB_N CLKI gp_s0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; PCHB NAND2
 XMgpn1 gp_s0 ENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 2 of 2
 XMgpp0 PCHB_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
@@ -48,7 +30,8 @@ XMgpp1 PCHB_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2
 XMipn PCHB PCHB_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PCHB driver: 18 precharge pfet gates (0.84/0.15) + wire (~45 fF)
 XMipp PCHB PCHB_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
 Cw_pchb PCHB VSS 10f ; PCHB wire: across 16 columns at 3 um pitch = 48 um of met at 0.2 fF/um
-* write pulse: CLKI delayed by a chain of 5 long-L inverters (~1.7 ns at tt), odd: inverted
+* write pulse: WPULSE = CLKI & ENL & not(CLKI delayed ~1.7 ns at tt), a self-timed pulse after CLK rise;
+* the delay is a chain of 5 long-L inverters, odd: inverted
 XMwd0n wd0 CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
 XMwd0p wd0 CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
 XMwd1n wd1 wd0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
@@ -67,7 +50,8 @@ XMgwp1 WP_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.243
 XMgwp2 WP_N WDLY_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3
 XMiwn WPULSE WP_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; WPULSE driver: 16 row NAND3 inputs + 50 um wire (~50 fF)
 XMiwp WPULSE WP_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
-* read pulse: cut by SAE_raw delayed (3 long-L inverters, ~0.6 ns at tt), odd: inverted
+* read pulse: RPULSE = CLKI & ENL & not(SAE_RAW delayed ~0.6 ns at tt), so the read row is cut one SA
+* decision after SAE; the delay is 3 long-L inverters, odd: inverted
 XMsd0n sd0 SAE_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: ~0.2 ns, one SA decision over three
 XMsd0p sd0 SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
 XMsd1n sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: ~0.2 ns, one SA decision over three
@@ -82,7 +66,8 @@ XMgrp1 RP_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.243
 XMgrp2 RP_N SDLY_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3
 XMirn RPULSE RP_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; RPULSE driver: 18 row NAND3 inputs + replica row + 50 um wire (~55 fF)
 XMirp RPULSE RP_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
-* timing replica: dummy row, a copy of a rowdec RD row
+* timing replica: dummy row, a copy of a rowdec RD row (NAND3, drivers, wires, 16 TG gate loads) fired by
+* RPULSE; SAE rises when a column RBL has fallen 0.15-0.18 VDD at every corner
 XMrepgn0 rep_n RPULSE repg_s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; row NAND3, twice a rowdec row's: the dummy row leads the array rows by ~30 ps, part of the window
 XMrepgn1 repg_s0 VDD repg_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series nfet 2 of 3
 XMrepgn2 repg_s1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series nfet 3 of 3
@@ -101,8 +86,9 @@ XMdn0 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XMdp0 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
 XMdn1 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
 XMdp1 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-* 14 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD): the column RBL falls
-*   0.72 V / 14 = 0.05 V while the replica trips, and ~0.15 V (0.5 V/ns x 0.3 ns) in the SAE chain
+* 14 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD): the replica RBL falls 14x
+*   as fast as a column RBL reading 1, so the column RBL falls a 14th of the replica's 0.45 V (about 0.03 V) while the replica trips,
+*   and ~0.15 V (0.5 V/ns x 0.3 ns) in the SAE chain
 XMrr0 X0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
 XMrn0 RBLREP RDREP X0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp0 RBLREP RDBREP X0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
@@ -145,22 +131,25 @@ XMrp12 RBLREP RDBREP X12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=
 XMrr13 X13 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
 XMrn13 RBLREP RDREP X13 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp13 RBLREP RDBREP X13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
-* replica RBL load: the rest of a column
+* replica RBL load: the rest of a column (two cells' read ports with RD off, precharge, a column SA input, wire)
 XRC0N RBLREP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RBL load: TG nfet of a column cell with RD off
 XRC0P RBLREP VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RBL load: TG pfet of the same cell
 XRC1N RBLREP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RBL load: TG nfet of a second cell
 XRC1P RBLREP VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RBL load: TG pfet of the second cell
 XRPC RBLREP PCHB VDD precharge ; the column's precharge
-XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as until SAE
+XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as a column SA is until SAE
 Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um
-* detector: skewed inverter, trips near 0.6 VDD as RBLREP falls
+* detector: skewed inverter, trips near 0.75 VDD as RBLREP falls
 XMdtn SAE_RAW RBLREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; detector nfet: long (L = 1) so the trip point sits near 0.75 VDD
 XMdtp SAE_RAW RBLREP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; detector pfet: strong, so SAE_RAW rises in ~60 ps even at sf (slow pfet)
-* sense enables
+* sense enables: SAE = SAE_RAW & CLKI & (RDEN | RDCAL), SAE_REP = SAE_RAW & CLKI & RDCAL, through the same
+* gate and driver into matched loads, so both rise together
+* Most of the sense window is the SAE chain's delay times the cell's slew, so the chain is sized for speed
+* at sf (slow pfet, fast cell).
 XMgsn0 SAE_N SAE_RAW gs_s0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; SAE gate, not(SAE_RAW & CLKI & (RDEN | RDCAL)): series nfet 1, 3 um to cut the SAE chain's delay (window)
 XMgsn1 gs_s0 CLKI gs_s1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series nfet 2
 XMgsn2 gs_s1 RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; RDEN and RDCAL in parallel at the foot: column SAs fire in array reads and in cal reads
-XMgsn3 gs_s1 RDCAL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; so VREF takes the same kick in cal as in a read (repcol header)
+XMgsn3 gs_s1 RDCAL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; so VREF takes the same kick in cal as in a read (repcol header); Q is not used before READY
 XMgsp0 SAE_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up 1
 XMgsp1 SAE_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up 2
 XMgsp2 SAE_N RDEN gs_p VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pull-up pair for the OR: 2x for the stack

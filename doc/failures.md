@@ -236,7 +236,7 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   each RBL and VREF by as much.
 - Fix: none kept. The kick compensation of the previous entry was used instead.
 
-## Trim: the larger pair biased the replica comparison (ref_error)
+## Trim: the larger pair biased the replica comparison (ref_error; replica_trip, attempt 1)
 - Symptom: the whole macro at tt, 1.8 V with the 3 um2 pair and kick compensation in both sa and
   sarep (`signoff sim` macro, schematic, 30 min) read every bit right (errors = 0) but gave
   ref_error_mv = 68.8 (limit 30), vref_settle_lsb = 3.2 and e_read_pj = 14.18. Its post script
@@ -308,7 +308,7 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   replica rows of repcol loaded with a row's 16 TG gates. The same deck then gave 0.162 VDD at tt,
   0.150 at ss, 0.177 at ff, 0.157 at fs and 0.170 at sf (schematic).
 
-## Replica comparison biased and sticky (c1 = 0 with the R1 level at code 3)
+## Replica comparison biased and sticky (c1 = 0 with the R1 level at code 3; replica_trip, attempt 2)
 - Symptom: the macro at tt (`signoff sim` macro, tt, 1.8 V, schematic, with the window fix and the
   old two-column repcol) printed dv_rep_mv = 291.7 (0.162 VDD, between taps 3 and 4), yet c1 = 0,
   c0 = 15, TRIM = 8 and ref_error_mv = 43.1. The first run of benches/reptrip.sp at tt found no
@@ -351,4 +351,39 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   to -0.5 LSB and as 1 below that at code 3, and the same band at code 12, in both sweep
   directions ("3 flips in a sweep"). The other four corners gave one flip each.
 - Cause: not found. The band repeats in both directions, so it is not memory.
-- Fix: none yet. The bench fails at sf, which is the row's intent.
+- Fix: none aimed at it. With the kick replicas of the next entry, benches/reptrip.sp at sf gives
+  one flip in each sweep at both codes.
+
+## Replica trip biased with the corner (replica_trip, attempt 3)
+- Symptom: benches/reptrip.sp on the design of the merge of the new sa (`signoff sim`, schematic,
+  sarep's XK1 at 4/0.5, repcol on four columns' C with a 44 fF MIM) read the replica as 1 until the
+  RBL lay about 0.45 LSB above the tap at code 3, and as 0 over the whole sweep of +-0.8 LSB at
+  code 12 at tt: a bias that grew with the code, over 1.2 LSB.
+- Cause: in a calibration read the 16 column SAs fire with their RBLs at VDD, and each kicks VREF
+  by an amount that depends on VDD - VREF, so on the code. The MIM gave the replica RBL a column's
+  C but none of the column SAs' code-dependent kick.
+- Fix: three kick replicas in repcol in place of the MIM: column sa instances with INP at VDD and
+  the replica RBL on INN, fired by SAE_REP with sarep, so the replica RBL takes VREF's kick at every
+  code; sarep's XK1 back to 3/0.5 (1.25 times XK2). reptrip (`signoff sim`, schematic, both sweep
+  directions, worst of codes 3 and 12) then gave 0.066 LSB at tt, 0.60 at ss, 0.32 at ff, 0.27 at
+  fs and 0.57 at sf, against 0.25. The sign follows the corner: positive (trip above VREF) cold
+  and at 1.62 V, negative at ff. VREF recovers through the ladder during the decision while the
+  replica RBL floats, and the decision takes longest at ss and sf, so the column SAs' kick on VREF
+  has partly recovered there when the replica decides. Not fixed: the row stays on the open-items
+  list with 0.60 LSB at ss after three attempts.
+
+## Standby leakage: the sense amplifier's enable buffer
+- Symptom: the leak bench at the fast crossings (`signoff sim` on the crossings configuration,
+  extracted column, with the sense amplifier of the redesign) gave array_ua = 3.40 at ff
+  transistors, 1.98 V, 85 C with high res and cap, and 1.72 at 1.62 V, against 1 uA: each column
+  drew 107 to 213 nA, against 2.7 to 3.6 nA before the redesign.
+- Cause: the pull-up of the local SAE buffer, XE2P at 4/0.15, is off with the full supply across it
+  in standby. A plain ngspice deck at ff, 1.98 V, 85 C (one sa, SAE low, latch set by .ic) gave
+  147 nA into its supply, 146.5 nA of it through XE2P.
+- Fix: XE2P at L = 0.25 in sa (4/0.25) and sarep (8/0.25); layout/rcol.py draws it at that length
+  and the column still passes DRC and LVS at the same area. The leak bench at ff (`signoff sim`,
+  extracted column) then gave array_ua = 0.0606, macro_ua = 0.691 and window_change_pct = 0.43.
+  The slower SAED moved the sense amplifier's systematic offset: saoff at tt (8 samples) worst
+  15.74 mV, mean 5.1 to 7.2 mV a sample, against 10.43 mV and 1.06 mV. It also moved the replica
+  trip at tt from 0.07 to 0.71 LSB; sarep's XK1 went from 3/0.5 to 3.9/0.5 (reptrip at tt with
+  4/0.5: -0.27 LSB at code 3, +0.10 at code 12).
