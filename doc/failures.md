@@ -387,3 +387,26 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   15.74 mV, mean 5.1 to 7.2 mV a sample, against 10.43 mV and 1.06 mV. It also moved the replica
   trip at tt from 0.07 to 0.71 LSB; sarep's XK1 went from 3/0.5 to 3.9/0.5 (reptrip at tt with
   4/0.5: -0.27 LSB at code 3, +0.10 at code 12).
+
+## Sense window: the replicas do not carry the extracted column's load (design review R26)
+- Symptom: the first macro run with the drawn column and the redesigned sense amplifier
+  (`signoff sim` macro, tt, 1.8 V, extracted column, kick replicas in repcol) read every bit right
+  (errors = 0, c1 = 2, ref_error_mv = 17.9) but printed dv_rep_mv = 270.8 against dv_far_mv = 90.8
+  (dv_gap_pct = 66.5), margin_1_mv = -55.6 and e_read_pj = 15.26. At SAE a column reading 1 sat
+  at 1.709 V against VREF at 1.654 V; the reads resolved only because the sense amplifier took
+  about 1.4 ns, during which the RBL went on falling. The same design trimmed and read at tt,
+  1.62 V, 0 C (`make trim-drift`) gave c1 = 1 and ref_error_mv = 41.3.
+- Cause: a plain ngspice deck at tt (the extracted column, repcol and a copy of ctrl's timing
+  replica RBL, each with its RD stepped at 1 ns) put the column's RBL 100 mV down 94 ps after RD
+  and 200 mV down 344 ps after it (about 0.4 V/ns). The replica RBL of repcol took 24 and 58 ps
+  (about 2.9 V/ns, seven times the column's rate per stack) and the timing replica's 7 and 10 ps.
+  The column is heavier than the replicas were sized for: its extracted RBL wiring (22.8 fF) and
+  the redesigned sense amplifier's 6/0.5 input pair and compensation device, against the 8 fF and
+  16 fF wire estimates of the replicas; and repcol lost its 44 fF MIM to the kick replicas, whose
+  inputs sit near threshold in reset and add little capacitance. The trim therefore measures a
+  replica that falls faster than any column, and SAE comes when a column has fallen about
+  0.05 VDD instead of 0.15-0.18 VDD.
+- Fix: not made in this issue. It needs the timing replica's RBL and repcol's RBL loaded from the
+  extracted column (the same drawn column, or its extracted capacitances), the replica comparison
+  retuned on that load, and the read energy measured again, since the long decisions of a small
+  window keep the 17 StrongARMs conducting. The rows that it moves stay on the open-items list.
