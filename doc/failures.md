@@ -409,4 +409,22 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: not made in this issue. It needs the timing replica's RBL and repcol's RBL loaded from the
   extracted column (the same drawn column, or its extracted capacitances), the replica comparison
   retuned on that load, and the read energy measured again, since the long decisions of a small
-  window keep the 17 StrongARMs conducting. The rows that it moves stay on the open-items list.
+  window keep the 17 StrongARMs conducting. In the same deck with ideal capacitors added, repcol's
+  RBL reaches the column's 270 mV at the same time (580 ps after RD) with about 86 fF more, and the
+  timing replica trips 0.33 ns later (1.37 ns against 1.04 ns) with 250 fF more, still short of the
+  0.4 ns that a 0.15 VDD window at SAE needs. The rows that it moves stay on the open-items list.
+
+## Every 1 read as 0 at sf (pattern_errors)
+- Symptom: in the CI run of commit 7f4b198 the macro at sf (1.62 V, 0 C) read every pattern word
+  as 0x0000, so its post script found no Q edge and no row of the macro was measured there. At SAE
+  a column reading 1 sat at 1.537 V and one reading 0 at 1.62 V, with VREF at 1.43 V.
+- Cause: the trim. The R1 replica's RBL stood at 1.35 to 1.37 V at SAE_REP, below the ladder's
+  bottom tap, because repcol's RBL falls about seven times a column's rate per stack (entry "Sense
+  window: the replicas do not carry the extracted column's load"), so c1 = 0. On R0, with its RBL at
+  1.628 V, the replica read 1 at code 12 (VREF 1.547 V), then 0 at codes 10 and 11, so c0 = 11 and
+  TRIM = 6: a replica decision biased by about 80 mV and not monotonic, as in the entry "Replica
+  trip not monotonic at sf". At the other four corners VREF also lay below a column's 1 level at
+  SAE (margin_1_mv -44 to -87 mV, c1 = 0 to 3), and those reads came right only because the RBL
+  went on falling during the slow decision.
+- Fix: none in this issue. It is the first of the open items: repcol and the timing replica loaded
+  from the extracted column, then the replica comparison retuned at sf as well as tt.
