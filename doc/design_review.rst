@@ -1,0 +1,206 @@
+Design review of sram256
+========================
+
+One row a finding: the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it, with what that run gave. R1 to R15 are the findings of the review of the
+architecture, "case 1" to "case 4" those of the second review of the plan, R16 to R22 those of the
+review of the first landing and R23 to R27 those of the review of the revised plan. Runs are named
+in the table of runs at the end. Severity: high (wrong data or a missed row), medium (a margin, a
+figure or a budget wrong without wrong data).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 6 30 22 24
+
+   * - Finding and failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Result
+   * - R1 Write overwritten at the falling edge: inputs move at CLK fall while WR is still high
+     - high
+     - Input latches transparent while CLK is low (rowdec, wdrv, ctrl's EN latch); WR and RD are self-timed pulses that end before CLK falls
+     - macro bench: every input moves exactly at the setup (0.7 ns) and hold (0.3 ns) edges; 32 pattern writes and reads
+     - fixed: errors = 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26
+   * - R2 Replica read timed unlike the array
+     - high
+     - Replica rows driven by copies of the rowdec RD row with a row's 16 TG gates; SAE_REP through the same gate and driver as SAE
+     - macro bench prints dv_rep_mv, dv_far_mv, dv_gap_pct
+     - fixed: dv_gap_pct not met on the extracted column: 66.5 % at tt (macro at tt) against the 4 % of R26; the replicas fall faster than the drawn column (see R26) (see R26)
+   * - R3 SAR code changes after the read that uses it began
+     - high
+     - cal samples SA_REP and moves TRIM on CLK fall; tau(VREF) at most 1.75 ns
+     - macro bench prints vref_settle_lsb (as corrected under R18)
+     - open: vref_settle_lsb 0.33 at tt (macro at tt), 0.38 at tt, 1.62 V, 0 C and 0.31 at tt, 1.98 V, 85 C (trim drift), 0.29 (ff) to 0.45 (tt, 1.4 V) at the seven points measured in CI, against 0.25
+   * - R4 Q cleared on writes and idle cycles
+     - high
+     - SAE reaches the column SAs only with RDEN = RE and not WE and READY, or in cal reads
+     - macro bench: a cycle with WE = RE = 1 and Q not zero, then an idle cycle; errors counts any Q bit that moves outside a read
+     - fixed: errors = 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26
+   * - R5 An inverter at the digital-to-analog crossing flips every cal output
+     - high
+     - Each cal output enters through dbuf (two inverters); the RTL's polarity is kept
+     - macro bench function rows; tests/cal_tb.sv checks TRIM's direction against known replica levels
+     - fixed: function_tt met (CI); the cal logic's own test passes (failures = 0, make test in CI)
+   * - R6 SAR settling at the fast-transistor, high-res and high-cap crossing
+     - medium
+     - Ladder at 161 uA, mux pfets 12 um, 258 fF MIM: tau(VREF) at most 1.75 ns
+     - vref_tau row at every corner (CI); ladder bench at the crossing ff_rc_high (crossings)
+     - met at the crossing: tau(VREF) 1.68 ns at ss_cold_high and at ff_rc_high (ladder at the crossings); the vref_tau row fails at ss in CI, 1.82 ns against 1.75: the redesigned sense amplifier's input pairs add to C_VREF (signoff/pending: vref_tau)
+   * - R7 Mismatch never exercised on the read path
+     - high
+     - Column SA sigma(Vos) about 4.5 mV; replica comparison nulled by kick replicas (R24)
+     - column_errors_mismatch (signoff/rcol.toml: the extracted column, 8 samples at ss and fs, CI); the macro at ss and fs with 3 fixed-seed samples each (macro mismatch)
+     - column_errors_mismatch: 0 errors in 16 samples at ss and fs on the extracted column (CI); the macro with mismatch is built (make macro-mismatch) but was not run on this design (signoff/pending: macro_mismatch)
+   * - R8 Standby and wake: a read right after EN rises sees a drained VREF
+     - high
+     - cal takes EN; READY low while EN is low and 2 cycles after; the ladder's switch is an NMOS footer, so VREF parks at VDD
+     - macro bench: standby for 2 cycles, wake for 3, then a read of a word written as EN fell; tests/cal_tb.sv standby and wake cases
+     - fixed for wake: errors = 0 at seven of the eight macro points (CI; at sf see R16); reset in standby is a case of the cal bench, not built yet (signoff/pending: calbench)
+   * - R9 Hold window (as R1)
+     - high
+     - as R1
+     - as R1
+     - as R1
+   * - R10 Q overwritten unseen by the model
+     - medium
+     - The model will hold Q outside reads
+     - the model bench
+     - open: the model is not built yet (signoff/pending: model)
+   * - R11 CI time
+     - medium
+     - KLU, bypass, a 100 ps step cap, only the measured nodes saved; solver tolerances tried and not kept (Design failures met, "Macro run time")
+     - the macro at tt timed on one thread; CI's wall time
+     - over: one macro point took 38 to 54 min in CI and held up to 4.3 GB; CI took 111 min (see R19)
+   * - R12 Reference error budget
+     - high
+     - sarep is sa with its core doubled; top tap at VDD - LSB/2; kick replicas on the replica RBL
+     - ref_error row at every corner (CI)
+     - open: ref_error 65.4 mV at ss, 47.0 at tt, 28.2 at fs, 25.3 at ff and no value at sf (CI), limit 30 (signoff/pending: ref_error)
+   * - R13 VREF settling against ladder current, MIM and energy
+     - medium
+     - As R6, with the ladder at 161 uA (2.9 pJ a cycle at 1.8 V)
+     - read_energy row; vref_settle_lsb as R3
+     - open: read_energy 15.35 pJ at tt (CI), limit 10 (see R22)
+   * - R14 Standby leakage per cell
+     - medium
+     - Every PMOS of the cell at L = 0.25 um; WBLs low in standby; RBLs stay precharged
+     - leak bench at ff, 1.98 V, 85 C: array_ua, cell_na, macro_ua, after the settling of R17
+     - met: array 0.061 uA, 0.24 nA a cell with its column's sense amplifier, macro 0.69 uA in standby (leak at ff); the leakage row is met in CI with the same 0.061 uA. The leak bench at the fast crossings found 3.40 uA before the SAE buffer's pull-up went to L = 0.25 (Design failures met, "Standby leakage: the sense amplifier's enable buffer")
+   * - R15 Sense margin with cell read-current mismatch
+     - high
+     - Sense window 0.15-0.18 VDD by the timing replica; column SA sigma(Vos) about 4.5 mV
+     - macro bench prints margin_1_mv and margin_0_mv; macro mismatch runs; column_errors_mismatch
+     - open: margin_1_mv -55.6 and margin_0_mv 107.1 at tt (macro at tt): a 1 is above VREF at SAE and resolves during the decision (see R26); column_errors_mismatch met (0 errors in CI)
+   * - Second review, case 1: EN falls just after a write's clock edge
+     - high
+     - EN taken through a latch transparent while CLK is low (ENL); the write drivers take WEN
+     - macro bench case en_w: a write with EN falling 0.3 ns after its rising edge, 2 standby cycles, 3 wake cycles, then a read of that word
+     - fixed: errors = 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26
+   * - Second review, case 2: the trim is never rechecked after a supply or temperature move
+     - medium
+     - The ladder is ratiometric, so a trim holds as long as dV_sense/VDD holds
+     - make trim-drift: one die trimmed cold at 1.62 V and read hot at 1.98 V, and back (trim drift)
+     - run on the design before the SAE buffer's L = 0.25: errors 0 at both points; the trim of one extreme read at the other leaves margin_1_mv -84.7 and -49.0 at SAE, with dV_far/VDD moving 0.0028 between them; no per-die limit is set (signoff/pending: trim_drift)
+   * - Second review, case 3: EN falls during calibration
+     - high
+     - EN low before the trim is loaded clears the SAR; cal restarts once EN has been high 2 cycles
+     - tests/cal_tb.sv case "restart after EN low" (make test)
+     - fixed in the cal logic's own test (failures = 0); the cal bench around the model is not built yet (signoff/pending: calbench)
+   * - Second review, case 4: SAE overwrites Q when WE and RE are both high
+     - high
+     - RDEN = RE and not WE and READY gates RD and the column SAE
+     - macro bench case we_re: WE = RE = 1 with Q = 0xAAAA, an idle cycle, then a read of that row
+     - fixed: errors = 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26
+   * - R16 The trim does not measure the die: c1 = 0 at tt, ss and ff
+     - high
+     - Sense window cut to 0.15-0.18 VDD (faster SAE detector and drivers, replica rows loaded as an array row); replica comparison made unbiased (R24)
+     - macro bench prints c1, c0, trim; rows trim_code_c1, trim_code_c1_1v62, trim_code_c1_1v4 hold c1 in 2..13 at every macro point (CI)
+     - open: c1 = 0 at ss and at tt, 1.4 V, 1 at tt and at tt, 1.62 V, 3 at ff, fs and ff, 1.62 V, no value at sf (CI); c1 = 2 at tt (macro at tt); on the design before the SAE buffer's L = 0.25, c1 = 1 at tt, 1.62 V, 0 C and 3 at tt, 1.98 V, 85 C (trim drift)
+   * - R17 The leakage figure is a transient of a node kicked below ground
+     - medium
+     - The leak bench measures after every floating node has settled, in two late windows
+     - leak_settled row (window change at most 5 %, CI); leakage row
+     - met: window change 0.43 % at ff (leak at ff); 0.43 % in CI
+   * - R18 vref_settle_lsb measured the sense's own kick
+     - medium
+     - The print takes VREF at each SAR sense against the settled level of that code (its ladder tap)
+     - macro bench's vref_settle_lsb at every macro point; a known-answer case in tests/test_macro_post.py
+     - fixed as a measurement (the post script's known-answer cases settle_residue_not_kick, settle_residue_below and settle_kick_only pass in make test); the figure itself is open (see R3)
+   * - R19 CI time
+     - high
+     - As R11; no row dropped
+     - the macro's minutes and memory at tt; CI's wall time
+     - over: the macro points took 38 to 54 min each in CI, 5 at once, holding up to 4.3 GB each, so 5 fit in the 23 GB of the development machine and 7 would not fit in 24 GB; CI took 111 min on 8 cores against 30; no row dropped (signoff/pending: ci_time)
+   * - R20 Read right after a flip
+     - medium
+     - Counted in the 0-side margin and shown
+     - macro bench case flip: a row written to all 1s, then all 0s, and read in the next cycle (cycles 78-80), at every macro point
+     - fixed: errors = 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26, the flip case included; the flip case (a row written to all 1s, then all 0s and read in the next cycle) is counted in errors at every point
+   * - R21 Sense-amplifier offset 58.3 mV
+     - high
+     - Pair 6/0.5 (3 um2), latch nfets 3/0.25, NOR SR latch behind equal inverters, kick compensation (Sense amplifier, Devices)
+     - sa_offset row, 8 samples at each corner (CI); saoff at the four crossings (crossings)
+     - met: sa_offset 20.27 mV worst, at ss (CI, 8 samples a corner); saoff at tt (8 samples, schematic) 15.74 mV worst, sigma 2.7 to 6.2 mV a sample
+   * - R22 Read energy 11.21 pJ
+     - high
+     - WEN gated by CLKI, so the write drivers hold while CLK is low; ladder from 206 to 161 uA
+     - read_energy row at tt (CI)
+     - open: 15.35 pJ at tt (CI, extracted column), against 8.18 pJ on the schematic column with the earlier sense amplifier (Design failures met, "Read energy"); the long decisions of the small sense window keep the StrongARMs conducting
+   * - R23 The sense window closes if the column SA may have sigma 10 mV
+     - high
+     - Column SA sigma(Vos) about 4.5 mV; dV at SAE_REP inside 0.15-0.18 VDD
+     - sa_offset row; trim_code_c1 rows; margin print of the macro
+     - sigma(Vos) about 4.4 mV at tt (saoff); the window is open (see R16 and R26)
+   * - R24 The replica comparison is biased by its own kick
+     - high
+     - Three kick replicas on the replica RBL (column SAs with the replica RBL in VREF's place, fired with sarep), in place of the 44 fF MIM; sarep's INP-side compensation at 1.25 times the VREF side
+     - replica_trip row: benches/reptrip.sp sweeps a static replica RBL level at codes 3 and 12, both directions, every corner (CI)
+     - open after three attempts: 0.20 LSB at tt, the trip outside the +-0.8 LSB sweep at ss (reptrip at tt and ss); in CI 0.20 LSB at tt, 0.54 at fs and outside the sweep at ss, ff and sf (signoff/pending: replica_trip)
+   * - R25 Cutting ladder current breaks settling or kick balance
+     - high
+     - Energy taken first from the front end (R22); ladder 161 uA with 12 um mux pfets and a 258 fF MIM, C_VREF about 16 C_RBL
+     - vref_tau row at every corner; ladder bench at ff_rc_high (crossings); read_energy
+     - tau(VREF) 1.68 ns worst at the crossings (met); read_energy open (see R22)
+   * - R26 The drawn column moves the array's dV but not the replicas'
+     - medium
+     - repcol's RBL and the replica RD wire carry loads matched to the extracted column (the extracted column's RBL is 22.8 fF)
+     - dv_gap_pct at every macro point (CI)
+     - open: dv_gap_pct 66.5 % at tt (macro at tt); the replica RBL of repcol falls about seven times a drawn column's rate per stack (Design failures met, "Sense window: the replicas do not carry the extracted column's load"); 61.0 to 65.4 % at the seven points measured in CI (signoff/pending: sense_window)
+   * - R27 The CI budget counted tt only and left out the model bench
+     - medium
+     - As R19; the model bench's transistor run waits for the model
+     - CI's wall time; the macro's memory
+     - over (see R19); the model bench is not built yet
+
+Runs
+----
+
+All runs are on the schematic of every block but the read column, which is drawn and extracted
+(C only) wherever a bench instantiates it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Run
+     - What was run
+   * - CI
+     - `.ci/run` on a clean clone of commit 7f4b198, whose design this commit keeps: `make test`, then `signoff run` on
+       signoff/sram256.toml and signoff/rcol.toml, every row at its corners (111 min wall time)
+   * - macro at tt
+     - `signoff sim signoff/sram256.toml macro --corner tt`, 1.8 V, 27 C, on the design of the merge
+       of the kick replicas (commit 3f7278f), before the SAE buffer's pull-up went to L = 0.25
+   * - trim drift
+     - `make trim-drift` on the same design as "macro at tt": the macro at tt, 1.62 V, 0 C and at
+       tt, 1.98 V, 85 C, fed to scripts/trim_drift.py
+   * - reptrip at tt and ss
+     - `signoff sim signoff/sram256.toml reptrip --corner tt` and `--corner ss` on this design
+   * - saoff at tt
+     - `signoff sim signoff/sram256.toml saoff --corner tt`, 8 samples, on this design
+   * - leak at ff
+     - `signoff sim signoff/sram256.toml leak --corner ff` on this design
+   * - ladder at the crossings
+     - `signoff sim signoff/sweeps/crossings.toml ladder` at the four crossings, on the design
+       before the SAE buffer's pull-up went to L = 0.25 (the ladder bench holds its sense
+       amplifiers in reset)

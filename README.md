@@ -8,7 +8,9 @@ its hold margin. One StrongARM a column compares its read bitline with one share
 tap of a 4-bit res_high_po ladder decoupled by a MIM capacitor, which the macro trims itself at
 power-up by a successive approximation on two replica cells tied to 1 and to 0. Supply 1.62-1.98 V,
 0-85 C. Everything analog is hand-written transistor-level SPICE on nfet_01v8, pfet_01v8,
-res_high_po and cap_mim_m3_1; the calibration logic is synthesisable SystemVerilog.
+res_high_po and cap_mim_m3_1; the calibration logic is synthesisable SystemVerilog. The read column
+(16 cells, precharge and sense amplifier) is drawn (layout/rcol.py) and every bench that
+instantiates it simulates its extracted netlist.
 
 ## Block diagram
 
@@ -19,19 +21,21 @@ res_high_po and cap_mim_m3_1; the calibration logic is synthesisable SystemVeril
 | ctrl        |-->| rowdec          |         | wdrv x16      |
 | CLKI, ENL,  |   | input latches,  |         | latch D, WBL/ |
 | PCHB, pulses|   | 4:16, WR/RD/RDB,|         | WBLB, both low|
-| timing repl.|   | RDEN, RDCAL,    |         | with ENL low  |
+| timing repl.|   | RDEN, RDCAL,    |         | unless WEN    |
 | -> SAE      |   | replica rows    |         +-----+---------+
 +-+-----+-----+   +--+---+---+---+--+               |
   |PCHB |SAE         |WR |RD |RDB|RR1/RR0           |
   |     |         +--v---v---v---|------------------v------------+
-  |     |         | 16 x rcol = 16 x bitcell9t + precharge + sa  |--> Q[15:0]
+  |     |         | 16 x rcol (drawn) = 16 x bitcell9t +          |--> Q[15:0]
+  |     |         |   precharge + sa                              |
   |     |         +--------------|------------------^------------+
   |     |SAE_REP  +--------------v-------+          | VREF
-  |     +-------->| repcol: 2 R1 + 2 R0  |    +-----+-----------------+
-  +-------------->| stacks, sarep (2x sa)|    | refladder: res_high_po|
-                  +--+-------------------+    | ladder, NMOS footer,  |
-              SA_REP |  ^ RDR1/RDR0 select    | 16:1 TG mux, MIM      |
- RSTN ---------+  +--v--+------------------+  +-----^-----------------+
+  |     +-------->| repcol: 4 R1 + 2 R0  |    +-----+-----------------+
+  +-------------->| stacks, 3 kick       |    | refladder: res_high_po|
+                  | replicas, sarep      |    | ladder, NMOS footer,  |
+                  +--+-------------------+    | 16:1 TG mux, MIM      |
+              SA_REP |  ^ RDR1/RDR0 select    +-----^-----------------+
+ RSTN ---------+  +--v--+------------------+        |
                +->| cal (SystemVerilog):   |--------+ TRIM[3:0]
                   | SAR 4 + 4, midpoint    |--> READY (through dbuf)
                   +------------------------+
@@ -39,33 +43,56 @@ res_high_po and cap_mim_m3_1; the calibration logic is synthesisable SystemVeril
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from one CI run of `.ci/run` on a clean
-clone of commit "Open-items list: cite the failures notes by title" (`signoff run`, 2868 s of
-wall time on 5 cores), except where a row says otherwise. Worst over the row's corners and samples.
+All figures come from one CI run, `.ci/run` on a clean clone of commit 7f4b198 (111 min of wall
+time on 8 cores, 5 signoff jobs at once), whose design this commit keeps unchanged, except where the
+run column says otherwise. Every block is simulated from its schematic except the read column,
+which is drawn and extracted (C only) in every bench that instantiates it: the macro, leak and
+column benches read the extracted column ("extracted" below), the others do not use it. Worst over
+the row's corners and samples.
 
-| row | limit | worst | at | source | state |
-|---|---|---|---|---|---|
-| function_tt: bit errors at typical | 0 | 0 | tt | schematic, CI run | met |
-| pattern_errors: checkerboard and inverse, every corner | 0 | 0 | all 5 | schematic, CI run | met |
-| pattern_errors_1v62 | 0 | 0 | tt, ff at 1.62 V | schematic, CI run | met |
-| read_access | 5 ns | 2.14 ns | ss | schematic, CI run | met (schematic; the row asks for the extracted column) |
-| ref_error | 30 mV | 23.8 mV | sf | schematic, CI run | met |
-| read_energy | 10 pJ | 11.21 pJ | tt | schematic, CI run | open (signoff/pending) |
-| hold_snm | 250 mV | 485 mV | sf, 1.62 V, 30 samples | schematic, CI run | met |
-| read_snm | 250 mV | 485 mV | sf, 1.62 V, 30 samples | schematic, CI run | met |
-| write_margin | 250 mV | 521 mV | fs, 1.98 V, 30 samples | schematic, CI run | met |
-| sa_offset | 40 mV | 58.3 mV | ff, 8 samples | schematic, CI run | open (signoff/pending) |
-| leakage (array, standby) | 1 uA | 0.987 uA | ff, 1.98 V, 85 C | schematic, CI run | met, with 1.3 % to spare |
-| model_agreement, cal_*, flow_* | - | not built | - | - | open (signoff/pending) |
-| pattern_1v4 (stretch) | 0 | 0 | tt, 1.4 V | schematic, CI run | met |
-| read_snm_320 (stretch) | 320 mV | 485 mV | sf, 1.62 V | schematic, CI run | met |
-| column_area (stretch) | - | no layout yet | - | - | not measured |
+| row | limit | worst | at | source | run | state |
+|---|---|---|---|---|---|---|
+| function_tt: bit errors at typical | 0 | 0 | tt | extracted column | CI | met |
+| pattern_errors: checkerboard and inverse, every corner | 0 | every 1 read as 0, no value | sf | extracted column | CI | open: 0 at tt, ss, ff and fs |
+| pattern_errors_1v62 | 0 | 0 | tt, ff at 1.62 V | extracted column | CI | met |
+| read_access | 5 ns | no value at sf; 3.71 ns | sf; ss | extracted column | CI | open: not measured at sf |
+| ref_error | 30 mV | 65.4 mV | ss | extracted column | CI | open (47.0 at tt, 25.3 at ff, 28.2 at fs, none at sf) |
+| read_energy | 10 pJ | 15.35 pJ | tt | extracted column | CI | open |
+| hold_snm | 250 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
+| read_snm | 250 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
+| write_margin | 250 mV | 521.4 mV | fs, 1.98 V, 30 samples | schematic | CI | met |
+| sa_offset | 40 mV | 20.27 mV | ss, 8 samples | schematic | CI | met |
+| leakage (array, standby) | 1 uA | 0.061 uA | ff, 1.98 V, 85 C | extracted column | CI | met (0.24 nA a cell with its share of the sense amplifier; macro 0.69 uA) |
+| model_agreement, cal_bench_failures, cal_cycles, cal_reset_unknowns, flow_violations, flow_setup_slack, flow_hold_slack | - | not built | - | - | - | open |
+| pattern_1v4 (stretch) | 0 | 0 | tt, 1.4 V | extracted column | CI | met |
+| read_snm_320 (stretch) | 320 mV | 485.0 mV | sf, 1.62 V | schematic | CI | met |
+| column_area (stretch) | - | 638.99 um^2 | - | drawn | CI | printed (rcol, 8.025 x 79.625 um) |
 
-Also printed by the macro bench in that run (design review): dv_gap_pct (replica against far
-cell at SAE) 0.8-3.4 %; dv_far 271-391 mV (0.19-0.22 VDD); vref_settle_lsb 0.24-1.90 LSB (the
-review asks 0.25: open); macro standby current (periphery included) 0.47 uA at ff. One macro run
-took 16.5-23.2 minutes on one thread in that run (tt 22.7), 24.6 minutes at tt in a `signoff sim`
-run of the cut before (design review R11 budgets 20: over).
+Rows of the project's own:
+
+| row | limit | worst | at | source | run | state |
+|---|---|---|---|---|---|---|
+| trim_code_c1: c1 in 2..13 | 2..13 | 0 | ss | extracted column | CI | open (1 at tt, 3 at ff and fs, none at sf) |
+| trim_code_c1_1v62 | 2..13 | 1 | tt, ff at 1.62 V | extracted column | CI | open (1 at tt, 3 at ff) |
+| trim_code_c1_1v4 | 2..13 | 0 | tt, 1.4 V | extracted column | CI | open (TRIM = 7, ref_error 60.4 mV, errors 0) |
+| replica_trip | 0.25 LSB | trip outside the +-0.8 LSB sweep | ss, ff, sf | schematic | CI | open (0.20 LSB at tt, 0.54 at fs) |
+| vref_tau | 1.75 ns | 1.82 ns | ss | schematic | CI | open (1.58 at sf, 1.48 at fs, 1.45 at tt, 1.17 at ff) |
+| leak_settled | 5 % | 0.43 % | ff | extracted column | CI | met |
+| column_errors (signoff/rcol.toml) | 0 | 0 | all 5 | extracted column | CI | met (SIGNOFF PASS) |
+| column_errors_mismatch (signoff/rcol.toml) | 0 | 0 | ss, fs, 8 samples each | extracted column | CI | met |
+
+The macro bench also prints, for the design review, at tt, ss, ff and fs: dv_gap_pct 61.0-65.4 %
+(review: 4 %), dv_far_mv 85.4-103.4 (0.05 VDD at SAE, against 0.15-0.18 VDD), margin_1_mv -44.2 to
+-87.0 and margin_0_mv 87.2-136.1, vref_settle_lsb 0.29-0.43 (review: 0.25), c1 0-3 and c0 13-15.
+A 1 sits above VREF at SAE and resolves only while the RBL goes on falling during the slow decision;
+this is the first open item (doc/failures.md, "Sense window: the replicas do not carry the extracted
+column's load").
+
+read_energy is the supply energy of the macro averaged over the 32 pattern read cycles of the macro
+bench (CLK rise to the next CLK rise). In those cycles every input pin moves at the setup and hold
+edges; the row decoder's latches follow A, WE and RE while CLK is low, but the write drivers hold
+their WBLs low (WEN is gated by CLKI), so the energy is the clock and control, the decoder, one RD
+row, the 16 RBLs and their precharge, the 16 column StrongARMs, the ladder's 161 uA for the cycle, and Q.
 
 ## signoff
 
@@ -78,11 +105,17 @@ off; `SIGNOFF OPEN` means that everything that failed stands on signoff/pending,
     make sim BENCH=macro CORNER=tt     # the main job: the whole macro at typical (signoff sim)
     make test                          # the tests of the measurement code and the cal logic
 
-`.ci/run` installs what is missing (apt), builds from source (`make build`), runs `make test`,
-prints the open-items list (signoff/pending), and then `signoff run` on each configuration in
-signoff/ (`make signoff`, on 5 cores: each macro point holds about 3.6 GB in ngspice, so 8 at once
-would not fit in the 23 GB of the development machine). One bench at one corner:
-`make sim BENCH=snm CORNER=fs`. `make gen` retypes the generated netlists and the macro stimulus.
+`.ci/run` installs what is missing (apt packages, and KLayout's Python module where the Python
+that draws the layout lacks it), builds the cal logic and the column's GDS (`make build layout`),
+runs `make test`, prints the open-items list (signoff/pending), and then `signoff run` on each
+configuration in signoff/ (`make signoff`). One bench at one corner: `make sim BENCH=snm
+CORNER=fs`. `make gen` retypes the generated netlists and the macro stimulus.
+
+Run time and memory: one macro point (about 4,700 kit devices, 915 ns) holds 3.75 GB in ngspice
+and took 49 min at tt beside seven other runs (`signoff sim`); in the CI run below the points took
+38 to 54 min each, 5 at once, and the largest held 4.3 GB. Because of the memory, `make signoff` runs 5 jobs at once (SIGNOFF_JOBS) on the
+23 GB of the development machine. The CI run took 111 min of wall time on 8 cores, against an aim of
+30 min; the design review's budget of 10 min a point is not met (signoff/pending: ci_time).
 
 ## Ports
 
@@ -106,15 +139,17 @@ Setup 0.7 ns before CLK rise, hold 0.3 ns after it.
 
 ## The cycle
 
-CLK low: input latches (A, WE, RE, READY, RDR1, RDR0 in rowdec; D in wdrv; EN in ctrl) follow the
-pins and the decoder settles; PCHB low precharges every RBL; the SAs are in reset; their SR latches
-hold Q. CLK rise: the latches close; PCHB goes off. Write: WR[A] rises for a self-timed pulse
-(WPULSE, about 1.7 ns) and the write drivers drive the latched D. Read (RDEN = RE and not WE and
-READY): RD[A] rises and RDB[A] falls; a cell holding 1 discharges its RBL, a 0 leaves it at VDD. The
-timing replica in ctrl (a dummy RD row and 14 read stacks onto a replica RBL loaded like a column) raises SAE_raw so that a
-column RBL reading 1 has fallen about 0.2 VDD at SAE; SAE reaches the column SAs in read and cal cycles
-(RDEN or RDCAL), SAE_REP the replica SA in cal cycles only; Q = 1 when RBL < VREF. RD ends one SA
-decision after SAE. CLK fall: the latches reopen, SAE falls, PCHB falls.
+CLK low: the input latches (A, WE, RE, READY, RDR1, RDR0 in rowdec; D in wdrv; EN in ctrl) follow
+the pins and the decoder settles, but WEN, the write drivers' enable, is gated by CLKI, so nothing
+moves on the WBLs; PCHB low precharges every RBL; the SAs are in reset; their SR latches hold Q.
+CLK rise: the latches close; PCHB goes off. Write: WR[A] rises for a self-timed pulse (WPULSE,
+about 1.7 ns) and the write drivers drive the latched D. Read (RDEN = RE and not WE and READY):
+RD[A] rises and RDB[A] falls; a cell holding 1 discharges its RBL, a 0 leaves it at VDD. The timing
+replica in ctrl (a dummy RD row and 14 read stacks onto a replica RBL loaded like a column) raises
+SAE_raw so that a column RBL reading 1 has fallen 0.15-0.18 VDD at SAE; SAE reaches the column SAs
+in read and cal cycles (RDEN or RDCAL), SAE_REP the replica SA and the kick replicas in cal cycles
+only; Q = 1 when RBL < VREF. RD ends one SA decision after SAE. CLK fall: the latches reopen, SAE
+falls, PCHB falls.
 
 Calibration: after RSTN release with EN high 2 cycles, cal reads replica row R1 for 4 SAR cycles
 (code c1), R0 for 4 (c0), then loads TRIM = (c0 + c1 + 1) >> 1 and raises READY (9 to 10 cycles).
@@ -122,36 +157,81 @@ SA_REP is sampled and TRIM moved on CLK fall. EN low before the trim is loaded c
 restarts once EN has been high 2 cycles; after the trim, EN low drops READY, which returns 2 cycles
 after EN rises, with TRIM kept.
 
+In a calibration read the 16 column SAs fire on VREF with their RBLs at VDD, and each kicks VREF by
+an amount that depends on VDD - VREF, so on the code under trial. The replica RBL carries three kick
+replicas, column SAs in the same state with the replica RBL in VREF's place, so that it takes the same
+kick at every code.
+
 ## Blocks (circuits/, one subcircuit a file)
 
 | block | ports | notes |
 |---|---|---|
-| bitcell9t | WBL WBLB RBL WR RD RDB VDD VSS | every PMOS at L = 0.25 um for leakage; access 0.42/0.15 against pull-up 0.42/0.25 |
+| bitcell9t | WBL WBLB RBL WR RD RDB VDD VSS | every PMOS at L = 0.25 um for leakage; access 0.42/0.15 against pull-up 0.42/0.25; read nfet 0.42/4 sets the RBL's slew |
 | precharge | RBL PCHB VDD | PMOS precharge, on in standby |
-| sa | INP INN SAE Q VDD VSS | StrongARM, NMOS pair (inputs near VDD), current-limited tail, SR latch, Q buffer |
-| sarep | INP INN SAE Q VDD VSS | the replica SA: sa with its pair and tail doubled |
-| rcol | WR[15:0] RD[15:0] RDB[15:0] WBL WBLB PCHB SAE VREF Q VDD VSS | 16 cells + precharge + sa: the column to be drawn (generated) |
-| wdrv | D CLKI ENL WBL WBLB VDD VSS | input latch, inverter drivers; both outputs low with ENL low |
-| rowdec | A[3:0] WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE WR[15:0] RD[15:0] RDB[15:0] RR1 RR0 RRB1 RRB0 RDEN RDCAL VDD VSS | input latches, 2:4 predecode, drivers; RDEN = RE and not WE and READY; RDCAL = RDR1 or RDR0; replica-row drivers (generated) |
+| sa | INP INN SAE Q VDD VSS | StrongARM, NMOS pair 6/0.5 (inputs near VDD), current-limited tail, kick compensation on a buffered SAE, equal inverters into a NOR SR latch, Q buffer (doc/sense_amplifier.md) |
+| sarep | INP INN SAE Q VDD VSS | the replica SA: sa with its enable buffer, compensation and core doubled |
+| rcol | WR[15:0] RD[15:0] RDB[15:0] WBL WBLB PCHB SAE VREF Q VDD VSS | 16 cells + precharge + sa: the drawn column (layout/rcol.py, netlist generated) |
+| wdrv | D CLKI WEN WBL WBLB VDD VSS | input latch, inverter drivers; both outputs low with WEN low |
+| rowdec | A[3:0] WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE WR[15:0] RD[15:0] RDB[15:0] RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS | input latches, 2:4 predecode, drivers; RDEN = RE and not WE and READY; RDCAL = RDR1 or RDR0; WEN = WE and READY, gated by CLKI; replica-row drivers (generated) |
 | ctrl | CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS | clock buffer, EN latch (ENL), precharge, write and read pulses, timing replica; SAE gated by RDEN or RDCAL |
-| repcol | RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP VDD VSS | replica RBL of two columns' worth: 2 R1 and 2 R0 stacks, 28 cell loads, 2 precharges, sarep |
-| refladder | TRIM[3:0] ENL VREF VDD VSS | res_high_po ladder (LSB 0.0135 VDD, top tap VDD - LSB/2), NMOS footer, 4:16 decode, 16:1 TG mux, 298 fF MIM (C_VREF about 350 fF = 16 C_RBL) (generated) |
+| repcol | RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS | replica RBL: 4 R1 and 2 R0 stacks, 28 cell loads, 2 precharges, 3 kick replicas (sa), sarep |
+| refladder | TRIM[3:0] ENL VREF VDD VSS | res_high_po ladder, 161 uA at tt (LSB 0.0135 VDD, top tap VDD - LSB/2), NMOS footer, 4:16 decode, 16:1 TG mux with 12 um pfets, 258 fF MIM (C_VREF about 16 C_RBL) (generated) |
 | dbuf | IN OUT VDD VSS | two inverters from a cal output into the analog |
 | sram256 | VDD VSS CLK EN A[3:0] WE RE D[15:0] Q[15:0] READY SA_REP CAL_RDR1 CAL_RDR0 CAL_TRIM[3:0] CAL_READY | top; array typed out by scripts/gen_array.py |
 
 Logic: rtl/sram256_cal.sv (CLK RSTN EN SA_REP -> RDR1 RDR0 TRIM[3:0] READY), simulated in the macro
 bench by d_cosim on Icarus; its own Icarus test is tests/cal_tb.sv (`make test`).
 
+Layout: layout/rcol.py draws the read column under the kit's logic rules: 16 cells, the precharge
+and the sense amplifier, whose input pair is two cross-coupled quads with dummies, 8.025 x 79.625 um
+(638.99 um^2). `make layout` builds build/rcol.gds; doc/rcol_layout.png is drawn from it by
+doc/rcol_layout.py. The cell is 24.0 um^2 against the 9 um^2 of the plan: the read nfet's L = 4 um
+sets its width.
+
 ## Benches (benches/)
 
 | bench | prints | rows |
 |---|---|---|
-| macro | errors, t_access_ns, ref_error_mv, e_read_pj; for the review dv_rep_mv, dv_far_mv, dv_gap_pct, vref_settle_lsb | function_tt, pattern_errors, pattern_errors_1v62, read_access, ref_error, read_energy, pattern_1v4 |
+| macro | errors, t_access_ns, ref_error_mv, e_read_pj; for the design review dv_rep_mv, dv_far_mv, dv_gap_pct, vref_settle_lsb, c1, c0, trim, margin_1_mv, margin_0_mv | function_tt, pattern_errors, pattern_errors_1v62, read_access, ref_error, read_energy, pattern_1v4, trim_code_c1, trim_code_c1_1v62, trim_code_c1_1v4 |
 | snm | hold_mv, read_mv (benches/butterfly.py) | hold_snm, read_snm, read_snm_320 |
 | wm | write_mv | write_margin |
-| saoff | offset_mv, the worst of 16 sa (benches/saoff.py) | sa_offset |
-| leak | array_ua, cell_na, macro_ua | leakage |
+| saoff | offset_mv, the worst of 16 sa firing together (benches/saoff.py) | sa_offset |
+| leak | array_ua, cell_na, macro_ua, window_change_pct, after 16 us of standby | leakage, leak_settled |
+| ladder | tau_ns, settle_ns, lsb_pct, ladder_ua after the 15-to-0 code step | vref_tau |
+| reptrip | trip_error_lsb: the replica SA's clocked trip against a static replica RBL level, codes 3 and 12 (benches/reptrip.py) | replica_trip |
+| colbench | errors, margins and sense time of the extracted column with real drivers (signoff/rcol.toml) | column_errors, column_errors_mismatch |
 
-Docs: "Design failures met, and their fixes" (doc/, one entry a failure: symptom, cause, fix,
-and the run that showed the fix) and "Review table of sram256" (doc/, one row a finding of the
-design review and a case of the second review, with the run that shows it).
+Outside CI (make targets, results in the tables below): `make crossings` (the short benches and the
+macro at the four crossings), `make macro-mismatch` (the macro at ss and fs, 3 fixed-seed mismatch
+samples each), `make trim-drift` (one die trimmed cold at 1.62 V and read hot at 1.98 V, and back).
+
+### Results outside CI
+
+Crossings (`signoff sim` on signoff/sweeps/crossings.toml, one bench at a time; schematic, with the
+extracted column where a bench has it):
+
+| bench and row | crossing | worst | limit | design |
+|---|---|---|---|---|
+| snm: hold_snm, read_snm (1.62 V, 30 samples) | ff_hot_low | 546.1 mV | 250 mV | as built |
+| wm: write_margin (1.98 V, 30 samples) | ss_cold_high | 621.3 mV | 250 mV | as built |
+| saoff: sa_offset (8 samples) | ss_cold_high | 17.2 mV | 40 mV | as built |
+| ladder: vref_tau | ss_cold_high, ff_rc_high | 1.68 ns | 1.75 ns | before the SAE buffer's L = 0.25 (the bench holds its sense amplifiers in reset) |
+| leak: leakage | ff_rc_high | 3.40 uA | 1 uA | before the SAE buffer's L = 0.25: the finding that led to it (doc/failures.md); not rerun |
+| reptrip, macro | - | not run | - | - |
+
+Macro with mismatch (`make macro-mismatch`): built, not run on this design.
+
+Trim drift (`make trim-drift`, on the design before the SAE buffer's L = 0.25): the macro at tt,
+1.62 V, 0 C gave c1 = 1, TRIM = 8, ref_error 41.3 mV and errors 0; at tt, 1.98 V, 85 C c1 = 3,
+TRIM = 9, ref_error 20.6 mV and errors 0. The code trimmed at one point and used at the other
+leaves a 1-side margin at SAE of -84.7 mV (trimmed cold and low, read hot and high) and -49.0 mV
+(the other way), with dV_far/VDD moving by 0.0028 between the two points. Both margins are negative
+because of the small sense window of R26 (doc/design_review.rst), not because of the drift, which
+is one LSB of code.
+
+## Documents
+
+- doc/design_review.rst: the review table, one row a finding of the design reviews, with its fix,
+  the test or run that covers it and that run's result.
+- doc/failures.md: "Design failures met, and their fixes", one entry a failure.
+- doc/sense_amplifier.md: the sense amplifier, its devices and its offset budget.
