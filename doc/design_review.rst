@@ -26,7 +26,7 @@ figure or a budget wrong without wrong data).
      - high
      - Replica rows driven by copies of the rowdec RD row with a row's 16 TG gates; SAE_REP through the same gate and driver as SAE
      - macro bench prints dv_rep_mv, dv_far_mv, dv_gap_pct
-     - fixed: dv_gap_pct not met on the extracted column: 66.5 % at tt (macro at tt) against the 4 % of R26; the replicas fall faster than the drawn column (see R26) (see R26)
+     - open on the extracted column: dv_gap_pct 61.0 to 65.4 % at the seven points measured in CI, against the 10 % of R2 and the 4 % of R26; the replicas fall faster than the drawn column (see R26). On the schematic column with the earlier sense amplifier it was 6.4 % at tt
    * - R3 SAR code changes after the read that uses it began
      - high
      - cal samples SA_REP and moves TRIM on CLK fall; tau(VREF) at most 1.75 ns
@@ -49,7 +49,7 @@ figure or a budget wrong without wrong data).
      - met at the crossing: tau(VREF) 1.68 ns at ss_cold_high and at ff_rc_high (ladder at the crossings); the vref_tau row fails at ss in CI, 1.82 ns against 1.75: the redesigned sense amplifier's input pairs add to C_VREF (signoff/pending: vref_tau)
    * - R7 Mismatch never exercised on the read path
      - high
-     - Column SA sigma(Vos) about 4.5 mV; replica comparison nulled by kick replicas (R24)
+     - Column SA sigma(Vos) about 4.7 mV at tt; kick replicas on the replica RBL (R24), whose trip still misses at four corners
      - column_errors_mismatch (signoff/rcol.toml: the extracted column, 8 samples at ss and fs, CI); the macro at ss and fs with 3 fixed-seed samples each (macro mismatch)
      - column_errors_mismatch: 0 errors in 16 samples at ss and fs on the extracted column (CI); the macro with mismatch is built (make macro-mismatch) but was not run on this design (signoff/pending: macro_mismatch)
    * - R8 Standby and wake: a read right after EN rises sees a drained VREF
@@ -136,7 +136,7 @@ figure or a budget wrong without wrong data).
      - medium
      - Counted in the 0-side margin and shown
      - macro bench case flip: a row written to all 1s, then all 0s, and read in the next cycle (cycles 78-80), at every macro point
-     - fixed: errors = 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26, the flip case included; the flip case (a row written to all 1s, then all 0s and read in the next cycle) is counted in errors at every point
+     - counted: the flip case (a row written to all 1s, then all 0s and read in the next cycle) is part of errors, which is 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26. Its effect on the 0-side margin is inside margin_0_mv, 87.2 mV worst at fs
    * - R21 Sense-amplifier offset 58.3 mV
      - high
      - Pair 6/0.5 (3 um2), latch nfets 3/0.25, NOR SR latch behind equal inverters, kick compensation (Sense amplifier, Devices)
