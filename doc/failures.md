@@ -412,7 +412,10 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   window keep the 17 StrongARMs conducting. In the same deck with ideal capacitors added, repcol's
   RBL reaches the column's 270 mV at the same time (580 ps after RD) with about 86 fF more, and the
   timing replica trips 0.33 ns later (1.37 ns against 1.04 ns) with 250 fF more, still short of the
-  0.4 ns that a 0.15 VDD window at SAE needs. The rows that it moves stay on the open-items list.
+  0.4 ns that a 0.15 VDD window at SAE needs. The same deck at ss, sf and ff (the CI run's cell
+  netlists) asks 87, 80 and 82 fF more on repcol for the same match; with 85 fF at every corner the
+  replica reaches 0.15 VDD within 4 % of the column's time. The rows that it moves stay on the
+  open-items list.
 
 ## Every 1 read as 0 at sf (pattern_errors)
 - Symptom: in the CI run of commit 7f4b198 the macro at sf (1.62 V, 0 C) read every pattern word
