@@ -111,11 +111,12 @@ runs `make test`, prints the open-items list (signoff/pending), and then `signof
 configuration in signoff/ (`make signoff`). One bench at one corner: `make sim BENCH=snm
 CORNER=fs`. `make gen` retypes the generated netlists and the macro stimulus.
 
-Run time and memory: one macro point (about 4,700 kit devices, 915 ns) holds 3.75 GB in ngspice
-and took 49 min at tt beside seven other runs (`signoff sim`); in the CI run below the points took
-38 to 54 min each, 5 at once, and the largest held 4.3 GB. Because of the memory, `make signoff` runs 5 jobs at once (SIGNOFF_JOBS) on the
-23 GB of the development machine. The CI run took 111 min of wall time on 8 cores, against an aim of
-30 min; the design review's budget of 10 min a point is not met (signoff/pending: ci_time).
+Run time and memory: one macro point (the whole macro at transistor level, 915 ns of it) holds
+3.75 GB in ngspice and took 49 min at tt beside seven other runs (`signoff sim`); in the CI run
+below the points took 38 to 54 min each, 5 at once, and the largest held 4.3 GB. Because of the
+memory, `make signoff` runs 5 jobs at once (SIGNOFF_JOBS) on the 23 GB of the development machine.
+The CI run took 111 min of wall time on 8 cores, against an aim of 30 min; the design review's
+budget of 10 min a point is not met (signoff/pending: ci_time).
 
 ## Ports
 
@@ -185,8 +186,7 @@ bench by d_cosim on Icarus; its own Icarus test is tests/cal_tb.sv (`make test`)
 Layout: layout/rcol.py draws the read column under the kit's logic rules: 16 cells, the precharge
 and the sense amplifier, whose input pair is two cross-coupled quads with dummies, 8.025 x 79.625 um
 (638.99 um^2). `make layout` builds build/rcol.gds; doc/rcol_layout.png is drawn from it by
-doc/rcol_layout.py. The cell is 24.0 um^2 against the 9 um^2 of the plan: the read nfet's L = 4 um
-sets its width.
+doc/rcol_layout.py. The cell is 24.0 um^2; the read nfet's L = 4 um sets its width.
 
 ## Benches (benches/)
 
