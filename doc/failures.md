@@ -431,3 +431,16 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   went on falling during the slow decision.
 - Fix: none in this issue. It is the first of the open items: repcol and the timing replica loaded
   from the extracted column, then the replica comparison retuned at sf as well as tt.
+
+## Reference ladder: tau(VREF) 1.82 ns at ss with the redesigned sense amplifier (vref_tau)
+- Symptom: the vref_tau row in the CI run of commit 7f4b198 gave 1.82 ns at ss against 1.75 (1.58
+  at sf, 1.48 at fs, 1.45 at tt, 1.17 at ff); the same ladder gave 1.39 ns at ss with the earlier
+  sense amplifier.
+- Cause: VREF carries the INN input of the 16 column sense amplifiers and of sarep, and the
+  redesign's 6/0.5 pair and compensation device have about three times the gate area of the
+  earlier 2/0.5 pair.
+- Tried, with `signoff sim` ladder at ss on scratch copies (not kept): mux pfets at 18 um instead
+  of 12 gave 1.91 ns (their junctions add to VREF as much as their width takes from the tap's
+  resistance); the MIM at 9.5 x 9.5 um instead of 11.2 x 11.2 gave 1.61 ns, but it takes C_VREF
+  below 16 C_RBL, so the kick balance must be measured again with it.
+- Fix: none in this issue; the row stays on the open-items list.
