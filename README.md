@@ -217,7 +217,8 @@ extracted column where a bench has it):
 | saoff: sa_offset (8 samples) | ss_cold_high | 17.2 mV | 40 mV | as built |
 | ladder: vref_tau | ss_cold_high, ff_rc_high | 1.68 ns | 1.75 ns | before the SAE buffer's L = 0.25 (the bench holds its sense amplifiers in reset) |
 | leak: leakage | ff_rc_high | 3.40 uA | 1 uA | before the SAE buffer's L = 0.25: the finding that led to it (doc/failures.md); not rerun |
-| reptrip, macro | - | not run | - | - |
+| reptrip: replica_trip | ss_rc_low | 0.85 LSB (0.32 at ss_cold_high, 0.37 at ff_hot_low, trip outside the +-0.8 LSB sweep at ff_rc_high) | 0.25 LSB | as built |
+| macro | - | not run | - | - |
 
 Macro with mismatch (`make macro-mismatch`): built, not run on this design.
 
