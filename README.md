@@ -111,12 +111,14 @@ runs `make test`, prints the open-items list (signoff/pending), and then `signof
 configuration in signoff/ (`make signoff`). One bench at one corner: `make sim BENCH=snm
 CORNER=fs`. `make gen` retypes the generated netlists and the macro stimulus.
 
-Run time and memory: one macro point (the whole macro at transistor level, 915 ns of it) holds
-3.75 GB in ngspice and took 49 min at tt beside seven other runs (`signoff sim`); in the CI run
-below the points took 38 to 54 min each, 5 at once, and the largest held 4.3 GB. Because of the
-memory, `make signoff` runs 5 jobs at once (SIGNOFF_JOBS) on the 23 GB of the development machine.
-The CI run took 111 min of wall time on 8 cores, against an aim of 30 min; the design review's
-budget of 10 min a point is not met (signoff/pending: ci_time).
+Run time and memory: one macro point (the whole macro at transistor level, 915 ns of it) holds 3.75
+GB in ngspice and took 49 min at tt beside seven other runs (`signoff sim`); in the CI run below the
+points took 38 to 54 min each, 5 at once, and the largest held 4.3 GB. Because of the memory, `make
+signoff` runs 5 jobs at once (SIGNOFF_JOBS) on the 23 GB of the development machine. The CI run took
+111 min of wall time on 8 cores, with other runs beside it, and a second CI run on a clean clone of
+commit 2b22d2b, with the open-items list of this commit's keys, took 93 min and ended SIGNOFF PASS
+for rcol and SIGNOFF OPEN for sram256 (everything that failed is listed), against an aim of 30 min;
+the design review's budget of 10 min a point is not met (signoff/pending: ci_time).
 
 ## Ports
 
