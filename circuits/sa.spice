@@ -3,10 +3,10 @@
 * local enable buffer
 XE1P SAEB SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; one small gate on the sae wire
 XE1N SAEB SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast fall of saeb, so saed rises early
-XE2P SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; saed rises with the pair's kick, about 40 ps after sae; l = 0.25 for standby leakage
+XE2P SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; saed follows sae; l = 0.25 for standby leakage (off across the supply then)
 XE2N SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-down of the buffer
 * kick compensation: channels that vanish as the pair's form
-XK1  SAED INP  SAED VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; gate charge released at sae, nulls the pair's net kick
+XK1  SAED INP  SAED VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; gate charge released at sae, cancels most of the pair's net kick
 XK2  SAED INN  SAED VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; twin of XK1
 * strongarm core
 XM0  T    SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; current-limited tail: slow common-source fall, long integration

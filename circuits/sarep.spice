@@ -3,10 +3,10 @@
 * local enable buffer
 XE1P SAEB SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; one small gate on the sae wire
 XE1N SAEB SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast fall of saeb, so saed rises early
-XE2P SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; saed rises with the pair's kick, about 40 ps after sae; l = 0.25 for standby leakage
+XE2P SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; saed follows sae; l = 0.25 for standby leakage (off across the supply then)
 XE2N SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; pull-down of the buffer
 * kick compensation: channels that vanish as the pair's form
-XK1  SAED INP  SAED VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 ad=1.131 as=1.131 pd=8.38 ps=8.38 ; 1.6x XK2: with repcol's kick replicas, nulls the trip bias of a cal read between codes 3 and 12 at tt
+XK1  SAED INP  SAED VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 ad=1.131 as=1.131 pd=8.38 ps=8.38 ; 1.6x XK2: with repcol's kick replicas, balances the trip bias of a cal read between codes 3 and 12 at tt (0.2 lsb each way)
 XK2  SAED INN  SAED VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; compensation on the vref side, as in sa doubled
 * strongarm core
 XM0  T    SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; current-limited tail: slow common-source fall, long integration
