@@ -80,15 +80,16 @@ XMrepbn rep_x rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XMrepbp rep_x rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; pull-up of the same gate
 XMrepen RDBREP rep_x VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; RDB driver, twice a rowdec row's
 XMrepep RDBREP rep_x VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pull-up of the same gate
-Cw_reprd RDREP VSS 9.6f ; RD wire: 16 cells x 3 um pitch = 48 um of met at 0.2 fF/um
-Cw_reprdb RDBREP VSS 9.6f ; RDB wire: same run as RD
+Cw_reprd RDREP VSS 34.4f ; RD wire as an array row's: rowdec's 9.6 fF + 16 x 1.55 fF to ground from the extracted column
+Cc_reprd RDREP RDBREP 15f ; RD to RDB coupling: 16 x 0.94 fF from the extracted column
+Cw_reprdb RDBREP VSS 27.8f ; RDB wire: rowdec's 9.6 fF + 16 x 1.14 fF from the extracted column
 XMdn0 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
 XMdp0 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
 XMdn1 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
 XMdp1 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-* 14 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD): the replica RBL falls 14x
-*   as fast as a column RBL reading 1, so the column RBL falls a 14th of the replica's 0.45 V (about 0.03 V) while the replica trips,
-*   and ~0.15 V (0.5 V/ns x 0.3 ns) in the SAE chain
+* 14 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD) on about 3.7 columns' C
+*   (XCREP): the replica RBL falls about 3.7x as fast as a column RBL reading 1, in current and in the charge
+*   its stacks' middle nodes share at RD rise; with the detector and SAE chain the window is 0.12-0.18 VDD
 XMrr0 X0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
 XMrn0 RBLREP RDREP X0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp0 RBLREP RDBREP X0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
@@ -137,9 +138,13 @@ XRC0P RBLREP VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.12
 XRC1N RBLREP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RBL load: TG nfet of a second cell
 XRC1P RBLREP VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RBL load: TG pfet of the second cell
 XRPC RBLREP PCHB VDD precharge ; the column's precharge
+XRPC2 RBLREP PCHB VDD precharge ; second and third precharge: the RBL carries about 3.7 columns' C
+XRPC3 RBLREP PCHB VDD precharge
 XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as a column SA is until SAE
 Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um
-* detector: skewed inverter, trips near 0.75 VDD as RBLREP falls
+XCREP RBLREP VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; 85 fF: sets the window at 0.12-0.18 VDD; more puts the R1 level below code 2 at sf
+* detector: skewed inverter, trips near 0.75 VDD on a fast edge; on the loaded replica's slower fall it
+*   switches fully only near 0.6 VDD (Design failures met, "Sense window: the SAE chain, not the timing replica, sets the window")
 XMdtn SAE_RAW RBLREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; detector nfet: long (L = 1) so the trip point sits near 0.75 VDD
 XMdtp SAE_RAW RBLREP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; detector pfet: strong, so SAE_RAW rises in ~60 ps even at sf (slow pfet)
 * sense enables: SAE = SAE_RAW & CLKI & (RDEN | RDCAL), SAE_REP = SAE_RAW & CLKI & RDCAL, through the same
@@ -168,4 +173,5 @@ XMicp SAE_REP SAEREP_N VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8
 XMsln VSS SAE_REP VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; load match: the tails of 14 more sa (sarep's tail counts 2), as gate area
 XMslp VDD SAE_REP VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98 ; load match: the 60 more reset pfet gates (0.42/0.15) of 15 sa, as gate area
 Cw_saerep SAE_REP VSS 10f ; as cw_sae: the same run of wire, so the edge matches SAE's
+XCSR SAE_REP VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 ; 155 fF: SAE's wire in 16 extracted columns (10.4 fF each), less cw_saerep, so SAE_REP rises with SAE
 .ends ctrl

@@ -140,6 +140,14 @@ XPC RBL PCHB VDD precharge ; first precharge: the first column's share, as rcol'
 XPC2 RBL PCHB VDD precharge ; second precharge: the second column's share
 XSA RBL VREF SAE_REP SA_REP VDD VSS sarep ; replica SA: 2x sa on 2x the RBL, so its kick per fF is a column's
 cw_rbl RBL VSS 16f ; wire: two columns' RBL, each 16 cells x 2.6 um = 42 um of met1 at ~0.2 fF/um
+XCR RBL VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; 85 fF: four extracted columns' C (22.8 fF of wire each and the 6/0.5 pair); the RBL then falls as a column's within 4 % at ss, sf, tt and ff
+* replica row wires as an array row's, from the extracted column (16 x 1.55 fF to ground, 0.94 fF RD to RDB, 1.14 fF RDB to ground), so RR rises with RD
+Cw_rr1 RR1 VSS 24.8f ; RR1 wire to ground
+Cc_rr1 RR1 RRB1 15f ; RR1 to RRB1 coupling
+Cw_rrb1 RRB1 VSS 18.2f ; RRB1 wire to ground
+Cw_rr0 RR0 VSS 24.8f ; RR0 wire to ground
+Cc_rr0 RR0 RRB0 15f ; RR0 to RRB0 coupling
+Cw_rrb0 RRB0 VSS 18.2f ; RRB0 wire to ground
 * kick replicas: column sas with the replica rbl on their vref side, fired with the replica sa
 XKR0 VDD RBL SAE_REP KQ0 VDD VSS sa ; kicks the rbl as a cal read's column sas kick vref, per fF
 XKR1 VDD RBL SAE_REP KQ1 VDD VSS sa ; second kick replica

@@ -21,22 +21,22 @@ figure or a budget wrong without wrong data).
      - high
      - Input latches transparent while CLK is low (rowdec, wdrv, ctrl's EN latch); WR and RD are self-timed pulses that end before CLK falls
      - macro bench: every input moves exactly at the setup (0.7 ns) and hold (0.3 ns) edges; 32 pattern writes and reads
-     - fixed: errors = 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26
+     - fixed: errors = 0 at all eight macro points (macro runs, extracted column)
    * - R2 Replica read timed unlike the array
      - high
      - Replica rows driven by copies of the rowdec RD row with a row's 16 TG gates; SAE_REP through the same gate and driver as SAE
      - macro bench prints dv_rep_mv, dv_far_mv, dv_gap_pct
-     - open on the extracted column: dv_gap_pct 61.0 to 65.4 % at the seven points measured in CI, against the 10 % of R2 and the 4 % of R26; the replicas fall faster than the drawn column (see R26). On the schematic column with the earlier sense amplifier it was 6.4 % at tt
+     - met against the 10 % of R2, open against the 4 % of R26: dv_gap_pct 0.02 to 6.57 % over the eight macro points (macro runs; see R26)
    * - R3 SAR code changes after the read that uses it began
      - high
      - cal samples SA_REP and moves TRIM on CLK fall; tau(VREF) at most 1.75 ns
      - macro bench prints vref_settle_lsb (as corrected under R18)
-     - open: vref_settle_lsb 0.33 at tt (macro at tt), 0.38 at tt, 1.62 V, 0 C and 0.31 at tt, 1.98 V, 85 C (trim drift), 0.29 (ff) to 0.45 (tt, 1.4 V) at the seven points measured in CI, against 0.25
+     - open: vref_settle_lsb 0.47 (fs) to 0.55 (sf) at the eight macro points (macro runs), against 0.25; 0.29 to 0.45 before the replicas' loads (CI)
    * - R4 Q cleared on writes and idle cycles
      - high
      - SAE reaches the column SAs only with RDEN = RE and not WE and READY, or in cal reads
      - macro bench: a cycle with WE = RE = 1 and Q not zero, then an idle cycle; errors counts any Q bit that moves outside a read
-     - fixed: errors = 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26
+     - fixed: errors = 0 at all eight macro points (macro runs, extracted column)
    * - R5 An inverter at the digital-to-analog crossing flips every cal output
      - high
      - Each cal output enters through dbuf (two inverters); the RTL's polarity is kept
@@ -56,7 +56,7 @@ figure or a budget wrong without wrong data).
      - high
      - cal takes EN; READY low while EN is low and 2 cycles after; the ladder's switch is an NMOS footer, so VREF parks at VDD
      - macro bench: standby for 2 cycles, wake for 3, then a read of a word written as EN fell; tests/cal_tb.sv standby and wake cases
-     - fixed for wake: errors = 0 at seven of the eight macro points (CI; at sf see R16); reset in standby is a case of the cal bench, not built yet (signoff/pending: calbench)
+     - fixed for wake: errors = 0 at all eight macro points (macro runs); reset in standby is a case of the cal bench, not built yet (signoff/pending: calbench)
    * - R9 Hold window (as R1)
      - high
      - as R1
@@ -76,12 +76,12 @@ figure or a budget wrong without wrong data).
      - high
      - sarep is sa with its core doubled; top tap at VDD - LSB/2; kick replicas on the replica RBL
      - ref_error row at every corner (CI)
-     - open: ref_error 65.4 mV at ss, 47.0 at tt, 28.2 at fs, 25.3 at ff and no value at sf (CI), limit 30 (signoff/pending: ref_error)
+     - met: ref_error 27.0 mV at ss, 13.2 at fs, 6.5 at sf, 1.7 at tt, 0.3 at ff (macro runs), limit 30; 26.6 at tt, 1.4 V
    * - R13 VREF settling against ladder current, MIM and energy
      - medium
      - As R6, with the ladder at 161 uA (2.9 pJ a cycle at 1.8 V)
      - read_energy row; vref_settle_lsb as R3
-     - open: read_energy 15.35 pJ at tt (CI), limit 10 (see R22)
+     - open: read_energy 15.97 pJ at tt (macro runs), limit 10 (see R22)
    * - R14 Standby leakage per cell
      - medium
      - Every PMOS of the cell at L = 0.25 um; WBLs low in standby; RBLs stay precharged
@@ -91,12 +91,12 @@ figure or a budget wrong without wrong data).
      - high
      - Sense window 0.15-0.18 VDD by the timing replica; column SA sigma(Vos) about 4.5 mV
      - macro bench prints margin_1_mv and margin_0_mv; macro mismatch runs; column_errors_mismatch
-     - open: margin_1_mv -55.6 and margin_0_mv 107.1 at tt (macro at tt): a 1 is above VREF at SAE and resolves during the decision (see R26); column_errors_mismatch met (0 errors in CI)
+     - margins positive at every macro point without mismatch: margin_1_mv 78.6 (ff, 1.62 V) to 141.4, margin_0_mv 64.7 (fs) to 113.9 (macro runs); column_errors_mismatch met (0 errors in CI); the macro with mismatch not run (see R7)
    * - Second review, case 1: EN falls just after a write's clock edge
      - high
      - EN taken through a latch transparent while CLK is low (ENL); the write drivers take WEN
      - macro bench case en_w: a write with EN falling 0.3 ns after its rising edge, 2 standby cycles, 3 wake cycles, then a read of that word
-     - fixed: errors = 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26
+     - fixed: errors = 0 at all eight macro points (macro runs, extracted column)
    * - Second review, case 2: the trim is never rechecked after a supply or temperature move
      - medium
      - The ladder is ratiometric, so a trim holds as long as dV_sense/VDD holds
@@ -111,12 +111,12 @@ figure or a budget wrong without wrong data).
      - high
      - RDEN = RE and not WE and READY gates RD and the column SAE
      - macro bench case we_re: WE = RE = 1 with Q = 0xAAAA, an idle cycle, then a read of that row
-     - fixed: errors = 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26
+     - fixed: errors = 0 at all eight macro points (macro runs, extracted column)
    * - R16 The trim does not measure the die: c1 = 0 at tt, ss and ff
      - high
      - Sense window cut to 0.15-0.18 VDD (faster SAE detector and drivers, replica rows loaded as an array row); replica comparison made unbiased (R24)
      - macro bench prints c1, c0, trim; rows trim_code_c1, trim_code_c1_1v62, trim_code_c1_1v4 hold c1 in 2..13 at every macro point (CI)
-     - open: c1 = 0 at ss and at tt, 1.4 V, 1 at tt and at tt, 1.62 V, 3 at ff, fs and ff, 1.62 V, no value at sf (CI); c1 = 2 at tt (macro at tt); on the design before the SAE buffer's L = 0.25, c1 = 1 at tt, 1.62 V, 0 C and 3 at tt, 1.98 V, 85 C (trim drift)
+     - open: c1 = 1 at ss and at tt, 1.4 V; 2 at sf, 3 at tt, 1.62 V, 4 at tt and fs, 5 at ff, 1.62 V, 7 at ff (macro runs). The window at SAE spreads from 0.108 VDD (ff) to 0.175 VDD (ss): the detector and SAE chain, not the timing replica, set it (Design failures met, "Sense window: the SAE chain, not the timing replica, sets the window")
    * - R17 The leakage figure is a transient of a node kicked below ground
      - medium
      - The leak bench measures after every floating node has settled, in two late windows
@@ -136,7 +136,7 @@ figure or a budget wrong without wrong data).
      - medium
      - Counted in the 0-side margin and shown
      - macro bench case flip: a row written to all 1s, then all 0s, and read in the next cycle (cycles 78-80), at every macro point
-     - counted: the flip case (a row written to all 1s, then all 0s and read in the next cycle) is part of errors, which is 0 at seven of the eight macro points (CI); at sf every 1 read as 0, for the reasons of R16, R24 and R26. Its effect on the 0-side margin is inside margin_0_mv, 87.2 mV worst at fs
+     - counted: the flip case (a row written to all 1s, then all 0s and read in the next cycle) is part of errors, which is 0 at all eight macro points (macro runs). Its effect on the 0-side margin is inside margin_0_mv, 64.7 mV worst at fs
    * - R21 Sense-amplifier offset 58.3 mV
      - high
      - Pair 6/0.5 (3 um2), latch nfets 3/0.25, NOR SR latch behind equal inverters, kick compensation (Sense amplifier, Devices)
@@ -146,17 +146,17 @@ figure or a budget wrong without wrong data).
      - high
      - WEN gated by CLKI, so the write drivers hold while CLK is low; ladder from 206 to 161 uA
      - read_energy row at tt (CI)
-     - open: 15.35 pJ at tt (CI, extracted column), against 8.18 pJ on the schematic column with the earlier sense amplifier (Design failures met, "Read energy"); the long decisions of the small sense window keep the StrongARMs conducting
+     - open: 15.97 pJ at tt (macro runs, extracted column), against 8.18 pJ on the schematic column with the earlier sense amplifier (Design failures met, "Read energy"); of a read cycle, 6.0 pJ falls in the 2 ns after CLK falls (precharge of the RBLs, the timing replica's RBL and the sense amplifiers' nodes) and 6.3 pJ from 1 to 3 ns after CLK rises
    * - R23 The sense window closes if the column SA may have sigma 10 mV
      - high
      - Column SA sigma(Vos) about 4.5 mV; dV at SAE_REP inside 0.15-0.18 VDD
      - sa_offset row; trim_code_c1 rows; margin print of the macro
-     - sigma(Vos) about 4.4 mV at tt (saoff); the window is open (see R16 and R26)
+     - sigma(Vos) about 4.4 mV at tt (saoff); dV at SAE 0.108 to 0.175 VDD over the macro points, so c1 misses 2..13 at ss and at 1.4 V (see R16)
    * - R24 The replica comparison is biased by its own kick
      - high
      - Three kick replicas on the replica RBL (column SAs with the replica RBL in VREF's place, fired with sarep), in place of the 44 fF MIM; sarep's INP-side compensation at 1.25 times the VREF side
      - replica_trip row: benches/reptrip.sp sweeps a static replica RBL level at codes 3 and 12, both directions, every corner (CI)
-     - open after three attempts: 0.20 LSB at tt, the trip outside the +-0.8 LSB sweep at ss (reptrip at tt and ss); in CI 0.20 LSB at tt, 0.54 at fs and outside the sweep at ss, ff and sf (signoff/pending: replica_trip)
+     - open after three attempts: 0.31 LSB at tt; 0.23 at ff, 0.18 at fs, 0.16 at ss, 0.04 at sf (reptrip runs, with the bench's SAE carrying the extracted column's wire) (signoff/pending: replica_trip)
    * - R25 Cutting ladder current breaks settling or kick balance
      - high
      - Energy taken first from the front end (R22); ladder 161 uA with 12 um mux pfets and a 258 fF MIM, C_VREF about 16 C_RBL
@@ -164,9 +164,9 @@ figure or a budget wrong without wrong data).
      - tau(VREF) 1.68 ns worst at the crossings (met); read_energy open (see R22)
    * - R26 The drawn column moves the array's dV but not the replicas'
      - medium
-     - repcol's RBL and the replica RD wire carry loads matched to the extracted column (the extracted column's RBL is 22.8 fF)
-     - dv_gap_pct at every macro point (CI)
-     - open: dv_gap_pct 66.5 % at tt (macro at tt); the replica RBL of repcol falls about seven times a drawn column's rate per stack (Design failures met, "Sense window: the replicas do not carry the extracted column's load"); 61.0 to 65.4 % at the seven points measured in CI (signoff/pending: sense_window)
+     - repcol's RBL takes an 85 fF MIM (four extracted columns' C); repcol's replica rows and ctrl's dummy row take an array row's wiring from the extracted column; SAE_REP takes SAE's extracted wire (155 fF MIM)
+     - rows dv_gap, dv_gap_1v62 and dv_gap_1v4: dv_gap_pct at every macro point
+     - open: dv_gap_pct 6.57 % at ff, 5.78 at ff, 1.62 V and 4.42 at ss; 0.02 to 2.98 at the other five points (macro runs; rows dv_gap, dv_gap_1v62, dv_gap_1v4); 61.0 to 65.4 % before the fix (CI) (Design failures met, "Sense window: the replicas do not carry the extracted column's load")
    * - R27 The CI budget counted tt only and left out the model bench
      - medium
      - As R19; the model bench's transistor run waits for the model
@@ -186,8 +186,12 @@ All runs are on the schematic of every block but the read column, which is drawn
    * - Run
      - What was run
    * - CI
-     - `.ci/run` on a clean clone of commit 7f4b198, whose design this commit keeps: `make test`, then `signoff run` on
+     - `.ci/run` on a clean clone of commit 7f4b198, whose design this commit keeps but for ctrl, repcol and the reptrip bench's SAE load: `make test`, then `signoff run` on
        signoff/sram256.toml and signoff/rcol.toml, every row at its corners (111 min wall time)
+   * - macro runs
+     - `signoff sim signoff/sram256.toml macro` at each of the eight macro points, on this design
+   * - reptrip runs
+     - `signoff sim signoff/sram256.toml reptrip` at the five corners, on this design
    * - macro at tt
      - `signoff sim signoff/sram256.toml macro --corner tt`, 1.8 V, 27 C, on the design of the merge
        of the kick replicas (commit 3f7278f), before the SAE buffer's pull-up went to L = 0.25
@@ -195,11 +199,11 @@ All runs are on the schematic of every block but the read column, which is drawn
      - `make trim-drift` on the same design as "macro at tt": the macro at tt, 1.62 V, 0 C and at
        tt, 1.98 V, 85 C, fed to scripts/trim_drift.py
    * - reptrip at tt and ss
-     - `signoff sim signoff/sram256.toml reptrip --corner tt` and `--corner ss` on this design
+     - `signoff sim signoff/sram256.toml reptrip --corner tt` and `--corner ss` on the design before the replicas' loads
    * - saoff at tt
      - `signoff sim signoff/sram256.toml saoff --corner tt`, 8 samples, on this design
    * - leak at ff
-     - `signoff sim signoff/sram256.toml leak --corner ff` on this design
+     - `signoff sim signoff/sram256.toml leak --corner ff` on the design before the replicas' loads (the array is unchanged)
    * - ladder at the crossings
      - `signoff sim signoff/sweeps/crossings.toml ladder` at the four crossings, on the design
        before the SAE buffer's pull-up went to L = 0.25 (the ladder bench holds its sense

@@ -43,28 +43,31 @@ instantiates it simulates its extracted netlist.
 
 ## Results
 
-All figures come from one CI run, `.ci/run` on a clean clone of commit 7f4b198 (111 min of wall
-time on 8 cores, 5 signoff jobs at once), whose design this commit keeps unchanged, except where the
-run column says otherwise. Every block is simulated from its schematic except the read column,
-which is drawn and extracted (C only) in every bench that instantiates it: the macro, leak and
-column benches read the extracted column ("extracted" below), the others do not use it. Worst over
-the row's corners and samples.
+Three sets of runs, all on this commit's design. The macro runs: `signoff sim signoff/sram256.toml
+macro` at each of the eight macro points (tt, ss, ff, fs, sf; tt and ff at 1.62 V; tt at 1.4 V).
+The reptrip runs: `signoff sim signoff/sram256.toml reptrip` at the five corners. The CI run: `.ci/run`
+on a clean clone of commit 7f4b198, for the rows whose benches do not include ctrl or repcol (snm,
+wm, saoff, ladder, the column benches); this commit changed only ctrl, repcol and the reptrip
+bench's SAE load. Every block is simulated from its schematic except the read column, which is
+drawn and extracted (C only) in every bench that instantiates it: the macro, leak and column benches
+read the extracted column ("extracted" below), the others do not use it. Worst over the row's
+corners and samples.
 
 | row | limit | worst | at | source | run | state |
 |---|---|---|---|---|---|---|
-| function_tt: bit errors at typical | 0 | 0 | tt | extracted column | CI | met |
-| pattern_errors: checkerboard and inverse, every corner | 0 | every 1 read as 0, no value | sf | extracted column | CI | open: 0 at tt, ss, ff and fs |
-| pattern_errors_1v62 | 0 | 0 | tt, ff at 1.62 V | extracted column | CI | met |
-| read_access | 5 ns | no value at sf; 3.71 ns | sf; ss | extracted column | CI | open: not measured at sf |
-| ref_error | 30 mV | 65.4 mV | ss | extracted column | CI | open (47.0 at tt, 25.3 at ff, 28.2 at fs, none at sf) |
-| read_energy | 10 pJ | 15.35 pJ | tt | extracted column | CI | open |
+| function_tt: bit errors at typical | 0 | 0 | tt | extracted column | macro runs | met |
+| pattern_errors: checkerboard and inverse, every corner | 0 | 0 | all five | extracted column | macro runs | met |
+| pattern_errors_1v62 | 0 | 0 | tt, ff at 1.62 V | extracted column | macro runs | met |
+| read_access | 5 ns | 4.50 ns | ss | extracted column | macro runs | met (3.78 sf, 3.49 fs, 2.78 tt, 1.92 ff) |
+| ref_error | 30 mV | 27.0 mV | ss | extracted column | macro runs | met (13.2 fs, 6.5 sf, 1.7 tt, 0.3 ff) |
+| read_energy | 10 pJ | 15.97 pJ | tt | extracted column | macro runs | open |
 | hold_snm | 250 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
 | read_snm | 250 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
 | write_margin | 250 mV | 521.4 mV | fs, 1.98 V, 30 samples | schematic | CI | met |
 | sa_offset | 40 mV | 20.27 mV | ss, 8 samples | schematic | CI | met |
-| leakage (array, standby) | 1 uA | 0.061 uA | ff, 1.98 V, 85 C | extracted column | CI | met (0.24 nA a cell with its share of the sense amplifier; macro 0.69 uA) |
+| leakage (array, standby) | 1 uA | 0.061 uA | ff, 1.98 V, 85 C | extracted column | CI | met (0.24 nA a cell with its share of the sense amplifier; macro 0.69 uA; from the CI run of 7f4b198, before this commit added capacitors and two precharges to ctrl and repcol) |
 | model_agreement, cal_bench_failures, cal_cycles, cal_reset_unknowns, flow_violations, flow_setup_slack, flow_hold_slack | - | not built | - | - | - | open |
-| pattern_1v4 (stretch) | 0 | 0 | tt, 1.4 V | extracted column | CI | met |
+| pattern_1v4 (stretch) | 0 | 0 | tt, 1.4 V | extracted column | macro runs | met |
 | read_snm_320 (stretch) | 320 mV | 485.0 mV | sf, 1.62 V | schematic | CI | met |
 | column_area (stretch) | - | 638.99 um^2 | - | drawn | CI | printed (rcol, 8.025 x 79.625 um) |
 
@@ -72,21 +75,35 @@ Rows of the project's own:
 
 | row | limit | worst | at | source | run | state |
 |---|---|---|---|---|---|---|
-| trim_code_c1: c1 in 2..13 | 2..13 | 0 | ss | extracted column | CI | open (1 at tt, 3 at ff and fs, none at sf) |
-| trim_code_c1_1v62 | 2..13 | 1 | tt, ff at 1.62 V | extracted column | CI | open (1 at tt, 3 at ff) |
-| trim_code_c1_1v4 | 2..13 | 0 | tt, 1.4 V | extracted column | CI | open (TRIM = 7, ref_error 60.4 mV, errors 0) |
-| replica_trip | 0.25 LSB | trip outside the +-0.8 LSB sweep | ss, ff, sf | schematic | CI | open (0.20 LSB at tt, 0.54 at fs) |
+| trim_code_c1: c1 in 2..13 | 2..13 | 1 | ss | extracted column | macro runs | open (2 at sf, 4 at tt and fs, 7 at ff) |
+| trim_code_c1_1v62 | 2..13 | 3 | tt at 1.62 V | extracted column | macro runs | met (5 at ff, 1.62 V) |
+| trim_code_c1_1v4 | 2..13 | 1 | tt, 1.4 V | extracted column | macro runs | open (TRIM = 8, ref_error 26.6 mV, errors 0) |
+| dv_gap: replica against far column at SAE | 4 % | 6.57 % | ff | extracted column | macro runs | open (4.42 ss, 2.98 sf, 2.47 fs, 0.84 tt) |
+| dv_gap_1v62 | 4 % | 5.78 % | ff at 1.62 V | extracted column | macro runs | open (1.00 at tt, 1.62 V) |
+| dv_gap_1v4 | 4 % | 0.02 % | tt, 1.4 V | extracted column | macro runs | met |
+| replica_trip | 0.25 LSB | 0.31 LSB | tt | schematic | reptrip runs | open (0.23 ff, 0.18 fs, 0.16 ss, 0.04 sf) |
 | vref_tau | 1.75 ns | 1.82 ns | ss | schematic | CI | open (1.58 at sf, 1.48 at fs, 1.45 at tt, 1.17 at ff) |
 | leak_settled | 5 % | 0.43 % | ff | extracted column | CI | met |
 | column_errors (signoff/rcol.toml) | 0 | 0 | all 5 | extracted column | CI | met (SIGNOFF PASS) |
 | column_errors_mismatch (signoff/rcol.toml) | 0 | 0 | ss, fs, 8 samples each | extracted column | CI | met |
 
-The macro bench also prints, for the design review, at tt, ss, ff and fs: dv_gap_pct 61.0-65.4 %
-(review: 4 %), dv_far_mv 85.4-103.4 (0.05 VDD at SAE, against 0.15-0.18 VDD), margin_1_mv -44.2 to
--87.0 and margin_0_mv 87.2-136.1, vref_settle_lsb 0.29-0.43 (review: 0.25), c1 0-3 and c0 13-15.
-A 1 sits above VREF at SAE and resolves only while the RBL goes on falling during the slow decision;
-this is the first open item (doc/failures.md, "Sense window: the replicas do not carry the extracted
-column's load").
+The macro bench also prints, for the design review (macro runs, extracted column):
+
+| point | dv_far_mv (VDD) | margin_1_mv | margin_0_mv | c1, c0, TRIM | vref_settle_lsb |
+|---|---|---|---|---|---|
+| tt | 259.4 (0.144) | 133.0 | 83.2 | 4, 15, 10 | 0.50 |
+| ss | 284.2 (0.175) | 129.0 | 113.9 | 1, 15, 8 | 0.51 |
+| ff | 213.7 (0.108) | 100.9 | 70.3 | 7, 15, 11 | 0.49 |
+| fs | 198.5 (0.123) | 88.2 | 64.7 | 4, 15, 10 | 0.47 |
+| sf | 275.3 (0.170) | 141.4 | 102.4 | 2, 15, 9 | 0.55 |
+| tt, 1.62 V | 247.6 (0.153) | 113.8 | 94.8 | 3, 15, 9 | 0.52 |
+| ff, 1.62 V | 189.0 (0.117) | 78.6 | 76.4 | 5, 15, 10 | 0.51 |
+| tt, 1.4 V | 226.3 (0.162) | 93.7 | 97.6 | 1, 15, 8 | 0.49 |
+
+A 1 lies below VREF and a 0 above it at SAE at every point. The window spreads from 0.108 VDD at ff
+to 0.175 VDD at ss because the detector and SAE chain, not the timing replica, set it
+(Design failures met, "Sense window: the SAE chain, not the timing replica, sets the window"); that
+spread is what leaves c1 = 1 at ss and at 1.4 V.
 
 read_energy is the supply energy of the macro averaged over the 32 pattern read cycles of the macro
 bench (CLK rise to the next CLK rise). In those cycles every input pin moves at the setup and hold
@@ -111,14 +128,13 @@ runs `make test`, prints the open-items list (signoff/pending), and then `signof
 configuration in signoff/ (`make signoff`). One bench at one corner: `make sim BENCH=snm
 CORNER=fs`. `make gen` retypes the generated netlists and the macro stimulus.
 
-Run time and memory: one macro point (the whole macro at transistor level, 915 ns of it) holds 3.75
-GB in ngspice and took 49 min at tt beside seven other runs (`signoff sim`); in the CI run below the
-points took 38 to 54 min each, 5 at once, and the largest held 4.3 GB. Because of the memory, `make
-signoff` runs 5 jobs at once (SIGNOFF_JOBS) on the 23 GB of the development machine. The CI run took
-111 min of wall time on 8 cores, with other runs beside it, and a second CI run on a clean clone of
-commit 2b22d2b, with the open-items list of this commit's keys, took 93 min and ended SIGNOFF PASS
-for rcol and SIGNOFF OPEN for sram256 (everything that failed is listed), against an aim of 30 min;
-the design review's budget of 10 min a point is not met (signoff/pending: ci_time).
+Run time and memory: one macro point (the whole macro at transistor level, 915 ns of it) holds about
+3.8 GB in ngspice. In the macro runs, four at a time with up to two other runs beside them, the
+points took 35 to 47 min each (47 at tt). In the CI run of commit 7f4b198 they took 38 to 54 min
+each, 5 at once, and the largest held 4.3 GB. Because of the memory, `make signoff` runs 5 jobs at
+once (SIGNOFF_JOBS) on the 23 GB of the development machine. That CI run took 111 min of wall time
+on 8 cores, and a second CI run on a clean clone of commit 2b22d2b took 93 min, against an aim of
+30 min; the design review's budget of 10 min a point is not met (signoff/pending: ci_time).
 
 ## Ports
 
@@ -148,8 +164,9 @@ moves on the WBLs; PCHB low precharges every RBL; the SAs are in reset; their SR
 CLK rise: the latches close; PCHB goes off. Write: WR[A] rises for a self-timed pulse (WPULSE,
 about 1.7 ns) and the write drivers drive the latched D. Read (RDEN = RE and not WE and READY):
 RD[A] rises and RDB[A] falls; a cell holding 1 discharges its RBL, a 0 leaves it at VDD. The timing
-replica in ctrl (a dummy RD row and 14 read stacks onto a replica RBL loaded like a column) raises
-SAE_raw so that a column RBL reading 1 has fallen 0.15-0.18 VDD at SAE; SAE reaches the column SAs
+replica in ctrl (a dummy RD row wired as an array row of the drawn column, and 14 read stacks onto a
+replica RBL with an 85 fF MIM) raises SAE_raw when a column RBL reading 1 has fallen 0.12-0.18 VDD
+(the design aims at 0.15-0.18; see Results); SAE reaches the column SAs
 in read and cal cycles (RDEN or RDCAL), SAE_REP the replica SA and the kick replicas in cal cycles
 only; Q = 1 when RBL < VREF. RD ends one SA decision after SAE. CLK fall: the latches reopen, SAE
 falls, PCHB falls.
@@ -177,7 +194,7 @@ kick at every code.
 | wdrv | D CLKI WEN WBL WBLB VDD VSS | input latch, inverter drivers; both outputs low with WEN low |
 | rowdec | A[3:0] WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE WR[15:0] RD[15:0] RDB[15:0] RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS | input latches, 2:4 predecode, drivers; RDEN = RE and not WE and READY; RDCAL = RDR1 or RDR0; WEN = WE and READY, gated by CLKI; replica-row drivers (generated) |
 | ctrl | CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS | clock buffer, EN latch (ENL), precharge, write and read pulses, timing replica; SAE gated by RDEN or RDCAL |
-| repcol | RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS | replica RBL: 4 R1 and 2 R0 stacks, 28 cell loads, 2 precharges, 3 kick replicas (sa), sarep |
+| repcol | RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS | replica RBL: 4 R1 and 2 R0 stacks, 28 cell loads, 2 precharges, 3 kick replicas (sa), sarep, and an 85 fF MIM, so that it carries four drawn columns' C; replica rows wired as an array row of the drawn column |
 | refladder | TRIM[3:0] ENL VREF VDD VSS | res_high_po ladder, 161 uA at tt (LSB 0.0135 VDD, top tap VDD - LSB/2), NMOS footer, 4:16 decode, 16:1 TG mux with 12 um pfets, 258 fF MIM (C_VREF about 16 C_RBL) (generated) |
 | dbuf | IN OUT VDD VSS | two inverters from a cal output into the analog |
 | sram256 | VDD VSS CLK EN A[3:0] WE RE D[15:0] Q[15:0] READY SA_REP CAL_RDR1 CAL_RDR0 CAL_TRIM[3:0] CAL_READY | top; array typed out by scripts/gen_array.py |
@@ -218,18 +235,18 @@ extracted column where a bench has it):
 | wm: write_margin (1.98 V, 30 samples) | ss_cold_high | 621.3 mV | 250 mV | as built |
 | saoff: sa_offset (8 samples) | ss_cold_high | 17.2 mV | 40 mV | as built |
 | ladder: vref_tau | ss_cold_high, ff_rc_high | 1.68 ns | 1.75 ns | before the SAE buffer's L = 0.25 (the bench holds its sense amplifiers in reset) |
-| leak: leakage | ff_rc_high | 3.40 uA | 1 uA | before the SAE buffer's L = 0.25: the finding that led to it (doc/failures.md); not rerun |
-| reptrip: replica_trip | ss_rc_low | 0.85 LSB (0.32 at ss_cold_high, 0.37 at ff_hot_low, trip outside the +-0.8 LSB sweep at ff_rc_high) | 0.25 LSB | as built |
+| leak: leakage | ff_rc_high | 3.40 uA | 1 uA | before the SAE buffer's L = 0.25: the finding that led to it (Design failures met, "Standby leakage: the sense amplifier's enable buffer"); not rerun |
+| reptrip: replica_trip | ss_rc_low | 0.85 LSB (0.32 at ss_cold_high, 0.37 at ff_hot_low, trip outside the +-0.8 LSB sweep at ff_rc_high) | 0.25 LSB | before the replicas' loads from the extracted column |
 | macro | - | not run | - | - |
 
 Macro with mismatch (`make macro-mismatch`): built, not run on this design.
 
-Trim drift (`make trim-drift`, on the design before the SAE buffer's L = 0.25): the macro at tt,
+Trim drift (`make trim-drift`, on an earlier design: before the SAE buffer's L = 0.25 and the replicas' loads from the extracted column; not rerun): the macro at tt,
 1.62 V, 0 C gave c1 = 1, TRIM = 8, ref_error 41.3 mV and errors 0; at tt, 1.98 V, 85 C c1 = 3,
 TRIM = 9, ref_error 20.6 mV and errors 0. The code trimmed at one point and used at the other
 leaves a 1-side margin at SAE of -84.7 mV (trimmed cold and low, read hot and high) and -49.0 mV
 (the other way), with dV_far/VDD moving by 0.0028 between the two points. Both margins are negative
-because of the small sense window of R26 (doc/design_review.rst), not because of the drift, which
+because of the small sense window of R26 (Design review of sram256), not because of the drift, which
 is one LSB of code.
 
 ## Documents

@@ -406,16 +406,55 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   inputs sit near threshold in reset and add little capacitance. The trim therefore measures a
   replica that falls faster than any column, and SAE comes when a column has fallen about
   0.05 VDD instead of 0.15-0.18 VDD.
-- Fix: not made in this issue. It needs the timing replica's RBL and repcol's RBL loaded from the
-  extracted column (the same drawn column, or its extracted capacitances), the replica comparison
-  retuned on that load, and the read energy measured again, since the long decisions of a small
-  window keep the 17 StrongARMs conducting. In the same deck with ideal capacitors added, repcol's
-  RBL reaches the column's 270 mV at the same time (580 ps after RD) with about 86 fF more, and the
-  timing replica trips 0.33 ns later (1.37 ns against 1.04 ns) with 250 fF more, still short of the
-  0.4 ns that a 0.15 VDD window at SAE needs. The same deck at ss, sf and ff (the CI run's cell
-  netlists) asks 87, 80 and 82 fF more on repcol for the same match; with 85 fF at every corner the
-  replica reaches 0.15 VDD within 4 % of the column's time. The rows that it moves stay on the
-  open-items list.
+- Fix: repcol's RBL takes an 85 fF MIM (6.5 x 6.5 um), and its replica rows RR1, RRB1, RR0 and RRB0
+  take an array row's wiring from the extracted column (24.8 fF to ground on RR, 18.2 fF on RRB,
+  15 fF between them), so RR rises with RD. In ctrl the timing replica's dummy row takes the same
+  wiring, its RBL an 85 fF MIM and two more precharges, and SAE_REP a 155 fF MIM for SAE's wire in
+  16 extracted columns (10.4 fF each), without which SAE_REP led SAE by 80 ps. The timing replica
+  was sized on a short deck of the whole macro (the CI run's cell netlists, one cal read of R1 at
+  TRIM 8 and one array read, 21 ns, about 12 min a run; not kept): at tt, 8 stacks with 0, 40,
+  150 and 300 fF put the far column at 0.096, 0.149, 0.277 and 0.410 VDD at SAE, and 14 stacks
+  with 120 and 200 fF at 0.167 and 0.222 VDD; 14 stacks with 110 fF gave 0.182 at ss, 0.190 at
+  sf, 0.125 at ff and 0.136 at fs, so the MIM went to 85 fF to bring sf under the 0.182 VDD of
+  c1 = 2. The macro (`signoff sim` macro, extracted column, this design) then gave:
+
+  | point | dv_far_mv (VDD) | dv_gap_pct | c1 | ref_error_mv | margin_1_mv | margin_0_mv | errors |
+  |---|---|---|---|---|---|---|---|
+  | tt | 259.4 (0.144) | 0.84 | 4 | 1.7 | 133.0 | 83.2 | 0 |
+  | ss | 284.2 (0.175) | 4.42 | 1 | 27.0 | 129.0 | 113.9 | 0 |
+  | sf | 275.3 (0.170) | 2.98 | 2 | 6.5 | 141.4 | 102.4 | 0 |
+  | fs | 198.5 (0.123) | 2.47 | 4 | 13.2 | 88.2 | 64.7 | 0 |
+
+  A 1 now lies below VREF at SAE and a 0 above it at every point measured. Left open: c1 = 1 at
+  ss and dv_gap_pct 4.42 at ss (next entry), and read_energy (15.97 pJ at tt).
+
+## Sense window: the SAE chain, not the timing replica, sets the window (trim_code_c1 at ss)
+- Symptom: with the replicas loaded from the extracted column (entry above), the window at SAE
+  spreads from 0.123 VDD at fs to 0.175 VDD at ss, and c1 = 1 at ss. At ss the R1 level at SAE_REP
+  lay 0.4 LSB above VREF at code 2 and 1.5 LSB above it at code 1, and the replica read code 2 as
+  below: a trip about 1 LSB below the level at SAE_REP.
+- Cause: on the short deck above (14 stacks, 110 fF), the timing replica's RBL crosses 0.75 VDD
+  within 70 ps of RD at every corner: the charge that its 14 stacks' middle nodes take at RD rise
+  does most of that swing. The rest is the detector and the SAE gate and driver: 0.43 ns from that
+  crossing to SAE at ff, 0.79 at tt, 0.88 at fs, 1.06 at sf and 1.29 at ss. The detector
+  (8/0.15 pfet against a 0.84/1 nfet) switches fully only near 0.6 VDD on this slower input, so
+  the window is the chain's delay times the cell's slew and is widest where the chain is slowest.
+  The trip below the level at SAE_REP is the R1 RBL falling on during the slow decision at ss (RR1
+  stays on one SA decision after SAE), 0.7 LSB in the first 0.3 ns against VREF.
+- Fix: none in this issue; the row stays on the open-items list. A window that follows the cell
+  needs most of the delay to be the replica's own fall and the detector's trip to hold over the
+  corners. One trial on the short deck at ss (detector nfet 0.42/2 in place of 0.84/1, the timing
+  replica's MIM at 151 fF) widened the window to 0.239 VDD, SAE 3.06 ns after CLK; not kept.
+
+## Replica-path bench: SAE without the extracted column's wire
+- Symptom: after SAE_REP took its 155 fF load match, benches/reptrip.sp (`signoff sim`, tt and sf)
+  read the replica as 0 over the whole sweep of +-0.8 LSB at both codes ("0 flips in a sweep").
+- Cause: the bench's column loads are schematic sense amplifiers without the extracted column's
+  SAE wire, so its SAE led SAE_REP by about 80 ps and the 16 column SAs kicked VREF down before the
+  replica decided.
+- Fix: the bench's SAE carries the same 156 fF (`Csae`). reptrip at tt then gave -0.15 LSB at code
+  3 and -0.31 at code 12 (trip_error_lsb 0.31 against 0.25). A trial with five kick replicas in
+  repcol in place of three (scratch copy, not kept) gave -0.60 at code 3 and -0.34 at code 12.
 
 ## Every 1 read as 0 at sf (pattern_errors)
 - Symptom: in the CI run of commit 7f4b198 the macro at sf (1.62 V, 0 C) read every pattern word
@@ -429,8 +468,10 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   trip not monotonic at sf". At the other four corners VREF also lay below a column's 1 level at
   SAE (margin_1_mv -44 to -87 mV, c1 = 0 to 3), and those reads came right only because the RBL
   went on falling during the slow decision.
-- Fix: none in this issue. It is the first of the open items: repcol and the timing replica loaded
-  from the extracted column, then the replica comparison retuned at sf as well as tt.
+- Fix: the replicas loaded from the extracted column (entry "Sense window: the replicas do not
+  carry the extracted column's load"). The macro at sf (`signoff sim`, extracted column) then read
+  every bit right, with c1 = 2, c0 = 15, TRIM = 9, ref_error_mv = 6.5 and t_access_ns = 3.78; the
+  replica comparison was not retuned.
 
 ## Reference ladder: tau(VREF) 1.82 ns at ss with the redesigned sense amplifier (vref_tau)
 - Symptom: the vref_tau row in the CI run of commit 7f4b198 gave 1.82 ns at ss against 1.75 (1.58
