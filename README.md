@@ -134,7 +134,9 @@ points took 35 to 47 min each (47 at tt). In the CI run of commit 7f4b198 they t
 each, 5 at once, and the largest held 4.3 GB. Because of the memory, `make signoff` runs 5 jobs at
 once (SIGNOFF_JOBS) on the 23 GB of the development machine. That CI run took 111 min of wall time
 on 8 cores, and a second CI run on a clean clone of commit 2b22d2b took 93 min, against an aim of
-30 min; the design review's budget of 10 min a point is not met (signoff/pending: ci_time).
+30 min; the design review's budget of 10 min a point is not met (signoff/pending: ci_time). A CI
+run on a clean clone of commit 620b304 (this design) took 91.5 min and ended SIGNOFF PASS for rcol
+and SIGNOFF OPEN for sram256, every failed row listed; its macro figures equal the macro runs'.
 
 ## Ports
 
