@@ -140,7 +140,7 @@ XPC RBL PCHB VDD precharge ; first precharge: the first column's share, as rcol'
 XPC2 RBL PCHB VDD precharge ; second precharge: the second column's share
 XSA RBL VREF SAE_REP SA_REP VDD VSS sarep ; replica SA: 2x sa on 2x the RBL, so its kick per fF is a column's
 cw_rbl RBL VSS 16f ; wire: two columns' RBL, each 16 cells x 2.6 um = 42 um of met1 at ~0.2 fF/um
-XCR RBL VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; 85 fF: four extracted columns' C (22.8 fF of wire each and the 6/0.5 pair); the RBL then falls as a column's within 4 % at ss, sf, tt and ff
+XCR RBL VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; 85 fF: four extracted columns' C (22.8 fF of wire each and the 6/0.5 pair); with RD stepped ideally its RBL falls as a column's within 4 % at ss, sf, tt and ff
 * replica row wires as an array row's, from the extracted column (16 x 1.55 fF to ground, 0.94 fF RD to RDB, 1.14 fF RDB to ground), so RR rises with RD
 Cw_rr1 RR1 VSS 24.8f ; RR1 wire to ground
 Cc_rr1 RR1 RRB1 15f ; RR1 to RRB1 coupling

@@ -167,7 +167,7 @@ CLK rise: the latches close; PCHB goes off. Write: WR[A] rises for a self-timed 
 about 1.7 ns) and the write drivers drive the latched D. Read (RDEN = RE and not WE and READY):
 RD[A] rises and RDB[A] falls; a cell holding 1 discharges its RBL, a 0 leaves it at VDD. The timing
 replica in ctrl (a dummy RD row wired as an array row of the drawn column, and 14 read stacks onto a
-replica RBL with an 85 fF MIM) raises SAE_raw when a column RBL reading 1 has fallen 0.12-0.18 VDD
+replica RBL with an 85 fF MIM) raises SAE_raw when a column RBL reading 1 has fallen 0.11-0.18 VDD
 (the design aims at 0.15-0.18; see Results); SAE reaches the column SAs
 in read and cal cycles (RDEN or RDCAL), SAE_REP the replica SA and the kick replicas in cal cycles
 only; Q = 1 when RBL < VREF. RD ends one SA decision after SAE. CLK fall: the latches reopen, SAE
