@@ -96,6 +96,8 @@ adac [drdr1 drdr0 dtrim3 dtrim2 dtrim1 dtrim0 dready] [cal_rdr1 cal_rdr0 cal_tri
 .save v(xm.sae) v(xm.sae_rep) v(xm.vref) v(xm.rbl_rep) v(xm.xcol15.rbl) i(vddm)
 .save v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl)
 .save v(sa_rep) v(cal_trim3) v(cal_trim2) v(cal_trim1) v(cal_trim0)
+* RD of rows 1 and 2, read in cycles 31 and 32 (doc/plots.py)
+.save v(xm.rd1) v(xm.rd2)
 .save v(xm.xref.t0) v(xm.xref.t1) v(xm.xref.t2) v(xm.xref.t3) v(xm.xref.t4) v(xm.xref.t5) v(xm.xref.t6) v(xm.xref.t7) v(xm.xref.t8) v(xm.xref.t9) v(xm.xref.t10) v(xm.xref.t11) v(xm.xref.t12) v(xm.xref.t13) v(xm.xref.t14) v(xm.xref.t15)
 .tran 20p {tstop} 0 100p
 .control
@@ -103,7 +105,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata macro.dat v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.sae) v(xm.sae_rep) v(xm.vref) v(xm.rbl_rep) v(xm.xcol15.rbl) i(vddm) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(sa_rep) v(cal_trim3) v(cal_trim2) v(cal_trim1) v(cal_trim0) v(xm.xref.t0) v(xm.xref.t1) v(xm.xref.t2) v(xm.xref.t3) v(xm.xref.t4) v(xm.xref.t5) v(xm.xref.t6) v(xm.xref.t7) v(xm.xref.t8) v(xm.xref.t9) v(xm.xref.t10) v(xm.xref.t11) v(xm.xref.t12) v(xm.xref.t13) v(xm.xref.t14) v(xm.xref.t15)
+wrdata macro.dat v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.sae) v(xm.sae_rep) v(xm.vref) v(xm.rbl_rep) v(xm.xcol15.rbl) i(vddm) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(sa_rep) v(cal_trim3) v(cal_trim2) v(cal_trim1) v(cal_trim0) v(xm.xref.t0) v(xm.xref.t1) v(xm.xref.t2) v(xm.xref.t3) v(xm.xref.t4) v(xm.xref.t5) v(xm.xref.t6) v(xm.xref.t7) v(xm.xref.t8) v(xm.xref.t9) v(xm.xref.t10) v(xm.xref.t11) v(xm.xref.t12) v(xm.xref.t13) v(xm.xref.t14) v(xm.xref.t15) v(xm.rd1) v(xm.rd2)
 quit
 .endc
 .end
