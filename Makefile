@@ -8,6 +8,7 @@
 #   make crossings             outside CI: the short benches and the macro at the four crossings
 #   make macro-mismatch        outside CI: the macro at ss and fs, 3 fixed-seed mismatch samples each
 #   make trim-drift            outside CI: one die trimmed cold at 1.62 V and read hot at 1.98 V, and back
+#   make plots                 the datasheet's PNGs in doc/ from a signoff run folder (RUN), matplotlib from PyPI
 CONFIG ?= signoff/sram256.toml
 BENCH ?= macro
 # Cores for signoff run: each macro point holds ~3.6 GB in ngspice (the kit's models cost ~0.75 MB a
@@ -18,8 +19,13 @@ CORNER ?= tt
 PYTHON ?= python3
 IVERILOG ?= iverilog
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# plots: the run folder that make signoff leaves, a venv under build/ for matplotlib
+RUN ?= build/signoff/sram256
+PLOT_LABEL ?= make signoff
+PLOT_OPTIONS ?=
+PLOT_ENV ?= build/plotenv
 
-.PHONY: all build layout gen test sim signoff crossings macro-mismatch trim-drift clean
+.PHONY: all build layout gen test sim signoff crossings macro-mismatch trim-drift plots clean
 all: build layout
 
 build: build/sram256_cal.vvp
@@ -69,6 +75,15 @@ trim-drift: build layout
 	@rc=0; signoff sim -j 2 --out build/trim_drift signoff/sweeps/trim_drift.toml macro || rc=1; \
 	  $(PYTHON) scripts/trim_drift.py build/trim_drift/spec/macro/tt_cold_low 1.62 \
 	    build/trim_drift/spec/macro/tt_hot_high 1.98 || rc=1; exit $$rc
+
+$(PLOT_ENV)/installed:
+	rm -rf $(PLOT_ENV)
+	$(PYTHON) -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/python -m pip install -q 'matplotlib>=3.7,<4'
+	touch $@
+
+plots: $(PLOT_ENV)/installed doc/rcol_layout.png
+	$(PLOT_ENV)/bin/python doc/plots.py $(RUN) doc --label "$(PLOT_LABEL)" $(PLOT_OPTIONS)
 
 clean:
 	rm -rf build
