@@ -1,9 +1,9 @@
 sram256 noise bench: sense amplifier, VREF and RBL noise at the start of a decision, estimates from .noise
 * ngspice has no periodic noise analysis and its devices are silent in transient, so each figure is an
 * estimate from .noise at a fixed operating point that stands for one instant of the clocked circuit.
-* Band: the shortest SAE-to-Q decision of the macro runs was 0.887 ns (ff); the integrating part of it is
-* taken as 0.5 ns, a noise bandwidth 1/(2T) of 1 GHz. The lower end, 10 Hz, counts the pair's flicker
-* noise over a word's time in the sample buffer.
+* Band: the macro bench's shortest SAE-to-Q decision is 0.89 ns, at ff; the integrating part of it is
+* taken as 0.5 ns, a noise bandwidth 1/(2T) of 1 GHz. The lower end, 10 Hz, takes in the pair's flicker
+* noise down to a tenth of a second.
 
 * sense amplifier at the start of its decision: SAE high, inputs at the middle of a 0.15 VDD window,
 * DP and DN 0.25 V below VDD (pair in saturation, latch nfets below threshold), OP and ON still at VDD.

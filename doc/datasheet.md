@@ -1,0 +1,447 @@
+# sram256 datasheet
+
+sram256 is a 256-bit static RAM hard macro, 16 words of 16 bits, on SKY130 at 1.62 to 1.98 V and
+0 to 85 C. It holds the sample buffer of a wearable ECG patch, where the buffer was built from 256
+flip-flops. Each bit is a read-decoupled 9T cell: a small 6T latch written through two write
+bitlines, and a separate single-ended read port (an nfet on the stored node in series with a
+transmission gate) that discharges a precharged read bitline (RBL). Because the latch never sees the
+RBL, its read margin equals its hold margin. One StrongARM sense amplifier a column compares its RBL
+with VREF, a single reference shared by all 16 columns. VREF is a tap of a 4-bit res_high_po ladder
+behind a MIM capacitor, and the macro trims it itself after reset by a successive approximation on
+two replica cells tied to 1 and to 0, so that it lands midway between the RBL levels of a 1 and a 0
+on that die. The analog part is transistor-level SPICE on nfet_01v8, pfet_01v8, res_high_po and
+cap_mim_m3_1, and the calibration logic is synthesisable SystemVerilog (rtl/sram256_cal.sv).
+
+## Summary
+
+| parameter | value | condition | source |
+|---|---|---|---|
+| organisation | 16 words x 16 bits | | |
+| cell | read-decoupled 9T, 24.0 um^2 | drawn | layout/rcol.py |
+| supply, temperature | 1.62 to 1.98 V, 0 to 85 C | | |
+| clock | 100 MHz, 50 % duty | the only frequency simulated | |
+| read access, CLK rise to Q | 4.50 ns worst | ss, 1.62 V, 0 C | macro, extracted column, CI run |
+| read energy | 15.97 pJ a read (limit 10 pJ, unmet) | tt, 1.8 V, 27 C, 100 MHz | macro, extracted column, CI run |
+| array standby leakage | 0.061 uA (macro 0.69 uA) | ff, 1.98 V, 85 C, EN low | leak, extracted column, CI run |
+| hold and read SNM | 485.0 mV worst | sf, 1.62 V, 30 mismatch samples | snm, schematic, CI run |
+| calibration | 9 to 10 clock cycles after RSTN release | | cal logic's own Icarus test |
+| read column area | 8.025 x 79.625 um = 638.99 um^2 | 16 cells, precharge, sense amplifier | drawn |
+
+## Runs
+
+Every figure in this datasheet names one of these runs and says whether it comes from the schematic,
+the extracted column or the model.
+
+| run | what was run |
+|---|---|
+| CI run | the CI run of commit 620b304: `.ci/run` on a clean clone with an empty HOME, which runs `make test` and `signoff run` on signoff/sram256.toml and signoff/rcol.toml |
+| noise runs | `signoff sim --out build/sim_noise signoff/sram256.toml noise --corner X` at tt, ss, ff, fs and sf, on the design of commit 620b304 with benches/noise.sp added |
+
+In the CI run the read column (rcol: 16 cells, precharge and sense amplifier) is drawn and extracted
+with its wiring capacitance, and every bench that instantiates it simulates the extracted netlist:
+macro, leak and colbench ("extracted column" below). The snm, wm, saoff, ladder and reptrip benches
+simulate schematics ("schematic"). The other blocks are simulated from their schematics in every
+bench.
+
+## Blocks
+
+| block | function |
+|---|---|
+| bitcell9t | 6T latch written through WBL, WBLB by WR; read port: nfet on Q in series with a TG on RD, RDB, onto RBL |
+| precharge | pfet precharge of one RBL, on while CLK is low and in standby |
+| sa | StrongARM latch with kick compensation, NOR SR latch and Q buffer; Q = 1 when RBL < VREF |
+| rcol | the drawn read column: 16 bitcell9t, precharge, sa |
+| wdrv | D input latch and the write drivers of one column; both WBLs low unless a write is enabled |
+| rowdec | A, WE, RE input latches, 2:4 predecode, WR, RD and RDB drivers, replica-row drivers |
+| ctrl | clock buffer, EN latch, precharge, write pulse, read pulse, timing replica raising SAE |
+| repcol | replica RBL with rows R1 (cells tied to 1) and R0 (tied to 0), kick replicas and the replica sense amplifier sarep |
+| refladder | res_high_po ladder, NMOS footer, 4:16 decode and 16:1 TG mux, 258 fF MIM on VREF |
+| dbuf | two inverters from each calibration output into the analog part |
+| sram256_cal | calibration logic (SystemVerilog): SAR over the replica rows, TRIM, READY |
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | in | one access a rising edge |
+| EN | in | 1: active. 0: standby, no access, READY low, RBLs precharged, WBLs low, ladder off (VREF at VDD). Taken through a latch that is transparent while CLK is low, so EN falling after a rising edge lets that cycle's write complete |
+| RSTN | in | reset of the calibration logic, active low and asynchronous. Held low while the supply ramps; its release with EN high starts calibration |
+| A[3:0] | in | word address, captured at CLK rise |
+| WE, RE | in | write and read, captured at CLK rise. With both high the write is done and Q holds. Ignored while READY is low |
+| D[15:0] | in | write data, captured at CLK rise |
+| Q[15:0] | out | read data, held until the next read; writes and idle cycles leave it |
+| READY | out | 1 once the trim is loaded and EN has been high for 2 cycles |
+
+Between the analog macro (circuits/sram256.spice) and the calibration logic:
+
+| net | direction at the analog macro | function |
+|---|---|---|
+| SA_REP | out | decision of the replica sense amplifier, 1 when the replica RBL is below VREF |
+| CAL_RDR1, CAL_RDR0 | in | select replica row R1 or R0 for the next calibration read |
+| CAL_TRIM[3:0] | in | ladder tap: VREF = VDD - (15.5 - TRIM) x LSB, LSB = 0.0135 VDD |
+| CAL_READY | in | READY of the logic; also drives the READY pin through dbuf |
+
+## Operating conditions
+
+| parameter | min | max | note |
+|---|---|---|---|
+| VDD | 1.62 V | 1.98 V | 1.4 V was run at tt only (stretch row) |
+| temperature | 0 C | 85 C | |
+| clock frequency | | 100 MHz | 50 % duty; only 100 MHz was simulated |
+| input edges | | | the benches drive every input through two inverters (the second about a sky130 buf_2) from 0.1 ns ramps |
+| Q load | | | the benches load each Q with an inverter (0.42/0.15 nfet, 0.84/0.15 pfet) and 10 fF of wire |
+| process corners | | | tt; ss with high resistors and capacitors at 1.62 V, 0 C; ff with low resistors and capacitors at 1.98 V, 85 C; fs at 1.62 V, 85 C; sf at 1.62 V, 0 C (sf: fast nfet, slow pfet) |
+
+## Timing
+
+| parameter | value | note |
+|---|---|---|
+| setup of A, WE, RE, D, EN to CLK rise | 0.7 ns | every input moves at this edge in the macro bench; smaller values were not simulated |
+| hold of A, WE, RE, D, EN after CLK rise | 0.3 ns | as setup |
+| read access, CLK rise (50 %) to Q (50 %) | 1.92 (ff) to 4.50 (ss) ns | row read_access, below |
+| CLK rise to SAE | 0.90 (ff) to 2.37 (ss) ns | read from the saved waveforms of the CI run's macro points |
+| SAE to Q | 0.89 (ff) to 2.14 (ss) ns | as CLK rise to SAE, over the 32 pattern reads of each point |
+| write pulse on WR | about 1.7 ns at tt | self-timed from CLK rise; the design value of ctrl, not measured in these runs |
+
+```
+                          setup  hold
+                          0.7 ns 0.3 ns
+                          |<----->|<->|
+CLK       ________________________/-------------------\_________________/---
+A WE RE D ================X= valid ===X=========================X===========
+PCHB      _________________________/-------------------\_________________/--
+RD[A]     ___________________________/------------\_________________________
+RBL (a 1) ----------------------------\________________/--------------------
+SAE       _________________________________/-----------\____________________
+Q         == previous word =====================X== read word ==============
+WR[A]     ___________________________/-------\______________________________
+                                     |<----->| about 1.7 ns at tt
+```
+
+RD, RBL, SAE and Q are drawn for a read cycle, WR for a write cycle. PCHB is active low: the RBLs
+are precharged while CLK is low.
+
+While CLK is low the input latches of rowdec, wdrv and ctrl follow the pins, the decoder settles,
+every RBL is precharged, the sense amplifiers are in reset and their SR latches hold Q. The write
+drivers' enable is gated by the internal clock, so the WBLs do not move while CLK is low. At CLK
+rise the latches close and the precharge turns off. In a write, WR of the addressed row rises for a
+self-timed pulse and the write drivers drive the captured D. In a read (RE high, WE low, READY
+high), RD of the addressed row rises and RDB falls. A cell holding 1 discharges its RBL, and a cell
+holding 0 leaves it at VDD. A timing replica in ctrl raises SAE when a column RBL reading 1 has
+fallen by 0.11 to 0.18 VDD, and each column's sense amplifier sets Q to 1 when its RBL is below
+VREF. RD ends one sense-amplifier decision after SAE, and SAE and the precharge return when CLK
+falls. From 1.62 to 1.98 V the whole read falls within the high phase of the clock (read access
+at most 4.50 ns); at 1.4 V, tt, Q settled 5.43 ns after CLK rise (CI run).
+
+## Standby and wake
+
+EN low drops READY at once, stops accesses, holds both WBLs of every column low, keeps every RBL
+precharged and turns the ladder's footer off, so the ladder draws no current and VREF rises to VDD.
+The cell contents and TRIM are kept. When EN returns, READY rises on the second CLK fall with EN
+high, with TRIM unchanged, while VREF settles back to its tap. The macro bench checks a write whose
+EN falls 0.3 ns after its rising edge, two standby cycles, three wake cycles and a read of that
+word, with 0 errors at every point of the CI run.
+
+## Calibration
+
+VREF is trimmed once after reset, because the RBL level of a 1 at SAE moves with the corner, the
+supply and the die. The sequence, all of it on CLK falls:
+
+| step | cycles | action |
+|---|---|---|
+| reset | while RSTN is low | TRIM = 0, READY = 0, RDR1 = RDR0 = 0 |
+| enable | 2 CLK falls | the first CLK fall with EN high arms the logic, the second selects R1 (RDR1 = 1) and sets TRIM = 8 |
+| R1 search | 4 cycles | replica row R1 (a 1) is read at the trial code; the next CLK fall samples SA_REP, clears the bit under trial if SA_REP is 1 and sets the next bit; the fourth fall gives c1, selects R0 and sets TRIM = 8 |
+| R0 search | 4 cycles | the same on replica row R0 (a 0); the fourth fall gives c0 and loads TRIM = (c0 + c1 + 1) >> 1, the tap nearest the midpoint of the two levels, and READY = 1 |
+
+TRIM and READY are loaded on the tenth CLK fall after RSTN release, 9 to 10 cycles after it
+depending on the phase of the release: 9.4 cycles in the cal logic's own Icarus test
+(tests/cal_tb.sv, `make test` in the CI run). The limit is 10 cycles. SA_REP is sampled and TRIM
+moved on each CLK fall, which leaves VREF about 6.5 ns to settle before the next SAE. EN low before
+the trim is loaded clears the search, which restarts once EN has been high for 2 cycles. WE and RE
+are ignored while READY is low. In the calibration reads the 16 column sense amplifiers also fire,
+with their RBLs at VDD, so Q is undefined from power-up until the first calibration read and then
+reads 0 on every bit; this was seen at tt, ss and ff in the CI run.
+
+Codes found in the CI run (macro bench, extracted column):
+
+| point | c1 | c0 | TRIM | VREF at the first read | ref_error |
+|---|---|---|---|---|---|
+| tt | 4 | 15 | 10 | 1.672 V | 1.71 mV |
+| ss | 1 | 15 | 8 | 1.461 V | 27.04 mV |
+| ff | 7 | 15 | 11 | 1.867 V | 0.31 mV |
+| fs | 4 | 15 | 10 | 1.508 V | 13.18 mV |
+| sf | 2 | 15 | 9 | 1.483 V | 6.47 mV |
+| tt, 1.62 V | 3 | 15 | 9 | 1.484 V | 16.56 mV |
+| ff, 1.62 V | 5 | 15 | 10 | 1.508 V | 14.84 mV |
+| tt, 1.4 V | 1 | 15 | 8 | 1.265 V | 26.59 mV |
+
+c1 = 1 at ss and at tt, 1.4 V lies outside the range 2 to 13 in which the trim measures the die
+(row trim_code_c1, unmet). The pattern still reads with 0 errors there.
+
+![VREF through calibration at tt and ss](vref_calibration.png)
+
+VREF, the replica RBL at each SAE_REP and the TRIM code from power-up to the first access, macro at
+tt and ss with the extracted column, CI run (doc/plots.py). The spikes on VREF and the replica RBL
+are the kick of the sense amplifiers at SAE and the replica RBL's fall after the decision.
+
+## Results
+
+Every row of the sign-off at every corner. Figures of the CI run unless a row says otherwise; rows
+with mismatch give the worst sample at each corner. A row that is not met is printed as unmet with
+its figure.
+
+### Rows of the specification
+
+| row | limit | tt | ss | ff | fs | sf | source | state |
+|---|---|---|---|---|---|---|---|---|
+| function_tt: bit errors at typical | 0 | 0 | | | | | extracted column | met |
+| pattern_errors: checkerboard and inverse on every row | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
+| pattern_errors_1v62 | 0 | 0 (1.62 V) | | 0 (1.62 V) | | | extracted column | met |
+| read_access | 5 ns | 2.78 | 4.50 | 1.92 | 3.49 | 3.78 | extracted column | met |
+| ref_error | 30 mV | 1.71 | 27.04 | 0.31 | 13.18 | 6.47 | extracted column | met |
+| read_energy | 10 pJ | 15.97 | | | | | extracted column | unmet, 15.97 pJ |
+| hold_snm, 1.62 V, 30 samples | 250 mV min | 574.3 | 585.1 | 546.1 | 621.9 | 485.0 | schematic | met |
+| read_snm, 1.62 V, 30 samples | 250 mV min | 574.3 | 585.1 | 546.1 | 621.9 | 485.0 | schematic | met |
+| write_margin, 1.98 V, 30 samples | 250 mV min | 693.0 | 621.3 | 753.6 | 521.4 | 858.9 | schematic | met |
+| sa_offset, worst of 16, 8 samples | 40 mV | 15.74 | 20.27 | 12.30 | 17.54 | 18.32 | schematic | met |
+| leakage, array, 1.98 V, 85 C | 1 uA | | | 0.061 | | | extracted column | met |
+| model_agreement | 15 % | FILL | FILL | FILL | FILL | FILL | model against the macro | FILL: final CI run |
+| cal_bench_failures | 0 | FILL | | | | | model (Icarus) | FILL: final CI run |
+| cal_cycles | 10 | FILL | | | | | model (Icarus) | FILL: final CI run |
+| cal_reset_unknowns | 0 | FILL | | | | | Icarus | FILL: final CI run |
+| flow_violations | 0 | FILL | | | | | OpenROAD flow | FILL: final CI run |
+| flow_setup_slack, slow and fast Liberty, 5 % derate | 0 ns min | FILL | | | | | OpenROAD flow | FILL: final CI run |
+| flow_hold_slack, slow and fast Liberty, 5 % derate | 0 ns min | FILL | | | | | OpenROAD flow | FILL: final CI run |
+| pattern_1v4 (stretch) | 0 | 0 (1.4 V) | | | | | extracted column | met |
+| read_snm_320 (stretch), 1.62 V, 30 samples | 320 mV min | 574.3 | 585.1 | 546.1 | 621.9 | 485.0 | schematic | met |
+| column_area (stretch) | none | 638.99 um^2 | | | | | drawn | printed |
+
+### Rows of the project's own
+
+| row | limit | tt | ss | ff | fs | sf | source | state |
+|---|---|---|---|---|---|---|---|---|
+| leak_settled: change between two late windows | 5 % | | | 0.43 | | | extracted column | met |
+| trim_code_c1 | 2 to 13 | 4 | 1 | 7 | 4 | 2 | extracted column | unmet, 1 at ss |
+| trim_code_c1_1v62 | 2 to 13 | 3 (1.62 V) | | 5 (1.62 V) | | | extracted column | met |
+| trim_code_c1_1v4 | 2 to 13 | 1 (1.4 V) | | | | | extracted column | unmet, 1 |
+| replica_trip | 0.25 LSB | 0.31 | 0.16 | 0.23 | 0.18 | 0.04 | schematic | unmet, 0.31 LSB at tt |
+| dv_gap: replica against far column at SAE | 4 % | 0.84 | 4.42 | 6.57 | 2.47 | 2.98 | extracted column | unmet, 6.57 % at ff |
+| dv_gap_1v62 | 4 % | 1.00 (1.62 V) | | 5.78 (1.62 V) | | | extracted column | unmet, 5.78 % at ff |
+| dv_gap_1v4 | 4 % | 0.02 (1.4 V) | | | | | extracted column | met |
+| vref_tau: tau(VREF), code 15 to 0 | 1.75 ns | 1.45 | 1.82 | 1.17 | 1.48 | 1.58 | schematic | unmet, 1.82 ns at ss |
+| sense_noise: 4 sigma of the sense noise | 9 mV | 1.77 | 1.73 | 1.96 | 2.14 | 1.69 | estimate from .noise: schematic sa and ladder, extracted column's RBL; noise runs | met |
+| column_errors (signoff/rcol.toml) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
+| column_errors_mismatch (signoff/rcol.toml), 8 samples | 0 | | 0 | | 0 | | extracted column | met |
+
+sense_noise was not part of the CI run. Its figures come from the noise runs.
+
+### Figures printed for the design review
+
+Macro bench, extracted column, CI run. dv_far is the fall of the far column's RBL reading 1 at SAE.
+margin_1 is the least VREF - RBL over the bits read as 1 and margin_0 the least RBL - VREF over the
+bits read as 0, at SAE, over all 16 columns and all reads. vref_settle is the worst distance of VREF
+at a calibration sense from its tap, in LSB.
+
+| point | dv_far (of VDD) | margin_1 | margin_0 | vref_settle | read energy |
+|---|---|---|---|---|---|
+| tt | 259.4 mV (0.144) | 133.0 mV | 83.2 mV | 0.50 LSB | 15.97 pJ |
+| ss | 284.2 mV (0.175) | 129.0 mV | 113.9 mV | 0.51 LSB | 12.54 pJ |
+| ff | 213.7 mV (0.108) | 100.9 mV | 70.3 mV | 0.49 LSB | 20.20 pJ |
+| fs | 198.5 mV (0.123) | 88.2 mV | 64.7 mV | 0.47 LSB | 13.01 pJ |
+| sf | 275.3 mV (0.170) | 141.4 mV | 102.4 mV | 0.55 LSB | 12.62 pJ |
+| tt, 1.62 V | 247.6 mV (0.153) | 113.8 mV | 94.8 mV | 0.52 LSB | 12.79 pJ |
+| ff, 1.62 V | 189.0 mV (0.117) | 78.6 mV | 76.4 mV | 0.51 LSB | 13.18 pJ |
+| tt, 1.4 V | 226.3 mV (0.162) | 93.7 mV | 97.6 mV | 0.49 LSB | 9.38 pJ |
+
+Ladder bench, schematic, CI run, after the code step from 15 to 0:
+
+| corner | tau(VREF) | settled to 0.25 LSB | LSB | ladder current |
+|---|---|---|---|---|
+| tt | 1.45 ns | 6.36 ns | 1.353 % of VDD | 160.8 uA |
+| ss | 1.82 ns | 8.27 ns | 1.368 % | 121.3 uA |
+| ff | 1.17 ns | 5.06 ns | 1.332 % | 180.0 uA |
+| fs | 1.48 ns | 6.61 ns | 1.338 % | 139.7 uA |
+| sf | 1.58 ns | 7.18 ns | 1.357 % | 132.8 uA |
+
+## Sense margins and noise
+
+### Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the
+clocked sense path is an estimate from .noise at one operating point (benches/noise.sp):
+
+- Sense amplifier: one sa (schematic) at the start of its decision. SAE is high, both inputs sit at
+  VDD - 0.075 VDD (the middle of a 0.15 VDD window), DP and DN are held 0.25 V below VDD through
+  1 GH inductors (the input pair in saturation, the latch nfets below threshold) and OP, ON at VDD.
+  The output noise at DP - DN is divided by the gain from INP at each frequency and integrated over
+  10 Hz to 1 GHz. The band's upper end is 1/(2T) with T = 0.5 ns, the integrating part of the
+  shortest SAE-to-Q decision, 0.89 ns at ff (CI run). In ngspice runs of copies of the tt noise
+  deck, moving DP and DN from 0.1 to 0.4 V below VDD changed the figure by 0.5 %, and 1 MHz in
+  place of 10 Hz as the lower end lowered it from 340 to 326 uV.
+- VREF: the ladder (schematic) at code 8 with the 16 column sense amplifiers in the same decision
+  bias and the replica sense amplifier in reset. kT/C is taken on the capacitance of the VREF node,
+  from its admittance at 1 GHz, and the ladder's, mux's and loads' noise from .noise over the same
+  band. The larger of the two counts.
+- RBL: one extracted column, precharged, no row read, its sense amplifier in reset. The RBL's noise
+  over all frequencies (10 Hz to 100 GHz) is what the precharge's turn-off samples onto it.
+
+| corner | sense amplifier, input-referred | C_VREF | VREF kT/C | VREF in band | RBL | 4 x rms sum |
+|---|---|---|---|---|---|---|
+| tt | 340.1 uV | 732.9 fF | 75.2 uV | 64.3 uV | 274.6 uV | 1.77 mV |
+| ss | 339.4 uV | 747.3 fF | 71.0 uV | 59.7 uV | 258.9 uV | 1.73 mV |
+| ff | 374.6 uV | 712.1 fF | 83.3 uV | 71.3 uV | 302.8 uV | 1.96 mV |
+| fs | 438.1 uV | 688.6 fF | 84.7 uV | 69.1 uV | 295.4 uV | 2.14 mV |
+| sf | 322.5 uV | 745.1 fF | 71.1 uV | 62.7 uV | 263.6 uV | 1.69 mV |
+
+Noise runs; all figures are estimates from .noise and rms. The noise of the read current while a
+cell discharges its RBL, and supply noise, are not in these figures.
+
+### Margins
+
+The design budget of the 1 side of a read at a window of dV = 0.15 VDD and 1.62 V is 0.84 dV for the
+weakest of 256 cells (204 mV), less dV/2 (122 mV), the trim error (20 mV), 4 sigma of the column and
+replica sense amplifiers' offsets (23 mV) and kickback (5 mV): 34 mV against a floor of 25 mV, which
+leaves 9 mV. With the sense noise counted at its worst, 2.14 mV at fs, 31.9 mV remain.
+
+The margins measured at SAE in the macro bench are those of one die without mismatch or noise. Less
+4 sigma of the sense noise at that corner and less the worst sense-amplifier offset of the
+sa_offset row at that corner (both taken wholly against each side), they are:
+
+| corner | margin_1 | margin_0 | 4 sigma noise | worst offset | margin_1 left | margin_0 left |
+|---|---|---|---|---|---|---|
+| tt | 133.0 mV | 83.2 mV | 1.77 mV | 15.74 mV | 115.5 mV | 65.7 mV |
+| ss | 129.0 mV | 113.9 mV | 1.73 mV | 20.27 mV | 107.0 mV | 91.9 mV |
+| ff | 100.9 mV | 70.3 mV | 1.96 mV | 12.30 mV | 86.7 mV | 56.1 mV |
+| fs | 88.2 mV | 64.7 mV | 2.14 mV | 17.54 mV | 68.5 mV | 45.0 mV |
+| sf | 141.4 mV | 102.4 mV | 1.69 mV | 18.32 mV | 121.4 mV | 82.4 mV |
+
+Margins from the CI run (macro, extracted column), noise from the noise runs, offsets from the CI
+run (saoff, schematic). The 0 side is the smaller at every corner. After a write of 0, the middle
+node of the read stack sits below ground for microseconds and shares charge with the RBL at the next
+read of that row; the macro bench's read right after a flip of row 5 is among the reads of margin_0.
+
+## Power and leakage
+
+| figure | value | condition | source, run |
+|---|---|---|---|
+| read energy, row read_energy | 15.97 pJ a read (limit 10 pJ, unmet) | tt, 1.8 V, 27 C, 100 MHz | macro, extracted column, CI run |
+| read power at one read a cycle | 1.60 mW | as read energy | 15.97 pJ x 100 MHz |
+| ladder current, EN high | 121 (ss) to 180 (ff) uA | | ladder, schematic, CI run |
+| ladder current, EN low | 0 | footer off | by design |
+| array standby leakage, row leakage | 0.061 uA | ff, 1.98 V, 85 C, EN low, mean from 16 to 18 us | leak, extracted column, CI run |
+| a cell with its share of the sense amplifier | 0.24 nA | as array | leak, extracted column, CI run |
+| macro standby current | 0.69 uA | as array, the whole macro | leak, extracted column, CI run |
+
+read energy is the supply energy of the macro averaged over the 32 pattern read cycles of the macro
+bench, from CLK rise to the next CLK rise. Of the 15.97 pJ, 6.0 pJ fall in the 2 ns after CLK falls
+(the precharge of the RBLs, of the timing replica's RBL and of the sense amplifiers' nodes) and
+6.3 pJ from 1 to 3 ns after CLK rises (the sense decisions). The ladder's 161 uA for the whole
+10 ns cycle at tt are about 2.9 pJ of it.
+
+## Area and layout
+
+The read column is drawn by layout/rcol.py with klayout.db under the kit's logic rules: 16 cells,
+the precharge and the sense amplifier, whose input pair is two cross-coupled quads with dummies. It
+passes DRC and LVS in the CI run (signoff/rcol.toml) and measures 8.025 x 79.625 um = 638.99 um^2.
+The cell is 24.0 um^2; the read nfet's length of 4 um sets its width. The periphery (rowdec, ctrl,
+wdrv, refladder, repcol) and the macro are not drawn, so no macro area is given. Sixteen columns
+alone take 10,224 um^2, more than the 7,687 um^2 of 256 sky130_fd_sc_hd__edfxtp_1 flip-flops
+(11.04 x 2.72 um each) that the macro replaces.
+
+![Read column layout: sense amplifier, precharge and the two nearest cells](rcol_layout.png)
+
+The bottom of the drawn column: sense amplifier, precharge and the two nearest cells
+(doc/rcol_layout.py from build/rcol.gds).
+
+## Plots
+
+![Butterfly of bitcell9t at the worst SNM corner](snm_butterfly.png)
+
+Butterfly of the cell at sf, 1.62 V, mismatch sample 18, the least SNM of the 150 runs of the snm
+bench (schematic, CI run): hold curves solid, read curves (read port on, write bitlines high)
+dashed, with the largest square of each lobe. The read curves lie on the hold curves because the
+latch never sees the RBL.
+
+![A read of a 0 and of a 1 at ss](read_ss.png)
+
+Cycles 31 and 32 of the macro bench at ss with the extracted column (CI run): column 15 reads a 0
+from row 1, then a 1 from row 2. RD is not in this plot, because the macro bench of commit 620b304
+did not save it; the bench now saves RD of rows 1 and 2, and `make plots` draws them from a run of
+this revision. After the decision the latch's regeneration couples into both inputs, and the RBL,
+which floats, stays down until the precharge at CLK fall while VREF recovers through the ladder.
+
+The plots are generated by doc/plots.py (`make plots RUN=<run folder>`, which installs matplotlib
+from PyPI into build/plotenv); these were drawn from the CI run's folder.
+
+## Stability and start-up
+
+The macro contains no feedback amplifier and no self-biased block, so no stability or start-up row
+applies. This was checked on every subcircuit in circuits/ by reading each transistor line:
+
+- No device is diode-connected (gate on drain), so there is no current mirror, bias generator or
+  reference that could have a zero-current state. The devices with gate on source (in ctrl, repcol
+  and rowdec) are held off: load copies of a gate's pull-up or of a cell's read port, and the read
+  nfets of the replica cells tied to 0.
+- refladder is a resistor string from VDD through an NMOS footer switch, a static decoder and a TG
+  mux onto a MIM capacitor. VREF is set by the ratio of the resistors and needs no start-up.
+- sa and sarep are clocked StrongARM latches. Their positive feedback is reset every cycle by SAE
+  low, and their tail is a switch driven by SAE, with no bias current.
+- repcol and ctrl's timing replica are read stacks, precharge pfets, capacitors, sense amplifiers
+  and inverter chains, all open loop.
+- The only other loops are cross-coupled pairs that store a bit: the cells, the SR latches of the
+  sense amplifiers and the input and EN latches. Their power-up state is undefined. The cells are
+  written before use, Q is set by the first calibration read, the input latches follow their pins
+  while CLK is low, and the calibration logic is reset by RSTN.
+
+## Model, calibration bench and flow
+
+FILL (lead, from the final CI run): the real-number SystemVerilog model rtl/sram256_model.sv and its
+command bench `model` (the model's access time, leakage and reference error against the macro at
+each corner, and model_agreement); the self-checking cal bench `calbench` around the model
+(failures, cycles from RSTN release to READY, unknown outputs after reset); the OpenROAD flow `flow`
+of rtl/sram256_cal.sv (routing and DRC violations, setup and hold slack at the slow and fast corners
+with a 5 % derate).
+
+## Known limits
+
+Every open item of signoff/pending, with its figure:
+
+- Read energy: 15.97 pJ at tt against 10 pJ (CI run, extracted column). 6.0 pJ falls in the 2 ns
+  after CLK falls and 6.3 pJ in the sense decisions.
+- Trim range: c1 = 1 at ss and at tt, 1.4 V against 2 to 13 (CI run, extracted column), because the
+  window at SAE spreads from 0.108 VDD at ff to 0.175 VDD at ss. The SAE chain, not the timing
+  replica, sets the window. ref_error is still met at ss (27.04 mV) and the pattern reads with 0
+  errors.
+- Replica trip: 0.31 LSB at tt against 0.25 LSB (CI run, schematic), after three recorded attempts.
+- tau(VREF): 1.82 ns at ss against 1.75 ns (CI run, schematic). The input pairs of the 16 sense
+  amplifiers add their gate capacitance to VREF.
+- Sense window gap: the replica RBL's dV at SAE_REP differs from the far column's by 6.57 % at ff
+  and 4.42 % at ss, and by 5.78 % at ff, 1.62 V, against 4 % (CI run, extracted column). The
+  replica RBL falls ahead of the far column at ff and behind it at ss, so one capacitor cannot
+  match both.
+- VREF settling at a calibration sense: 0.47 (fs) to 0.55 (sf) LSB at the eight macro points
+  against a design target of 0.25 LSB (CI run, extracted column).
+- The real-number model, its model_agreement row, the cal bench around the model and the OpenROAD
+  flow of the cal logic are not in this datasheet's runs; their rows stand in the section above.
+  The second planted circuit fault (one that moves a figure of the model) and the planted logic
+  fault wait for them.
+- CI time: 91.5 min of wall time for the CI run on 8 cores against an aim of 30 min and a budget
+  of 10 min a macro point. Its macro points took 33 to 43 min each on one thread (the file times
+  of their run folders), and in an earlier CI run (commit 7f4b198) a macro point held up to
+  4.3 GB in ngspice.
+- Macro with mismatch: `make macro-mismatch` (the macro at ss and fs, 3 fixed-seed samples each)
+  is built but was not run on this design. Mismatch on the read path is covered by
+  column_errors_mismatch on the extracted column.
+- Crossings: the snm, wm and saoff benches were run at the four crossings on this design's cell and
+  sense amplifier and met their rows (hold and read SNM 546.1 mV at ff_hot_low, write margin
+  621.3 mV at ss_cold_high, sa_offset 17.2 mV at ss_cold_high). The ladder, leak and replica-path
+  benches ran at the crossings only on earlier designs, and the macro was not run there.
+- Trim drift: one die trimmed at tt, 1.62 V, 0 C and read at 1.98 V, 85 C was run only on an
+  earlier design, where it left a 1-side margin at SAE of -84.7 mV; it was not rerun on this
+  design.
+- Area: the drawn column is 638.99 um^2 and the cell 24.0 um^2. Sixteen columns are larger than
+  the 256 flip-flops that the macro replaces, and the periphery is not drawn.
+- Noise: the sense noise is an estimate from .noise at one operating point. The read current's
+  noise during the RBL's discharge and supply noise are not counted.
