@@ -68,7 +68,7 @@ Irbl 0 xcol.rbl dc 0 ac 1
 * vref_band_uv: VREF noise from .noise (ladder resistors, mux, loads) over the band
 * rbl_uv: the RBL's noise over all frequencies, which the precharge's turn-off samples
 * margin_4sigma_mv: 4 x the rms sum of sa_in, the larger VREF figure and rbl, against the 9 mV that the
-* 1-side budget leaves (architecture, "Sense window")
+* 1-side budget leaves at dV = 0.15 VDD and 1.62 V
 .control
 op
 ac lin 1 1e9 1e9
