@@ -3,6 +3,7 @@
 #   make layout                draw the read column's GDS (layout/rcol.py)
 #   make test                  tests of the measurement code and the cal logic's own Icarus test
 #   make sim BENCH=macro CORNER=tt   one bench at one corner (signoff sim)
+#   make flow                  the cal logic through the stock OpenROAD flow (flow/run.sh, into build/flow)
 #   make signoff               signoff run on every configuration in signoff/
 #   make gen                   retype the generated netlists and stimulus
 #   make crossings             outside CI: the short benches and the macro at the four crossings
@@ -19,7 +20,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout gen test sim signoff crossings macro-mismatch trim-drift clean
+.PHONY: all build layout gen test sim flow signoff crossings macro-mismatch trim-drift clean
 all: build layout
 
 build: build/sram256_cal.vvp
@@ -54,6 +55,9 @@ test: build build/cal_tb.vvp
 
 sim: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+flow:
+	bash flow/run.sh
 
 signoff: build layout
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
