@@ -41,6 +41,7 @@ module sram256_cal (
 
     state_t     state, next_if_above, next_if_below, next;
     logic [7:0] answered;      // TRIM and c1 after the replica SA's answer
+    logic [3:0] c1;            // trip code of the R1 replica, for the benches
 
     function automatic state_t step(input state_t s, input logic en, input logic below);
         logic [3:0] kept;      // trial code after this cycle's decision
@@ -99,6 +100,7 @@ module sram256_cal (
         {next.trim, next.c1} = answered;
     end
 
+    assign c1    = state.c1;
     assign RDR1  = state.rdr1;
     assign RDR0  = state.rdr0;
     assign TRIM  = state.trim;

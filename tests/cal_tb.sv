@@ -63,13 +63,13 @@ module cal_tb;
         join
         cyc = ($realtime - t0) / 10.0;
         if (cyc > worst_cycles) worst_cycles = cyc;
-        if (dut.state.c1 !== c1x[3:0]) fail($sformatf("%s: c1 = %0d, expected %0d", name, dut.state.c1, c1x));
+        if (dut.c1 !== c1x[3:0]) fail($sformatf("%s: c1 = %0d, expected %0d", name, dut.c1, c1x));
         if (TRIM !== trimx[3:0]) fail($sformatf("%s: TRIM = %0d, expected %0d", name, TRIM, trimx));
         if (cyc > 10.0 || cyc < 9.0)
             fail($sformatf("%s: READY %.1f cycles after release, expected 9 to 10", name, cyc));
         if (RDR1 !== 1'b0 || RDR0 !== 1'b0) fail({name, ": RDR1/RDR0 not low after the trim"});
         $display("%s: L1=%.2f L0=%.2f c1=%0d TRIM=%0d expected %0d, READY after %.1f cycles",
-                 name, l1, l0, dut.state.c1, TRIM, trimx, cyc);
+                 name, l1, l0, dut.c1, TRIM, trimx, cyc);
     endtask
 
     task automatic reset_and_cal(input real l1, input real l0, input string name);
