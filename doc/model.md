@@ -1,0 +1,107 @@
+# Real-number model
+
+## Design
+
+`rtl/sram256_model.sv` is a real-number SystemVerilog model of sram256 for chip simulations. It holds
+the 16 x 16 array as stored words, decides each read the way the column sense amplifiers do, from
+the read-bitline level at SAE against VREF, and contains the product's own calibration logic,
+`rtl/sram256_cal.sv`, which finds its trim codes from the model's replica levels. Every figure of
+the model comes from a parameter file written by block runs at one corner (the model bench, below);
+none is typed into the model. Icarus Verilog (`iverilog -g2012`) compiles it.
+
+| port | dir | meaning |
+|---|---|---|
+| VDD | in, real | supply in volts |
+| CLK | in | one access per rising edge |
+| EN | in | 1: active. 0: standby, no access, READY low, VREF parked at VDD |
+| RSTN | in | to the calibration logic: its release with EN high starts calibration |
+| A[3:0], WE, RE | in | row, write, read; taken at CLK rise. WE with RE: the write wins and Q holds |
+| D[15:0] | in | write data, taken at CLK rise |
+| Q[15:0] | out | read data, held until the next read |
+| READY | out | the calibration logic's READY |
+
+## Parameter file
+
+The plusarg `+params=PATH` names the file. Each line holds one key and one value separated by
+blanks, in the unit that the key's name ends with; `#` starts a comment, and blank lines are
+skipped. A missing file, a missing, unknown or repeated key, or a line that is not one key and one
+number stops the simulation with `$fatal`.
+
+| key | unit | meaning |
+|---|---|---|
+| vdd_v | V | supply of the block runs that wrote the file |
+| lsb_v | V | ladder step |
+| vref_top_drop_v | V | VDD - VREF at code 15 |
+| tau_vref_ns | ns | time constant of VREF through the mux after a code step |
+| dv_r1_v | V | drop of the R1 replica RBL below VDD at SAE_REP |
+| dv_r0_v | V | drop of the R0 replica RBL below VDD at SAE_REP |
+| sarep_offset_v | V | replica SA offset; positive means that it reads the RBL lower than it is |
+| dv_col1_v | V | drop of the far column's RBL below VDD at SAE, cell holding 1 |
+| dv_col0_v | V | drop of the far column's RBL below VDD at SAE, cell holding 0 |
+| sa_offset_v | V | column SA offset, same sign as sarep_offset_v |
+| t_clk_in_ns | ns | CLK pin to CLKI, the clock buffer |
+| t_rd_far_ns | ns | CLKI to RD at the far cell, through the read pulse, the decoder and the row wire |
+| t_develop_ns | ns | RD at the far cell to SAE at the column SAs, the timing replica |
+| t_sense_1_ns | ns | SAE to the SA's SR latch output, read of 1 |
+| t_sense_0_ns | ns | SAE to the SA's SR latch output, read of 0 |
+| t_qbuf_1_ns | ns | SR latch output to Q into the macro's Q load, Q rising |
+| t_qbuf_0_ns | ns | SR latch output to Q into the macro's Q load, Q falling |
+| leak_cell_na | nA | one cell in standby, mean of its two states |
+| leak_column_na | nA | a column's precharge and sense amplifier in standby |
+| leak_periphery_standby_ua | uA | decoder, control, write drivers, ladder, replica column and cal buffers, EN low |
+| leak_periphery_active_ua | uA | the same with EN high and CLK stopped low, the ladder's current included |
+
+Times are taken at 50 % of VDD. Voltages hold at vdd_v, and the model scales the levels
+(lsb_v, vref_top_drop_v, dv_r1_v, dv_r0_v, dv_col1_v, dv_col0_v) by VDD / vdd_v, as the ladder and
+the timing replica do.
+
+## Equations
+
+Ladder tap k, with s = VDD / vdd_v:
+
+    VREF(k) = VDD - s * (vref_top_drop_v + (15 - k) * lsb_v)
+
+VREF moves to VREF(TRIM) when TRIM or the latched EN moves, and to VDD in standby, with the time
+constant tau_vref_ns from the level that it had.
+
+Read of a cell holding b at the far column, and the sense amplifier's decision at SAE:
+
+    V_RBL = VDD - s * (b ? dv_col1_v : dv_col0_v)
+    Q     = (V_RBL + sa_offset_v < VREF(t_SAE))
+
+Read access, CLK rise to Q at 50 %:
+
+    t_SAE    = t_clk_in_ns + t_rd_far_ns + t_develop_ns
+    t_access = t_SAE + (Q ? t_sense_1_ns + t_qbuf_1_ns : t_sense_0_ns + t_qbuf_0_ns)
+
+A calibration read fires the replica row that cal selects, R1 or R0, along the same path, and the
+replica SA gives
+
+    SA_REP = (VDD - s * dv_rX_v + sarep_offset_v < VREF(t_SAE))
+
+at t_SAE + t_sense, held until the next calibration read. The reference error of the trim is
+
+    ref_error = |VREF(TRIM) - (V_R1 + V_R0) / 2|
+
+with V_R1 and V_R0 the replica levels of the last trials, taken when READY rises.
+
+Supply current, standby and active:
+
+    I_standby = 256 * leak_cell_na + 16 * leak_column_na + leak_periphery_standby_ua
+    I_active  = 256 * leak_cell_na + 16 * leak_column_na + leak_periphery_active_ua
+
+## Behaviour
+
+| case | model |
+|---|---|
+| power-up | every stored bit, Q and SA_REP unknown until written or read |
+| WE and RE in one cycle | the write is done, Q holds |
+| WE or RE while READY is low | ignored |
+| EN low at CLK rise (latched while CLK is low) | no access; READY low; VREF parks at VDD |
+| RSTN low | the calibration logic restarts; the array keeps its contents |
+| CLK falls before SAE | the read's Q bits become unknown |
+| read of an unwritten word | Q unknown |
+
+The model exposes its figures as variables for benches: `t_access_1_ns`, `t_access_0_ns`,
+`ref_error_v`, `leak_standby_ua`, `leak_active_ua` and `supply_ua` (the current of the present
+state).
