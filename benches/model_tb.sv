@@ -15,10 +15,14 @@ module model_tb;
 
     always #5 CLK = ~CLK;
 
-    always @(posedge CLK) t_rise = $realtime;
+    logic read_cycle = 1'b0;
+    always @(posedge CLK) begin
+        t_rise = $realtime;
+        read_cycle = (RE === 1'b1);
+    end
 
     // access: CLK rise to the last Q bit that moved in a read cycle
-    always @(Q) if (RE === 1'b1 && $realtime - t_rise < 5.0 && $realtime - t_rise > worst_access)
+    always @(Q) if (read_cycle && $realtime - t_rise < 5.0 && $realtime - t_rise > worst_access)
         worst_access = $realtime - t_rise;
 
     // inputs move 0.7 ns before the rising edge
@@ -31,6 +35,8 @@ module model_tb;
         D = data;
         @(posedge CLK);
         #0.3;
+        WE = 1'b0;
+        RE = 1'b0;
     endtask
 
     task automatic check_read(input logic [3:0] row, input logic [15:0] expected);
@@ -47,7 +53,11 @@ module model_tb;
         #1 vdd = dut.vdd_v;
         EN = 1'b1;
         #21 RSTN = 1'b1;
+
+        // an access before READY is ignored
+        cycle(1'b1, 1'b0, 4'd3, 16'hbeef);
         wait (READY === 1'b1);
+        check_read(4'd3, 16'hxxxx);
 
         // far row: 1s and 0s, each read after the other value
         cycle(1'b1, 1'b0, 4'd15, 16'hffff);
@@ -68,6 +78,19 @@ module model_tb;
             $display("Q moved in a write-with-read cycle: %h", Q);
         end
         check_read(4'd15, 16'h1234);
+
+        // standby: READY drops, a read is ignored and Q holds; READY returns with the trim kept
+        @(posedge CLK);
+        #4.3 EN = 1'b0;
+        cycle(1'b0, 1'b1, 4'd0, 16'd0);
+        #6;
+        if (READY !== 1'b0 || Q !== 16'h1234) begin
+            errors++;
+            $display("standby: READY = %b, Q = %h", READY, Q);
+        end
+        EN = 1'b1;
+        wait (READY === 1'b1);
+        check_read(4'd0, 16'haaaa);
 
         cycle(1'b0, 1'b0, 4'd0, 16'd0);
         $display("model_reads = %0d", reads);

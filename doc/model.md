@@ -105,3 +105,41 @@ Supply current, standby and active:
 The model exposes its figures as variables for benches: `t_access_1_ns`, `t_access_0_ns`,
 `ref_error_v`, `leak_standby_ua`, `leak_active_ua` and `supply_ua` (the current of the present
 state).
+
+## Model bench
+
+The command bench `model` (`benches/model.py`, signoff/sram256.toml) runs at each corner. Its block
+runs simulate the schematics of the leaf blocks and the drawn column's extracted netlist that signoff
+gives ($SIGNOFF_NETLIST), with the corner's models ($SIGNOFF_HEADER), one ngspice on one thread at
+a time, in the run's folder. Each writes its figures into `model.params` there.
+
+| run | deck | circuit | figures |
+|---|---|---|---|
+| leakage | benches/model_leak.sp | one cell holding 1 and one holding 0; a precharge and sense amplifier; ctrl, rowdec, refladder, repcol, 16 wdrv and 7 dbuf with EN low, then EN high and CLK low | leak_cell_na, leak_column_na, leak_periphery_standby_ua, leak_periphery_active_ua |
+| periphery | benches/model_periphery.sp | CLK through the macro bench's driver into ctrl, rowdec, refladder, repcol and 16 wdrv; row 15 with its 16 cells, 16 precharges and 16 sense amplifiers on SAE and VREF, each column with the extracted column's wire capacitance | t_clk_in_ns, t_rd_far_ns, t_develop_ns, dv_r1_v, dv_r0_v, lsb_v, vref_top_drop_v, tau_vref_ns, and the edges of PCHB, RD, RDB and SAE for the column run |
+| offset | benches/model_offset.sp | sa and sarep alone, static inputs, bisection of the trip level | sa_offset_v, sarep_offset_v |
+| column | benches/model_column.sp | the extracted column, rows 15 (holding 1) and 14 (holding 0) read with the periphery run's edges, VREF at the midpoint of the replica levels, Q into the macro bench's Q load | dv_col1_v, dv_col0_v, t_sense_1_ns, t_sense_0_ns, t_qbuf_1_ns, t_qbuf_0_ns |
+
+The wire capacitance of one column is read from the extracted column: a capacitor between two of
+the column's ports is kept, one from a port to an inner net goes to VSS. Standby currents are taken
+in two windows, 16-18 us and 18-20 us, because a read stack's middle node settles in microseconds.
+
+The model then runs in Icarus on `model.params` with `benches/model_tb.sv`: power-up, calibration,
+writes and reads of 1s and 0s on row 15 and row 0, a write with a read, an access before READY and a
+standby cycle. It prints the model's figures: `t_access_ns` (worst CLK rise to a Q bit's change in a
+read), `ref_error_mv`, `leak_ua` (standby) and `active_ua`.
+
+The transistor run (`benches/model_read.sp`) reads the far column at the same corner with every load
+of the read path: the extracted column as column 15, and for columns 0 to 14 the cells of the two
+rows read, precharge, sense amplifier and the extracted column's wire capacitance, on RD, RDB, SAE,
+VREF and PCHB; ctrl, rowdec, refladder, repcol, 16 wdrv and the cal buffers; CLK and the inputs
+through the macro bench's drivers; each Q into the macro bench's load. TRIM holds the code that the
+model's calibration found. Rows 15 and 14 hold a checkerboard and its inverse, and four reads make Q15
+rise, fall, rise and fall. Its worst CLK-rise-to-Q15 time is `transistor_t_access_ns`, and
+
+    access_error_pct = 100 * |t_access_ns - transistor_t_access_ns| / transistor_t_access_ns
+
+Note that the other 14 cells' read ports on columns 0 to 14 are left out, since they load only those
+columns' own bitlines. A run that fails, a figure that is missing or not a number, a read that the
+model or the transistors get wrong, or an offset outside the bisection's +-30 mV ends the bench with a
+non-zero exit.
