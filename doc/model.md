@@ -143,3 +143,31 @@ Note that the other 14 cells' read ports on columns 0 to 14 are left out, since 
 columns' own bitlines. A run that fails, a figure that is missing or not a number, a read that the
 model or the transistors get wrong, or an offset outside the bisection's +-30 mV ends the bench with a
 non-zero exit.
+
+## Results
+
+Runs: `signoff sim --out build/sim_X signoff/sram256.toml model --corner X` at each corner X, on
+the benches, model and circuits of this branch's commit fd8c816, one run at a time. The model's
+figures come from the model on its block runs; the transistor figure from the transistor run, whose
+blocks are schematics with the drawn column extracted (C only). The macro's figure is the read_access
+of the whole macro (the CI run of commit 620b304, extracted column, worst of 32 reads).
+
+| corner | model t_access_ns | transistor_t_access_ns | access_error_pct | macro t_access_ns | ref_error_mv (model) | leak_ua (model) | c1, TRIM (model) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.782 | 2.800 | 0.63 | 2.78 | 6.47 | 0.0073 | 4, 10 |
+| ss | 4.485 | 4.513 | 0.62 | 4.50 | 0.01 | 0.0042 | 2, 9 |
+| ff | 1.933 | 1.945 | 0.64 | 1.92 | 6.51 | 0.691 | 6, 11 |
+| fs | 3.472 | 3.510 | 1.07 | 3.49 | 13.86 | 0.264 | 5, 10 |
+| sf | 3.776 | 3.801 | 0.65 | 3.78 | 1.13 | 0.0043 | 2, 9 |
+
+The transistor run's access time lies within 1.3 % of the macro's at every corner (+0.7 % tt,
++0.3 % ss, +1.3 % ff, +0.6 % fs, +0.5 % sf). The macro's codes were c1, TRIM = 4, 10 at tt; 1, 8 at
+ss; 7, 11 at ff; 4, 10 at fs; 2, 9 at sf.
+
+| corner | block runs (s) | transistor run (s) | whole bench (min:s) | largest run (MB) |
+|---|---|---|---|---|
+| tt | 72 | 51 | 2:05 | 2041 |
+| ss | 86 | 53 | 2:20 | 2041 |
+| ff | 102 | 59 | 2:43 | 2040 |
+| fs | 85 | 57 | 2:24 | 2041 |
+| sf | 92 | 64 | 2:39 | 2041 |
