@@ -182,11 +182,16 @@ def spice(work, name, text, names):
     with open(deck, "w") as out:
         out.write(text)
     output = run(["ngspice", "-b", deck], os.path.join(work, name + ".log"), work)
+    check_output(name, output)
+    return read_figures(output, names)
+
+
+def check_output(name, output):
+    """An ngspice error, a failed measure or a missing vector voids the run."""
     for line in output.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or " failed" in lowered or "no such vector" in lowered:
             raise BenchError(f"{name}: {line.strip()}")
-    return read_figures(output, names)
 
 
 def main():

@@ -43,6 +43,17 @@ class ReadFigures(unittest.TestCase):
             model.read_figures("dv_r1_v = 0.2\ndv_r1_v = 0.3\n", ["dv_r1_v"])
 
 
+class CheckOutput(unittest.TestCase):
+    def test_clean_passes(self):
+        model.check_output("run", "Doing analysis at TEMP = 27\nt_q1 = 1.2e-08\n")
+
+    def test_errors_fail(self):
+        for text in ["Error: no such device xm1\n", "meas tran t_q1 when v(q15)=0.9 rise=1 failed!\n",
+                     "Error(parse): unknown subckt\n", "t_q1: no such vector.\n"]:
+            with self.assertRaises(model.BenchError, msg=text):
+                model.check_output("run", text)
+
+
 class Capacitors(unittest.TestCase):
     def test_known_values(self):
         capacitors = model.subckt_capacitors(NETLIST, "rcol")
