@@ -147,7 +147,9 @@ non-zero exit.
 ## Results
 
 Runs: `signoff sim --out build/sim_X signoff/sram256.toml model --corner X` at each corner X, on
-the benches, model and circuits of this branch's commit fd8c816, one run at a time. The model's
+the benches, model and circuits of this branch's commit fd8c816, one run at a time; the run at tt
+was repeated on commit d4bdfe5 (the same bench, its output check moved into a function) with the
+same figures. The model's
 figures come from the model on its block runs; the transistor figure from the transistor run, whose
 blocks are schematics with the drawn column extracted (C only). The macro's figure is the read_access
 of the whole macro (the CI run of commit 620b304, extracted column, worst of 32 reads).
