@@ -80,16 +80,16 @@ XMrepbn rep_x rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XMrepbp rep_x rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; pull-up of the same gate
 XMrepen RDBREP rep_x VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; RDB driver, twice a rowdec row's
 XMrepep RDBREP rep_x VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pull-up of the same gate
-Cw_reprd RDREP VSS 34.4f ; RD wire as an array row's: rowdec's 9.6 fF + 16 x 1.55 fF to ground from the extracted column
+Cw_reprd RDREP VSS 24.8f ; RD wire as an array row's: 16 x 1.55 fF to ground from the extracted column
 Cc_reprd RDREP RDBREP 15f ; RD to RDB coupling: 16 x 0.94 fF from the extracted column
-Cw_reprdb RDBREP VSS 27.8f ; RDB wire: rowdec's 9.6 fF + 16 x 1.14 fF from the extracted column
+Cw_reprdb RDBREP VSS 18.2f ; RDB wire: 16 x 1.14 fF from the extracted column
 XMdn0 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
 XMdp0 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
 XMdn1 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
 XMdp1 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-* 14 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD) on about 3.7 columns' C
-*   (XCREP): the replica RBL falls about 3.7x as fast as a column RBL reading 1, in current and in the charge
-*   its stacks' middle nodes share at RD rise; with the detector and SAE chain the window is 0.11-0.18 VDD
+* 14 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD) on about 3.2 columns' C
+*   (XCREP): the replica RBL falls about 4.4x as fast as a column RBL reading 1, in current and in the charge
+*   its stacks' middle nodes share at RD rise; with the detector and SAE chain the window is 0.13-0.16 VDD
 XMrr0 X0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
 XMrn0 RBLREP RDREP X0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp0 RBLREP RDBREP X0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
@@ -142,11 +142,16 @@ XRPC2 RBLREP PCHB VDD precharge ; second and third precharge: the RBL carries ab
 XRPC3 RBLREP PCHB VDD precharge
 XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as a column SA is until SAE
 Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um
-XCREP RBLREP VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; 85 fF: sets the window at 0.11-0.18 VDD; more puts the R1 level below code 2 at sf
-* detector: skewed inverter, trips near 0.75 VDD on a fast edge; on the loaded replica's slower fall it
-*   switches fully only near 0.6 VDD (Design failures met, "Sense window: the SAE chain, not the timing replica, sets the window")
-XMdtn SAE_RAW RBLREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; detector nfet: long (L = 1) so the trip point sits near 0.75 VDD
-XMdtp SAE_RAW RBLREP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; detector pfet: strong, so SAE_RAW rises in ~60 ps even at sf (slow pfet)
+XCREP RBLREP VSS sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 ; 70 fF: sets the window at 0.13-0.16 VDD, so the R1 level lies 2 LSB inside the ladder at ss and at 1.4 V
+* detector: a ratioed inverter that trips near VDD/2, then two inverters that square its edge; the
+*   skewed one it replaces tripped at VDD - |Vtp|, a fraction of VDD that moved with the corner
+*   (Design failures met, "Sense window: the detector's trip followed the pfet threshold")
+XMdtn det1 RBLREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; detector nfet: minimum, a light load on the replica RBL
+XMdtp det1 RBLREP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.4x the nfet for its weaker mobility: trip near VDD/2
+XMd2n det2 det1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; squaring stage
+XMd2p det2 det1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMd3n SAE_RAW det2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SAE_RAW driver: two NAND3 inputs and the RPULSE delay chain (~20 fF)
+XMd3p SAE_RAW det2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pull-up of the same gate: SAE_RAW rises in ~60 ps
 * sense enables: SAE = SAE_RAW & CLKI & (RDEN | RDCAL), SAE_REP = SAE_RAW & CLKI & RDCAL, through the same
 * gate and driver into matched loads, so both rise together
 * Most of the sense window is the SAE chain's delay times the cell's slew, so the chain is sized for speed

@@ -167,8 +167,9 @@ CLK rise: the latches close; PCHB goes off. Write: WR[A] rises for a self-timed 
 about 1.7 ns) and the write drivers drive the latched D. Read (RDEN = RE and not WE and READY):
 RD[A] rises and RDB[A] falls; a cell holding 1 discharges its RBL, a 0 leaves it at VDD. The timing
 replica in ctrl (a dummy RD row wired as an array row of the drawn column, and 14 read stacks onto a
-replica RBL with an 85 fF MIM) raises SAE_raw when a column RBL reading 1 has fallen 0.11-0.18 VDD
-(the design aims at 0.15-0.18; see Results); SAE reaches the column SAs
+replica RBL with a 70 fF MIM) falls about 4.4 times as fast as a column RBL reading 1; a ratioed
+inverter that trips near VDD/2, squared by two more, raises SAE_raw, and SAE follows when a column
+RBL reading 1 has fallen about 0.13-0.16 VDD (see Results); SAE reaches the column SAs
 in read and cal cycles (RDEN or RDCAL), SAE_REP the replica SA and the kick replicas in cal cycles
 only; Q = 1 when RBL < VREF. RD ends one SA decision after SAE. CLK fall: the latches reopen, SAE
 falls, PCHB falls.
@@ -194,8 +195,8 @@ kick at every code.
 | sarep | INP INN SAE Q VDD VSS | the replica SA: sa with its enable buffer, compensation and core doubled |
 | rcol | WR[15:0] RD[15:0] RDB[15:0] WBL WBLB PCHB SAE VREF Q VDD VSS | 16 cells + precharge + sa: the drawn column (layout/rcol.py, netlist generated) |
 | wdrv | D CLKI WEN WBL WBLB VDD VSS | input latch, inverter drivers; both outputs low with WEN low |
-| rowdec | A[3:0] WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE WR[15:0] RD[15:0] RDB[15:0] RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS | input latches, 2:4 predecode, drivers; RDEN = RE and not WE and READY; RDCAL = RDR1 or RDR0; WEN = WE and READY, gated by CLKI; replica-row drivers (generated) |
-| ctrl | CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS | clock buffer, EN latch (ENL), precharge, write and read pulses, timing replica; SAE gated by RDEN or RDCAL |
+| rowdec | A[3:0] WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE WR[15:0] RD[15:0] RDB[15:0] RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS | input latches, 2:4 predecode, drivers; RDEN = RE and not WE and READY; RDCAL = RDR1 or RDR0; WEN = WE and READY, gated by CLKI; replica-row drivers; the row wires are the drawn column's (generated) |
+| ctrl | CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS | clock buffer, EN latch (ENL), precharge, write and read pulses, timing replica (14 stacks, 70 fF MIM, a detector tripping near VDD/2); SAE gated by RDEN or RDCAL |
 | repcol | RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS | replica RBL: 4 R1 and 2 R0 stacks, 28 cell loads, 2 precharges, 3 kick replicas (sa), sarep, and an 85 fF MIM, so that it carries four drawn columns' C; replica rows wired as an array row of the drawn column |
 | refladder | TRIM[3:0] ENL VREF VDD VSS | res_high_po ladder, 161 uA at tt (LSB 0.0135 VDD, top tap VDD - LSB/2), NMOS footer, 4:16 decode, 16:1 TG mux with 12 um pfets, 258 fF MIM (C_VREF about 16 C_RBL) (generated) |
 | dbuf | IN OUT VDD VSS | two inverters from a cal output into the analog |
