@@ -8,7 +8,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["benches/calbench_tb.sv", "rtl/sram256_model.sv", "rtl/sram256_cal.sv"]
 CASES = "tests/cases/calbench"
-FIGURES = ("failures", "cycles", "reset_unknowns", "reset_unknowns_logic")
+FIGURES = ("failures", "cycles", "reset_unknowns", "reset_unknowns_logic", "q_unknowns_unread")
 EXPECTED = ("vdd", "c1", "c0", "trim")
 
 
@@ -66,6 +66,7 @@ def combine(runs):
         "cycles": max(run["cycles"] for run in runs),
         "reset_unknowns": int(sum(run["reset_unknowns"] for run in runs)),
         "reset_unknowns_logic": int(sum(run["reset_unknowns_logic"] for run in runs)),
+        "q_unknowns_unread": int(sum(run["q_unknowns_unread"] for run in runs)),
     }
 
 
@@ -114,6 +115,7 @@ def main():
     print(f"cycles = {result['cycles']:.2f}")
     print(f"reset_unknowns = {result['reset_unknowns']}")
     print(f"reset_unknowns_logic = {result['reset_unknowns_logic']}")
+    print(f"q_unknowns_unread = {result['q_unknowns_unread']}")
     return 0
 
 

@@ -14,7 +14,8 @@ module calbench_tb;
     always #5 CLK = ~CLK;                 // 100 MHz: rises at 5, 15, ...; falls at 10, 20, ...
 
     integer expect_c1, expect_c0, expect_trim;
-    integer failures = 0, reset_unknowns = 0, logic_unknowns = 0, q_events = 0;
+    integer failures = 0, reset_unknowns = 0, logic_unknowns = 0, q_events = 0, q_unknowns_unread = 0;
+    logic   q_decided = 1'b0;             // a read or a calibration read has fired the column SAs
     real    worst_cycles = 0.0;
     logic [15:0] stored [16];             // what the array must hold
 
@@ -30,10 +31,13 @@ module calbench_tb;
         for (int i = 0; i < width; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) unknown_bits++;
     endfunction
 
-    // every output of the model, and of the cal logic inside it
+    // every output of the model, and of the cal logic inside it. Q is an SRAM's data output, which no
+    // reset defines: before the first SA decision its unknown bits are counted apart (q_unknowns_unread).
     task automatic count_unknowns(input string when);
         integer model_bits, cal_bits;
-        model_bits = unknown_bits(Q, 16) + unknown_bits(READY, 1);
+        model_bits = unknown_bits(READY, 1);
+        if (q_decided) model_bits = model_bits + unknown_bits(Q, 16);
+        else q_unknowns_unread = q_unknowns_unread + unknown_bits(Q, 16);
         cal_bits = unknown_bits(dut.rdr1, 1) + unknown_bits(dut.rdr0, 1) + unknown_bits(dut.trim, 4)
                  + unknown_bits(dut.cal_ready, 1);
         reset_unknowns = reset_unknowns + model_bits + cal_bits;
@@ -87,6 +91,9 @@ module calbench_tb;
             fail($sformatf("%s: %0d R1 and %0d R0 trials, expected 4 and 4", name, r1_trials, r0_trials));
         if (dut.trim !== expect_trim[3:0])
             fail($sformatf("%s: TRIM %0d with READY, expected %0d", name, dut.trim, expect_trim));
+        if (unknown_bits(Q, 16) != 0)
+            fail($sformatf("%s: Q %b after the calibration reads, which fire the column SAs", name, Q));
+        q_decided = 1'b1;
         if (cycles > 10.0)
             fail($sformatf("%s: midpoint loaded %.2f cycles after the start, limit 10", name, cycles));
         $display("%s: TRIM %0d (expected %0d) %.2f cycles after the start", name, dut.trim, expect_trim, cycles);
@@ -246,6 +253,7 @@ module calbench_tb;
         $display("cycles = %.2f", worst_cycles);
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("reset_unknowns_logic = %0d", logic_unknowns);
+        $display("q_unknowns_unread = %0d", q_unknowns_unread);
         $display("calbench done");
         $finish;
     end

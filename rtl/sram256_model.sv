@@ -196,15 +196,15 @@ module sram256_model (
     // one access a rising edge; WE with RE writes, and both are ignored while READY is low
     initial Q = 'x;
 
-    task automatic array_read(input logic [3:0] row);
-        logic [15:0] bits, decided;
+    // the 16 column SAs on their RBLs; a calibration read fires them too, with every RBL at VDD
+    task automatic column_read(input logic [15:0] bits);
+        logic [15:0] decided;
         real v_ref;
         #(t_sae_ns);
         if (CLK !== 1'b1) begin
             Q = 'x;
             return;
         end
-        bits = stored[row];
         v_ref = vref_at($realtime);
         for (int i = 0; i < 16; i++)
             decided[i] = (bits[i] === 1'bx) ? 1'bx : sense(rbl_level(bits[i]), sa_offset_v, v_ref);
@@ -241,8 +241,8 @@ module sram256_model (
         if (WE === 1'b1 && READY === 1'b1)
             stored[A] = D;
         else if (RE === 1'b1 && READY === 1'b1)
-            fork array_read(A); join_none
+            fork column_read(stored[A]); join_none
         else if (rdr1 === 1'b1 || rdr0 === 1'b1)
-            fork replica_read(rdr1); join_none
+            fork replica_read(rdr1); column_read(16'h0000); join_none
     end
 endmodule

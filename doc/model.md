@@ -94,7 +94,8 @@ Supply current, standby and active:
 
 | case | model |
 |---|---|
-| power-up | every stored bit, Q and SA_REP unknown until written or read |
+| power-up | every stored bit, Q and SA_REP unknown until written or read; no reset defines Q |
+| calibration read | the 16 column SAs fire too, with every RBL at VDD: Q goes to 0, as in the macro runs |
 | WE and RE in one cycle | the write is done, Q holds |
 | WE or RE while READY is low | ignored |
 | EN low at CLK rise (latched while CLK is low) | no access; READY low; VREF parks at VDD |
