@@ -19,6 +19,7 @@ XS13 VDD VREF VSS Q13 VDD VSS sa
 XS14 VDD VREF VSS Q14 VDD VSS sa
 XS15 VDD VREF VSS Q15 VDD VSS sa
 XSR VDD VREF VSS QR VDD VSS sarep
+Cw_vref VREF VSS 131f ; VREF's wire in 16 drawn columns: 8.2 fF each in the extracted column
 .ends senseloads
 
 * drivers and loads
