@@ -89,7 +89,7 @@ XMdn1 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XMdp1 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
 * 14 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD) on about 3.2 columns' C
 *   (XCREP): the replica RBL falls about 4.4x as fast as a column RBL reading 1, in current and in the charge
-*   its stacks' middle nodes share at RD rise; with the detector and SAE chain the window is 0.13-0.16 VDD
+*   its stacks' middle nodes share at RD rise; with the detector and SAE chain the window is 0.12-0.17 VDD
 XMrr0 X0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
 XMrn0 RBLREP RDREP X0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp0 RBLREP RDBREP X0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
@@ -142,7 +142,7 @@ XRPC2 RBLREP PCHB VDD precharge ; second and third precharge: the RBL carries ab
 XRPC3 RBLREP PCHB VDD precharge
 XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as a column SA is until SAE
 Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um
-XCREP RBLREP VSS sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 ; 70 fF: sets the window at 0.13-0.16 VDD, so the R1 level lies 2 LSB inside the ladder at ss and at 1.4 V
+XCREP RBLREP VSS sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 ; 70 fF: sets the window at 0.12-0.17 VDD, so the R1 level lies 2 LSB inside the ladder at ss, sf and 1.4 V
 * detector: a ratioed inverter that trips near VDD/2, then two inverters that square its edge; the
 *   skewed one it replaces tripped at VDD - |Vtp|, a fraction of VDD that moved with the corner
 *   (Design failures met, "Sense window: the detector's trip followed the pfet threshold")

@@ -169,7 +169,7 @@ RD[A] rises and RDB[A] falls; a cell holding 1 discharges its RBL, a 0 leaves it
 replica in ctrl (a dummy RD row wired as an array row of the drawn column, and 14 read stacks onto a
 replica RBL with a 70 fF MIM) falls about 4.4 times as fast as a column RBL reading 1; a ratioed
 inverter that trips near VDD/2, squared by two more, raises SAE_raw, and SAE follows when a column
-RBL reading 1 has fallen about 0.13-0.16 VDD (see Results); SAE reaches the column SAs
+RBL reading 1 has fallen 0.12-0.17 VDD (see Results); SAE reaches the column SAs
 in read and cal cycles (RDEN or RDCAL), SAE_REP the replica SA and the kick replicas in cal cycles
 only; Q = 1 when RBL < VREF. RD ends one SA decision after SAE. CLK fall: the latches reopen, SAE
 falls, PCHB falls.

@@ -44,6 +44,9 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Cause: in ngspice's control language `>` is output redirection; braces are evaluated only in the
   netlist; a failed operating point silently becomes a transient one.
 - Fix: `gt` instead of `>`, levels passed as netlist parameters, latches set with .ic.
+- Symptom (noise bench): `let` vectors computed after several analyses in one `.control` block
+  came out empty. Cause: each `ac` or `noise` command opens a new plot, and the earlier vectors
+  stay in theirs. Fix: plot-qualified names (`op1.tk`, `ac1.vref`, `noise2.inoise_total`).
 
 ## Replica sense amplifier read R0 as 1
 - Symptom: in the first calibration runs the replica SA read the R0 row (cell tied to 0, RBL at
@@ -445,6 +448,42 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   needs most of the delay to be the replica's own fall and the detector's trip to hold over the
   corners. One trial on the short deck at ss (detector nfet 0.42/2 in place of 0.84/1, the timing
   replica's MIM at 151 fF) widened the window to 0.239 VDD, SAE 3.06 ns after CLK; not kept.
+- Later: the detector was replaced (entry "Sense window: the detector's trip followed the pfet
+  threshold"), which put c1 at 2 at ss.
+
+## Sense window: the detector's trip followed the pfet threshold (trim_code_c1, third change)
+- Symptom: after the two changes above aimed at c1 (the detector and SAE chain of "the R1 replica
+  level below the ladder's bottom tap", and the replica loads of "the replicas do not carry the
+  extracted column's load"), c1 was still 1 at ss and at tt, 1.4 V, with the window at SAE
+  spreading from 0.108 VDD at ff to 0.175 VDD at ss.
+- Cause: on the short deck of the whole macro (the CI run's cell netlists, one cal read and one
+  array read, 21 ns; scratch, not kept) SAE came when the timing replica's RBL had fallen about
+  0.5 VDD at ff and 0.6-0.7 VDD at ss: the skewed detector (8/0.15 pfet against a 0.84/1 nfet)
+  turns over only once its pfet conducts, at VDD - |Vtp|, and |Vtp| is the larger fraction of VDD
+  at ss, 1.62 V, 0 C. Its slow output edge then took most of the SAE chain's time.
+- Fix: a ratioed inverter (0.42/0.15 nfet, 1/0.15 pfet) that trips near VDD/2 at every corner,
+  squared by two small inverters, and the timing replica's MIM cut from 85 to 70 fF. On the short
+  deck, with 85 fF the far column's dV at SAE was 0.141 VDD at ff, 0.155 at tt and 0.177 at ss;
+  with 70 fF 0.129 at ff, 0.163 at ss and 0.151 at tt, 1.4 V. The macro (`signoff sim` macro, one
+  point a run, extracted column, this design, with rowdec's row wires removed as in the entry "Row
+  wires counted twice") then gave:
+
+  | point | dv_far_mv (VDD) | c1, TRIM | ref_error_mv | dv_gap_pct | margin_1_mv | margin_0_mv | errors |
+  |---|---|---|---|---|---|---|---|
+  | tt | 258.2 (0.143) | 4, 10 | 2.1 | 1.04 | 132.3 | 83.1 | 0 |
+  | ss | 266.8 (0.165) | 2, 9 | 13.4 | 4.10 | 133.5 | 91.8 | 0 |
+  | ff | 256.7 (0.130) | 5, 10 | 9.9 | 3.27 | 116.0 | 96.5 | 0 |
+  | fs | 194.7 (0.120) | 4, 10 | 15.3 | 2.88 | 84.7 | 64.8 | 0 |
+  | sf | 267.8 (0.165) | 2, 9 | 12.0 | 3.63 | 132.9 | 102.1 | 0 |
+  | tt, 1.62 V | 236.3 (0.146) | 3, 9 | 21.3 | 0.69 | 103.1 | 94.8 | 0 |
+  | ff, 1.62 V | 201.5 (0.124) | 4, 10 | 9.5 | 4.53 | 90.5 | 76.2 | 0 |
+  | tt, 1.4 V | 210.6 (0.150) | 2, 9 | 14.9 | 0.29 | 96.7 | 78.6 | 0 |
+
+  c1 is inside 2..13 at every point, at its lower end at ss, sf and 1.4 V, and the window spreads
+  from 0.120 VDD (fs) to 0.165 VDD (ss, sf) against 0.108 to 0.175 before. dv_gap is 4.10 % at ss
+  and 4.53 % at ff, 1.62 V: the R1 replica falls behind the far column at ss and sf and ahead of
+  it at ff, so a change of repcol's capacitor that centres the gap also moves c1 at ss and sf
+  below 2; not done.
 
 ## Replica-path bench: SAE without the extracted column's wire
 - Symptom: after SAE_REP took its 155 fF load match, benches/reptrip.sp (`signoff sim`, tt and sf)
@@ -485,3 +524,64 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   resistance); the MIM at 9.5 x 9.5 um instead of 11.2 x 11.2 gave 1.61 ns, but it takes C_VREF
   below 16 C_RBL, so the kick balance must be measured again with it.
 - Fix: none in this issue; the row stays on the open-items list.
+- Later, bench: the ladder bench had no VREF wire, while the extracted column puts 8.2 fF of wire on
+  VREF in each of the 16 columns; the model bench's periphery run, which carries it, gave 1.82 ns
+  at tt. With 131 fF on VREF the ladder bench (`signoff sim` ladder, ss) gives 2.18 ns at ss.
+
+## Row wires counted twice: rowdec's estimates beside the extracted column
+- Symptom: every RD, RDB and WR row, and the replica rows, carried 9.6 fF more than drawn; the
+  timing replica's dummy row and repcol's replica rows had been sized to match that sum.
+- Cause: rowdec (scripts/gen_rowdec.py) kept its wire estimate (48 um of metal at 0.2 fF/um) on
+  each row after the read column was drawn, and the extracted column carries the same wires (RD
+  1.55 fF to ground and 0.94 fF to RDB a column, and WR's).
+- Fix: rowdec's row wire estimates removed; ctrl's dummy row now carries only the extracted
+  column's 24.8 fF on RD and 18.2 fF on RDB, as repcol's replica rows already did.
+
+## Cal logic: setup slack on SA_REP through the midpoint adder
+- Symptom: the first flow run of rtl/sram256_cal.sv had -1.65 ns of setup slack at the slow
+  corner, on SA_REP through the midpoint adder (one full adder took 1.08 ns) to TRIM.
+- Cause: SA_REP arrives late in the half cycle (3.36 ns after CLK rise at ss in the macro runs of
+  commit 620b304) and is sampled on the fall, yet the RTL put it ahead of the adder.
+- Fix: both next states are computed from the registers alone, and SA_REP only works a mux kept
+  whole through synthesis (sram256_cal_answer, keep_hierarchy). A plain restructure gave -0.49 ns,
+  because synthesis folded the mux back in; the kept mux gave +0.15 ns with SA_REP budgeted at
+  3.8 ns. A 200,000-cycle random comparison in Icarus against the old RTL found no difference
+  (scratch, not kept); tests/cal_tb.sv is unchanged and passes.
+
+## Cal bench: outputs unknown in reset before the first clock fall
+- Symptom: in the first draft of benches/calbench_tb.sv, RDR1, RDR0 and TRIM were unknown 2 ns
+  into reset.
+- Cause: RSTN set low in its declaration makes no edge, so the `negedge RSTN` reset never fires
+  until the first CLK fall.
+- Fix: the bench drives RSTN from unknown to 0 at time 0, as tests/cal_tb.sv does; a chip-level
+  simulation needs the same.
+
+## Cal bench: 576 unknown outputs after reset, all of them Q (cal_reset_unknowns)
+- Symptom: the first cal bench run around the model counted 576 unknown output bits after reset:
+  Q[15:0] at four check points in each of nine cases; the cal logic's outputs had none.
+- Cause: Q is an SRAM's data output, which no reset defines: in the macro RSTN reaches only the cal
+  logic, and Q's SR latches hold their power-up state until the column SAs first fire. The model
+  gave Q unknown until an array read, although a calibration read also fires the 16 column SAs
+  (with every RBL at VDD, so Q goes to 0, as the macro runs show).
+- Fix: the model's calibration reads fire its column SAs too, and the bench fails if Q has an
+  unknown bit once calibration is done. Q's unknown bits before the first SA decision are printed
+  apart (q_unknowns_unread) and stated in the datasheet; the row counts the logic's outputs,
+  READY, and Q from the first decision on.
+
+## Model bench: standby current of a column 21 uA, and 6.9 uA a cell
+- Symptom: the model bench's leakage run gave 21.2 uA for one precharge and sense amplifier with
+  100 ns steps (38 pA with 10 ns steps), its two windows 215 % apart; and 6.9 uA a cell.
+- Cause: the operating point left the SR latches at mid-rail, and long steps kept them there; the
+  deck had no supply source on vdd, so RDB and the EN driver sat on an undriven node.
+- Fix: `.ic` on every SR latch (column SAs, sarep, the kick replicas, ctrl's replica-load SA) in
+  the leakage, periphery and transistor runs, and a Vdd source: 0.042 nA a column and 0.013 nA a
+  cell at tt, windows within 0.0001 %.
+
+## Planted model fault: a timing slip moved the model's access the wrong way
+- Symptom: ctrl's detector nfet at L = 0.15 in place of 1 gave t_develop 1.224 ns at ss against
+  1.275, and model access 4.435 ns against 4.485: earlier, not later.
+- Cause: the long nfet's gate capacitance on the replica RBL outweighed its trip point. A timing
+  slip that crosses 5 ns at ss also runs the sense decision past CLK fall, so the bench misreads
+  and exits non-zero: a crash, not a catch.
+- Fix: the planted fault is a rowdec pfet-length slip (L = 0.15 in place of 0.18), which raises the
+  model's standby current to 7.29 uA at ff against 0.691 (model_standby, limit 1 uA).
