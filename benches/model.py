@@ -187,11 +187,22 @@ def spice(work, name, text, names):
 
 
 def check_output(name, output):
-    """An ngspice error, a failed measure or a missing vector voids the run."""
+    """An ngspice error, a failed measure, a missing vector, or an operating point that no stepping
+    method found voids the run. ngspice tries dynamic gmin, true gmin and source stepping in turn;
+    one that fails before another completes leaves a valid operating point."""
+    stepping_failed = None
     for line in output.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or " failed" in lowered or "no such vector" in lowered:
+        if "stepping completed" in lowered:
+            stepping_failed = None
+        elif "stepping failed" in lowered:
+            stepping_failed = stepping_failed or line.strip()
+        elif "transient op started" in lowered:
+            raise BenchError(f"{name}: no operating point, ngspice fell back to a transient one")
+        elif lowered.startswith("error") or " failed" in lowered or "no such vector" in lowered:
             raise BenchError(f"{name}: {line.strip()}")
+    if stepping_failed:
+        raise BenchError(f"{name}: {stepping_failed}")
 
 
 def main():

@@ -54,6 +54,22 @@ class CheckOutput(unittest.TestCase):
                 model.check_output("run", text)
 
 
+    def test_stepping_that_completes_passes(self):
+        model.check_output("run", "Note: Starting dynamic gmin stepping\n"
+                                  "Warning: Dynamic gmin stepping failed\n"
+                                  "Note: Starting true gmin stepping\n"
+                                  "Note: True gmin stepping completed\nt_q1 = 1.2e-08\n")
+
+    def test_no_operating_point_fails(self):
+        for text in ["Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                     "Warning: source stepping failed\nNote: Transient op started\n"
+                     "Note: Transient op finished successfully\n",
+                     "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
+                     "Note: True gmin stepping completed\nWarning: Dynamic gmin stepping failed\n"]:
+            with self.assertRaises(model.BenchError, msg=text):
+                model.check_output("run", text)
+
+
 class Capacitors(unittest.TestCase):
     def test_known_values(self):
         capacitors = model.subckt_capacitors(NETLIST, "rcol")
