@@ -26,12 +26,12 @@ figure or a budget wrong without wrong data).
      - high
      - Replica rows driven by copies of the rowdec RD row with a row's 16 TG gates; SAE_REP through the same gate and driver as SAE
      - macro bench prints dv_rep_mv, dv_far_mv, dv_gap_pct
-     - met against the 10 % of R2, open against the 4 % of R26: dv_gap_pct 0.02 to 6.57 % over the eight macro points (macro runs; see R26)
+     - met against the 10 % of R2, open against the 4 % of R26: dv_gap_pct 0.29 to 4.53 % over the eight macro points (macro runs, CI; see R26)
    * - R3 SAR code changes after the read that uses it began
      - high
      - cal samples SA_REP and moves TRIM on CLK fall; tau(VREF) at most 1.75 ns
      - macro bench prints vref_settle_lsb (as corrected under R18)
-     - open: vref_settle_lsb 0.47 (fs) to 0.55 (sf) at the eight macro points (macro runs), against 0.25; 0.29 to 0.45 before the replicas' loads (CI)
+     - open: vref_settle_lsb 0.47 (fs) to 0.56 (sf) at the eight macro points (macro runs, CI), against 0.25; 0.29 to 0.45 before the replicas' loads. The routed cal logic moves TRIM 1.62 ns after CLK fall at the slow Liberty corner (flow run) where the macro bench's d_cosim takes 0.1 ns, so these figures are optimistic
    * - R4 Q cleared on writes and idle cycles
      - high
      - SAE reaches the column SAs only with RDEN = RE and not WE and READY, or in cal reads
@@ -46,7 +46,7 @@ figure or a budget wrong without wrong data).
      - medium
      - Ladder at 161 uA, mux pfets 12 um, 258 fF MIM: tau(VREF) at most 1.75 ns
      - vref_tau row at every corner (CI); ladder bench at the crossing ff_rc_high (crossings)
-     - met at the crossing: tau(VREF) 1.68 ns at ss_cold_high and at ff_rc_high (ladder at the crossings); the vref_tau row fails at ss in CI, 1.82 ns against 1.75: the redesigned sense amplifier's input pairs add to C_VREF (signoff/pending: vref_tau)
+     - met at the crossing: tau(VREF) 1.68 ns at ss_cold_high and at ff_rc_high (ladder at the crossings); the vref_tau row fails at ss, 2.18 ns against 1.75 (CI), with the extracted columns' VREF wire in the ladder bench (1.82 ns without it): the redesigned sense amplifier's input pairs and their wire add to C_VREF (signoff/pending: vref_tau)
    * - R7 Mismatch never exercised on the read path
      - high
      - Column SA sigma(Vos) about 4.7 mV at tt; kick replicas on the replica RBL (R24), whose trip still misses at four corners
@@ -56,7 +56,7 @@ figure or a budget wrong without wrong data).
      - high
      - cal takes EN; READY low while EN is low and 2 cycles after; the ladder's switch is an NMOS footer, so VREF parks at VDD
      - macro bench: standby for 2 cycles, wake for 3, then a read of a word written as EN fell; tests/cal_tb.sv standby and wake cases
-     - fixed for wake: errors = 0 at all eight macro points (macro runs); reset in standby is a case of the cal bench, not built yet (signoff/pending: calbench)
+     - fixed: errors = 0 at all eight macro points (macro runs, CI); reset in standby is a case of the cal bench, met (cal_bench_failures 0, CI)
    * - R9 Hold window (as R1)
      - high
      - as R1
@@ -64,34 +64,34 @@ figure or a budget wrong without wrong data).
      - as R1
    * - R10 Q overwritten unseen by the model
      - medium
-     - The model will hold Q outside reads
-     - the model bench
-     - open: the model is not built yet (signoff/pending: model)
+     - The model holds Q outside reads; WE with RE writes and Q holds
+     - the cal bench's cases around the model (Q held through a write, an idle cycle and WE with RE)
+     - met: cal_bench_failures 0 (CI)
    * - R11 CI time
      - medium
      - KLU, bypass, a 100 ps step cap, only the measured nodes saved; solver tolerances tried and not kept (Design failures met, "Macro run time")
      - the macro at tt timed on one thread; CI's wall time
-     - over: one macro point took 38 to 54 min in CI and held up to 4.3 GB; CI took 111 min (see R19)
+     - over: the macro points took 40 to 48 min each in CI and held up to 4.3 GB; CI took 105.6 min (see R19)
    * - R12 Reference error budget
      - high
      - sarep is sa with its core doubled; top tap at VDD - LSB/2; kick replicas on the replica RBL
      - ref_error row at every corner (CI)
-     - met: ref_error 27.0 mV at ss, 13.2 at fs, 6.5 at sf, 1.7 at tt, 0.3 at ff (macro runs), limit 30; 26.6 at tt, 1.4 V
+     - met: ref_error 15.3 mV at fs, 13.4 at ss, 12.0 at sf, 9.9 at ff, 2.1 at tt (macro runs, CI), limit 30; 21.3 at tt, 1.62 V and 14.9 at tt, 1.4 V
    * - R13 VREF settling against ladder current, MIM and energy
      - medium
      - As R6, with the ladder at 161 uA (2.9 pJ a cycle at 1.8 V)
      - read_energy row; vref_settle_lsb as R3
-     - open: read_energy 15.97 pJ at tt (macro runs), limit 10 (see R22)
+     - open: read_energy 15.80 pJ at tt (macro runs, CI), limit 10 (see R22)
    * - R14 Standby leakage per cell
      - medium
      - Every PMOS of the cell at L = 0.25 um; WBLs low in standby; RBLs stay precharged
      - leak bench at ff, 1.98 V, 85 C: array_ua, cell_na, macro_ua, after the settling of R17
-     - met: array 0.061 uA, 0.24 nA a cell with its column's sense amplifier, macro 0.69 uA in standby (leak at ff); the leakage row is met in CI with the same 0.061 uA. The leak bench at the fast crossings found 3.40 uA before the SAE buffer's pull-up went to L = 0.25 (Design failures met, "Standby leakage: the sense amplifier's enable buffer")
+     - met: array 0.061 uA, 0.24 nA a cell with its column's sense amplifier, macro 0.53 uA in standby (leak at ff, this design); the leakage row is met in CI with 0.061 uA. The leak bench at the fast crossings found 3.40 uA before the SAE buffer's pull-up went to L = 0.25 (Design failures met, "Standby leakage: the sense amplifier's enable buffer")
    * - R15 Sense margin with cell read-current mismatch
      - high
-     - Sense window 0.15-0.18 VDD by the timing replica; column SA sigma(Vos) about 4.5 mV
+     - Sense window 0.12-0.17 VDD by the timing replica; column SA sigma(Vos) about 4.5 mV
      - macro bench prints margin_1_mv and margin_0_mv; macro mismatch runs; column_errors_mismatch
-     - margins positive at every macro point without mismatch: margin_1_mv 78.6 (ff, 1.62 V) to 141.4, margin_0_mv 64.7 (fs) to 113.9 (macro runs); column_errors_mismatch met (0 errors in CI); the macro with mismatch not run (see R7)
+     - margins positive at every macro point without mismatch: margin_1_mv 84.7 (fs) to 133.5, margin_0_mv 64.8 (fs) to 102.1 (macro runs, CI); column_errors_mismatch met (0 errors in CI); the macro with mismatch not run (see R7)
    * - Second review, case 1: EN falls just after a write's clock edge
      - high
      - EN taken through a latch transparent while CLK is low (ENL); the write drivers take WEN
@@ -105,8 +105,8 @@ figure or a budget wrong without wrong data).
    * - Second review, case 3: EN falls during calibration
      - high
      - EN low before the trim is loaded clears the SAR; cal restarts once EN has been high 2 cycles
-     - tests/cal_tb.sv case "restart after EN low" (make test)
-     - fixed in the cal logic's own test (failures = 0); the cal bench around the model is not built yet (signoff/pending: calbench)
+     - tests/cal_tb.sv case "restart after EN low" (make test); the cal bench's EN-low-mid-SAR scenario in each of its nine cases (CI)
+     - fixed: the cal logic's own test (failures = 0) and the cal bench around the model (cal_bench_failures 0, CI)
    * - Second review, case 4: SAE overwrites Q when WE and RE are both high
      - high
      - RDEN = RE and not WE and READY gates RD and the column SAE
@@ -114,9 +114,9 @@ figure or a budget wrong without wrong data).
      - fixed: errors = 0 at all eight macro points (macro runs, extracted column)
    * - R16 The trim does not measure the die: c1 = 0 at tt, ss and ff
      - high
-     - Sense window cut to 0.15-0.18 VDD (faster SAE detector and drivers, replica rows loaded as an array row); replica comparison made unbiased (R24)
+     - Sense window cut (faster SAE detector and drivers, replica rows loaded as an array row), then a detector that trips near VDD/2 at every corner and a 70 fF timing-replica MIM; replica comparison made unbiased (R24)
      - macro bench prints c1, c0, trim; rows trim_code_c1, trim_code_c1_1v62, trim_code_c1_1v4 hold c1 in 2..13 at every macro point (CI)
-     - open: c1 = 1 at ss and at tt, 1.4 V; 2 at sf, 3 at tt, 1.62 V, 4 at tt and fs, 5 at ff, 1.62 V, 7 at ff (macro runs). The window at SAE spreads from 0.108 VDD (ff) to 0.175 VDD (ss): the detector and SAE chain, not the timing replica, set it (Design failures met, "Sense window: the SAE chain, not the timing replica, sets the window")
+     - met: c1 = 2 at ss, sf and tt, 1.4 V; 3 at tt, 1.62 V; 4 at tt, fs and ff, 1.62 V; 5 at ff (macro runs, CI). The window at SAE spreads from 0.120 VDD (fs) to 0.165 VDD (ss, sf) (Design failures met, "Sense window: the detector's trip followed the pfet threshold")
    * - R17 The leakage figure is a transient of a node kicked below ground
      - medium
      - The leak bench measures after every floating node has settled, in two late windows
@@ -146,12 +146,12 @@ figure or a budget wrong without wrong data).
      - high
      - WEN gated by CLKI, so the write drivers hold while CLK is low; ladder from 206 to 161 uA
      - read_energy row at tt (CI)
-     - open: 15.97 pJ at tt (macro runs, extracted column), against 8.18 pJ on the schematic column with the earlier sense amplifier (Design failures met, "Read energy"); of a read cycle, 6.0 pJ falls in the 2 ns after CLK falls (precharge of the RBLs, the timing replica's RBL and the sense amplifiers' nodes) and 6.3 pJ from 1 to 3 ns after CLK rises
+     - open: 15.80 pJ at tt (macro runs, CI, extracted column), against 8.18 pJ on the schematic column with the earlier sense amplifier (Design failures met, "Read energy"); of a read cycle, 6.0 pJ falls in the 2 ns after CLK falls (precharge of the RBLs, the timing replica's RBL and the sense amplifiers' nodes) and 6.3 pJ from 1 to 3 ns after CLK rises
    * - R23 The sense window closes if the column SA may have sigma 10 mV
      - high
      - Column SA sigma(Vos) about 4.5 mV; dV at SAE_REP inside 0.15-0.18 VDD
      - sa_offset row; trim_code_c1 rows; margin print of the macro
-     - sigma(Vos) about 4.4 mV at tt (saoff); dV at SAE 0.108 to 0.175 VDD over the macro points, so c1 misses 2..13 at ss and at 1.4 V (see R16)
+     - sigma(Vos) about 4.4 mV at tt (saoff); dV at SAE 0.120 to 0.165 VDD over the macro points, c1 in 2..13 at every point (see R16)
    * - R24 The replica comparison is biased by its own kick
      - high
      - Three kick replicas on the replica RBL (column SAs with the replica RBL in VREF's place, fired with sarep), in place of the 44 fF MIM; sarep's INP-side compensation at 1.25 times the VREF side
@@ -161,17 +161,17 @@ figure or a budget wrong without wrong data).
      - high
      - Energy taken first from the front end (R22); ladder 161 uA with 12 um mux pfets and a 258 fF MIM, C_VREF about 16 C_RBL
      - vref_tau row at every corner; ladder bench at ff_rc_high (crossings); read_energy
-     - tau(VREF) 1.68 ns worst at the crossings (met); read_energy open (see R22)
+     - open: tau(VREF) 2.18 ns at ss (CI) once the ladder bench carries the 131 fF of VREF wire of 16 extracted columns (1.82 ns at ss without it); read_energy open (see R22)
    * - R26 The drawn column moves the array's dV but not the replicas'
      - medium
-     - repcol's RBL takes an 85 fF MIM (four extracted columns' C); repcol's replica rows and ctrl's dummy row take an array row's wiring from the extracted column; SAE_REP takes SAE's extracted wire (155 fF MIM)
+     - repcol's RBL takes an 85 fF MIM (four extracted columns' C); repcol's replica rows and ctrl's dummy row take an array row's wiring from the extracted column, and rowdec no longer adds its own estimate to the rows; SAE_REP takes SAE's extracted wire (155 fF MIM)
      - rows dv_gap, dv_gap_1v62 and dv_gap_1v4: dv_gap_pct at every macro point
-     - open: dv_gap_pct 6.57 % at ff, 5.78 at ff, 1.62 V and 4.42 at ss; 0.02 to 2.98 at the other five points (macro runs; rows dv_gap, dv_gap_1v62, dv_gap_1v4); 61.0 to 65.4 % before the fix (CI) (Design failures met, "Sense window: the replicas do not carry the extracted column's load")
+     - open: dv_gap_pct 4.53 % at ff, 1.62 V and 4.10 at ss; 0.29 to 3.63 at the other six points (macro runs, CI; rows dv_gap, dv_gap_1v62, dv_gap_1v4); 6.57 at ff before the new detector and 61.0 to 65.4 % before the replicas' loads (Design failures met, "Sense window: the replicas do not carry the extracted column's load", "Sense window: the detector's trip followed the pfet threshold")
    * - R27 The CI budget counted tt only and left out the model bench
      - medium
-     - As R19; the model bench's transistor run waits for the model
+     - As R19; the model bench's transistor run is one far column (extracted) with every load of the read path, a few cycles
      - CI's wall time; the macro's memory
-     - over (see R19); the model bench is not built yet
+     - over (see R19); the model bench took about 2.5 min a corner in CI, its transistor run about 2 GB
 
 Runs
 ----
@@ -186,8 +186,10 @@ All runs are on the schematic of every block but the read column, which is drawn
    * - Run
      - What was run
    * - CI
-     - `.ci/run` on a clean clone of commit 7f4b198, whose design this commit keeps but for ctrl, repcol and the reptrip bench's SAE load: `make test`, then `signoff run` on
-       signoff/sram256.toml and signoff/rcol.toml, every row at its corners (111 min wall time)
+     - `.ci/run` on a clean clone of commit ae6381c (this design) with an empty HOME: `make test`, then `signoff run` on
+       signoff/sram256.toml and signoff/rcol.toml, every row at its corners (105.6 min wall time); SIGNOFF FAIL for sram256 only on the model rows at ff and fs and the model fault, through the model bench's own output check, mended in commit 986e399 (model runs)
+   * - model runs
+     - `signoff sim signoff/sram256.toml model` at ff and fs on commit 986e399, and `signoff run --only faults` on a clean clone of it
    * - macro runs
      - `signoff sim signoff/sram256.toml macro` at each of the eight macro points, on this design
    * - reptrip runs

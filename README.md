@@ -43,73 +43,101 @@ instantiates it simulates its extracted netlist.
 
 ## Results
 
-Three sets of runs, all on this commit's design. The macro runs: `signoff sim signoff/sram256.toml
-macro` at each of the eight macro points (tt, ss, ff, fs, sf; tt and ff at 1.62 V; tt at 1.4 V).
-The reptrip runs: `signoff sim signoff/sram256.toml reptrip` at the five corners. The CI run: `.ci/run`
-on a clean clone of commit 7f4b198, for the rows whose benches do not include ctrl or repcol (snm,
-wm, saoff, ladder, the column benches); this commit changed only ctrl, repcol and the reptrip
-bench's SAE load. Every block is simulated from its schematic except the read column, which is
-drawn and extracted (C only) in every bench that instantiates it: the macro, leak and column benches
-read the extracted column ("extracted" below), the others do not use it. Worst over the row's
-corners and samples.
+Three sets of runs on this design. The CI run: `.ci/run` on a clean clone of commit ae6381c with an
+empty HOME (`make test`, then `signoff run` on signoff/sram256.toml and signoff/rcol.toml). It ended
+SIGNOFF PASS for rcol and SIGNOFF FAIL for sram256: besides the rows listed in signoff/pending, the
+model bench stopped at ff and fs on its own check of ngspice's output, which read a valid operating
+point as a failed run (Design failures met, "Model bench: a valid operating point read as a failed
+run"); so the model rows had no figure there and the planted model fault could not be judged. Commit
+986e399 mends that check; the model runs (`signoff sim signoff/sram256.toml model` at ff and fs on
+986e399) and `signoff run --only faults` on a clean clone of 986e399 stand in for those items. The
+macro runs: `signoff sim signoff/sram256.toml macro`, one macro point a run, at each of the eight
+points (tt, ss, ff, fs, sf; tt and ff at 1.62 V; tt at 1.4 V); the CI run's macro figures equal
+theirs. Every block is simulated from its schematic except the read column, which is drawn and
+extracted (C only) in every bench that instantiates it: the macro, leak, model and column benches
+read the extracted column ("extracted" below). Model figures come from the real-number model on the
+model bench's block runs at the corner. Worst over the row's corners and samples.
 
 | row | limit | worst | at | source | run | state |
 |---|---|---|---|---|---|---|
-| function_tt: bit errors at typical | 0 | 0 | tt | extracted column | macro runs | met |
-| pattern_errors: checkerboard and inverse, every corner | 0 | 0 | all five | extracted column | macro runs | met |
-| pattern_errors_1v62 | 0 | 0 | tt, ff at 1.62 V | extracted column | macro runs | met |
-| read_access | 5 ns | 4.50 ns | ss | extracted column | macro runs | met (3.78 sf, 3.49 fs, 2.78 tt, 1.92 ff) |
-| ref_error | 30 mV | 27.0 mV | ss | extracted column | macro runs | met (13.2 fs, 6.5 sf, 1.7 tt, 0.3 ff) |
-| read_energy | 10 pJ | 15.97 pJ | tt | extracted column | macro runs | open |
+| function_tt: bit errors at typical | 0 | 0 | tt | extracted column | CI, macro runs | met |
+| pattern_errors: checkerboard and inverse, every corner | 0 | 0 | all five | extracted column | CI, macro runs | met |
+| pattern_errors_1v62 | 0 | 0 | tt, ff at 1.62 V | extracted column | CI, macro runs | met |
+| read_access | 5 ns | 4.37 ns | ss | extracted column | CI, macro runs | met (3.71 sf, 3.43 fs, 2.75 tt, 2.02 ff) |
+| ref_error | 30 mV | 15.3 mV | fs | extracted column | CI, macro runs | met (13.4 ss, 12.0 sf, 9.9 ff, 2.1 tt) |
+| read_energy | 10 pJ | 15.80 pJ | tt | extracted column | CI, macro runs | open |
 | hold_snm | 250 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
 | read_snm | 250 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
 | write_margin | 250 mV | 521.4 mV | fs, 1.98 V, 30 samples | schematic | CI | met |
 | sa_offset | 40 mV | 20.27 mV | ss, 8 samples | schematic | CI | met |
-| leakage (array, standby) | 1 uA | 0.061 uA | ff, 1.98 V, 85 C | extracted column | CI | met (0.24 nA a cell with its share of the sense amplifier; macro 0.69 uA; from the CI run of 7f4b198, before this commit added capacitors and two precharges to ctrl and repcol) |
-| model_agreement, cal_bench_failures, cal_cycles, cal_reset_unknowns, flow_violations, flow_setup_slack, flow_hold_slack | - | not built | - | - | - | open |
-| pattern_1v4 (stretch) | 0 | 0 | tt, 1.4 V | extracted column | macro runs | met |
-| read_snm_320 (stretch) | 320 mV | 485.0 mV | sf, 1.62 V | schematic | CI | met |
+| leakage (array, standby) | 1 uA | 0.061 uA | ff, 1.98 V, 85 C | extracted column | CI | met (0.24 nA a cell with its share of the sense amplifier; macro 0.53 uA) |
+| model_agreement: model against transistors on read access | 15 % | 1.22 % | fs | model; transistor run with the extracted column | CI (tt, ss, sf), model runs (ff, fs) | met (1.06 tt, 0.85 ff, 0.73 sf, 0.65 ss) |
+| cal_bench_failures | 0 | 0 | - | model with the cal logic, Icarus | CI | met |
+| cal_cycles | 10 | 9.95 | - | model with the cal logic, Icarus | CI | met |
+| cal_reset_unknowns | 0 | 0 | - | model with the cal logic, Icarus | CI | met (Q's bits before the first SA decision counted apart: 432 in nine cases) |
+| flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | CI | met |
+| flow_setup_slack | 0 ns | 0.147 ns | slow and fast Liberty, 5 % derate | OpenROAD flow | CI | met |
+| flow_hold_slack | 0 ns | 0.209 ns | slow and fast Liberty, 5 % derate | OpenROAD flow | CI | met |
+| pattern_1v4 (stretch) | 0 | 0 | tt, 1.4 V | extracted column | CI, macro runs | met |
+| read_snm_320 (stretch) | 320 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
 | column_area (stretch) | - | 638.99 um^2 | - | drawn | CI | printed (rcol, 8.025 x 79.625 um) |
 
 Rows of the project's own:
 
 | row | limit | worst | at | source | run | state |
 |---|---|---|---|---|---|---|
-| trim_code_c1: c1 in 2..13 | 2..13 | 1 | ss | extracted column | macro runs | open (2 at sf, 4 at tt and fs, 7 at ff) |
-| trim_code_c1_1v62 | 2..13 | 3 | tt at 1.62 V | extracted column | macro runs | met (5 at ff, 1.62 V) |
-| trim_code_c1_1v4 | 2..13 | 1 | tt, 1.4 V | extracted column | macro runs | open (TRIM = 8, ref_error 26.6 mV, errors 0) |
-| dv_gap: replica against far column at SAE | 4 % | 6.57 % | ff | extracted column | macro runs | open (4.42 ss, 2.98 sf, 2.47 fs, 0.84 tt) |
-| dv_gap_1v62 | 4 % | 5.78 % | ff at 1.62 V | extracted column | macro runs | open (1.00 at tt, 1.62 V) |
-| dv_gap_1v4 | 4 % | 0.02 % | tt, 1.4 V | extracted column | macro runs | met |
-| replica_trip | 0.25 LSB | 0.31 LSB | tt | schematic | reptrip runs | open (0.23 ff, 0.18 fs, 0.16 ss, 0.04 sf) |
-| vref_tau | 1.75 ns | 1.82 ns | ss | schematic | CI | open (1.58 at sf, 1.48 at fs, 1.45 at tt, 1.17 at ff) |
+| trim_code_c1: c1 in 2..13 | 2..13 | 2 | ss, sf | extracted column | CI, macro runs | met (4 at tt and fs, 5 at ff) |
+| trim_code_c1_1v62 | 2..13 | 3 | tt at 1.62 V | extracted column | CI, macro runs | met (4 at ff, 1.62 V) |
+| trim_code_c1_1v4 | 2..13 | 2 | tt, 1.4 V | extracted column | CI, macro runs | met |
+| dv_gap: replica against far column at SAE | 4 % | 4.10 % | ss | extracted column | CI, macro runs | open (3.63 sf, 3.27 ff, 2.88 fs, 1.04 tt) |
+| dv_gap_1v62 | 4 % | 4.53 % | ff at 1.62 V | extracted column | CI, macro runs | open (0.69 at tt, 1.62 V) |
+| dv_gap_1v4 | 4 % | 0.29 % | tt, 1.4 V | extracted column | CI, macro runs | met |
+| replica_trip | 0.25 LSB | 0.31 LSB | tt | schematic | CI | open (0.29 fs, 0.25 ff, 0.23 sf, 0.17 ss) |
+| vref_tau | 1.75 ns | 2.18 ns | ss | schematic, with the extracted columns' VREF wire | CI | open (1.91 sf, 1.79 fs, 1.75 tt, 1.43 ff) |
 | leak_settled | 5 % | 0.43 % | ff | extracted column | CI | met |
+| model_access: the model's read access | 5 ns | 4.35 ns | ss | model | CI, model runs | met |
+| model_standby: the model's macro standby current | 1 uA | 0.52 uA | ff | model | model runs | met |
+| sense_noise: 4 sigma of the sense noise | 9 mV | 2.14 mV | fs | estimate from .noise | CI | met |
 | column_errors (signoff/rcol.toml) | 0 | 0 | all 5 | extracted column | CI | met (SIGNOFF PASS) |
 | column_errors_mismatch (signoff/rcol.toml) | 0 | 0 | ss, fs, 8 samples each | extracted column | CI | met |
 
 The macro bench also prints, for the design review (macro runs, extracted column):
 
-| point | dv_far_mv (VDD) | margin_1_mv | margin_0_mv | c1, c0, TRIM | vref_settle_lsb |
-|---|---|---|---|---|---|
-| tt | 259.4 (0.144) | 133.0 | 83.2 | 4, 15, 10 | 0.50 |
-| ss | 284.2 (0.175) | 129.0 | 113.9 | 1, 15, 8 | 0.51 |
-| ff | 213.7 (0.108) | 100.9 | 70.3 | 7, 15, 11 | 0.49 |
-| fs | 198.5 (0.123) | 88.2 | 64.7 | 4, 15, 10 | 0.47 |
-| sf | 275.3 (0.170) | 141.4 | 102.4 | 2, 15, 9 | 0.55 |
-| tt, 1.62 V | 247.6 (0.153) | 113.8 | 94.8 | 3, 15, 9 | 0.52 |
-| ff, 1.62 V | 189.0 (0.117) | 78.6 | 76.4 | 5, 15, 10 | 0.51 |
-| tt, 1.4 V | 226.3 (0.162) | 93.7 | 97.6 | 1, 15, 8 | 0.49 |
+| point | dv_far_mv (VDD) | margin_1_mv | margin_0_mv | c1, c0, TRIM | vref_settle_lsb | e_read_pj |
+|---|---|---|---|---|---|---|
+| tt | 258.2 (0.143) | 132.3 | 83.1 | 4, 15, 10 | 0.51 | 15.80 |
+| ss | 266.8 (0.165) | 133.5 | 91.8 | 2, 15, 9 | 0.53 | 12.41 |
+| ff | 256.7 (0.130) | 116.0 | 96.5 | 5, 15, 10 | 0.50 | 20.00 |
+| fs | 194.7 (0.120) | 84.7 | 64.8 | 4, 15, 10 | 0.47 | 12.88 |
+| sf | 267.8 (0.165) | 132.9 | 102.1 | 2, 15, 9 | 0.56 | 12.46 |
+| tt, 1.62 V | 236.3 (0.146) | 103.1 | 94.8 | 3, 15, 9 | 0.53 | 12.65 |
+| ff, 1.62 V | 201.5 (0.124) | 90.5 | 76.2 | 4, 15, 10 | 0.51 | 13.06 |
+| tt, 1.4 V | 210.6 (0.150) | 96.7 | 78.6 | 2, 15, 9 | 0.51 | 9.28 |
 
-A 1 lies below VREF and a 0 above it at SAE at every point. The window spreads from 0.108 VDD at ff
-to 0.175 VDD at ss because the detector and SAE chain, not the timing replica, set it
-(Design failures met, "Sense window: the SAE chain, not the timing replica, sets the window"); that
-spread is what leaves c1 = 1 at ss and at 1.4 V.
+A 1 lies below VREF and a 0 above it at SAE at every point. The window spreads from 0.120 VDD at fs
+to 0.165 VDD at ss and sf, since the detector of the timing replica trips near VDD/2 at every
+corner (Design failures met, "Sense window: the detector's trip followed the pfet threshold"); c1
+sits at the bottom of its range at ss, sf and 1.4 V.
 
 read_energy is the supply energy of the macro averaged over the 32 pattern read cycles of the macro
 bench (CLK rise to the next CLK rise). In those cycles every input pin moves at the setup and hold
 edges; the row decoder's latches follow A, WE and RE while CLK is low, but the write drivers hold
 their WBLs low (WEN is gated by CLKI), so the energy is the clock and control, the decoder, one RD
 row, the 16 RBLs and their precharge, the 16 column StrongARMs, the ladder's 161 uA for the cycle, and Q.
+
+The real-number model (rtl/sram256_model.sv, doc/model.md) against its transistor run (the far
+column, extracted, with every load of the read path) and the macro (CI at tt, ss and sf; the model
+runs, `signoff sim` model on commit 986e399, at ff and fs):
+
+| corner | model t_access_ns | transistor run | access_error_pct | macro read_access | model ref_error_mv | model leak_ua |
+|---|---|---|---|---|---|---|
+| tt | 2.755 | 2.784 | 1.06 | 2.751 | 8.0 | 0.0073 |
+| ss | 4.353 | 4.382 | 0.65 | 4.370 | 7.5 | 0.0042 |
+| ff | 2.028 | 2.045 | 0.85 | 2.017 | 0.6 | 0.52 |
+| fs | 3.423 | 3.465 | 1.22 | 3.434 | 15.3 | 0.26 |
+| sf | 3.705 | 3.732 | 0.73 | 3.708 | 4.4 | 0.0043 |
+
+The model's ref_error is static (no kickback or settling) and is not held to the macro's.
 
 ## signoff
 
@@ -126,17 +154,18 @@ off; `SIGNOFF OPEN` means that everything that failed stands on signoff/pending,
 that draws the layout lacks it), builds the cal logic and the column's GDS (`make build layout`),
 runs `make test`, prints the open-items list (signoff/pending), and then `signoff run` on each
 configuration in signoff/ (`make signoff`). One bench at one corner: `make sim BENCH=snm
-CORNER=fs`. `make gen` retypes the generated netlists and the macro stimulus.
+CORNER=fs`. `make gen` retypes the generated netlists and the macro stimulus. `make flow` takes the
+cal logic through the OpenROAD flow ($FLOW_HOME). `make plots RUN=<run folder>` draws the datasheet's
+PNGs from a run folder (by default build/signoff/sram256, what `make signoff` leaves), with
+matplotlib from PyPI in build/plotenv.
 
 Run time and memory: one macro point (the whole macro at transistor level, 915 ns of it) holds about
-3.8 GB in ngspice. In the macro runs, four at a time with up to two other runs beside them, the
-points took 35 to 47 min each (47 at tt). In the CI run of commit 7f4b198 they took 38 to 54 min
-each, 5 at once, and the largest held 4.3 GB. Because of the memory, `make signoff` runs 5 jobs at
-once (SIGNOFF_JOBS) on the 23 GB of the development machine. That CI run took 111 min of wall time
-on 8 cores, and a second CI run on a clean clone of commit 2b22d2b took 93 min, against an aim of
-30 min; the design review's budget of 10 min a point is not met (signoff/pending: ci_time). A CI
-run on a clean clone of commit 620b304 (this design) took 91.5 min and ended SIGNOFF PASS for rcol
-and SIGNOFF OPEN for sram256, every failed row listed; its macro figures equal the macro runs'.
+3.8 GB in ngspice and takes 40 to 48 min on one thread (macro runs, four at a time). Because of the
+memory, `make signoff` runs 5 jobs at once (SIGNOFF_JOBS) on the 23 GB of the development machine.
+The CI run of commit ae6381c took 105.6 min of wall time on 8 cores (largest process 4.3 GB), against
+an aim of 30 min and a ceiling of 120: signoff runs the rows in their order, so the tt, 1.4 V macro
+point, a stretch row's, started 65 min in. Earlier CI runs took 111, 93 and 91.5 min. The design
+review's budget of 10 min a point is not met (signoff/pending: ci_time).
 
 ## Ports
 
@@ -203,7 +232,10 @@ kick at every code.
 | sram256 | VDD VSS CLK EN A[3:0] WE RE D[15:0] Q[15:0] READY SA_REP CAL_RDR1 CAL_RDR0 CAL_TRIM[3:0] CAL_READY | top; array typed out by scripts/gen_array.py |
 
 Logic: rtl/sram256_cal.sv (CLK RSTN EN SA_REP -> RDR1 RDR0 TRIM[3:0] READY), simulated in the macro
-bench by d_cosim on Icarus; its own Icarus test is tests/cal_tb.sv (`make test`).
+bench by d_cosim on Icarus; its own Icarus test is tests/cal_tb.sv (`make test`); flow/ takes it
+through the stock OpenROAD flow. Model: rtl/sram256_model.sv, the macro as a real-number
+SystemVerilog model for chip simulations, with the cal logic inside and every parameter from a file
+that the model bench writes at its corner (doc/model.md).
 
 Layout: layout/rcol.py draws the read column under the kit's logic rules: 16 cells, the precharge
 and the sense amplifier, whose input pair is two cross-coupled quads with dummies, 8.025 x 79.625 um
@@ -222,6 +254,10 @@ doc/rcol_layout.py. The cell is 24.0 um^2; the read nfet's L = 4 um sets its wid
 | ladder | tau_ns, settle_ns, lsb_pct, ladder_ua after the 15-to-0 code step | vref_tau |
 | reptrip | trip_error_lsb: the replica SA's clocked trip against a static replica RBL level, codes 3 and 12 (benches/reptrip.py) | replica_trip |
 | colbench | errors, margins and sense time of the extracted column with real drivers (signoff/rcol.toml) | column_errors, column_errors_mismatch |
+| model (command, benches/model.py) | the model's parameters from block runs at the corner (leakage, periphery, offsets, the extracted column), the model's t_access_ns, leak_ua, ref_error_mv in Icarus, and a short transistor run of the far column with every load of the read path: transistor_t_access_ns, access_error_pct | model_agreement, model_access, model_standby |
+| calbench (command, benches/calbench.py, no corners) | failures, cycles, reset_unknowns (the cal logic's outputs, READY, and Q from the first SA decision on), q_unknowns_unread: nine replica-level cases around the model with the cal logic inside | cal_bench_failures, cal_cycles, cal_reset_unknowns |
+| flow (command, flow/run.sh, no corners) | violations, setup_slack_ns, hold_slack_ns of rtl/sram256_cal.sv through the stock OpenROAD flow (sky130hd, 100 MHz, slow and fast Liberty, 5 % derate) | flow_violations, flow_setup_slack, flow_hold_slack |
+| noise | the sense amplifier's input-referred noise, VREF's and the RBL's, from .noise; margin_4sigma_mv | sense_noise |
 
 Outside CI (make targets, results in the tables below): `make crossings` (the short benches and the
 macro at the four crossings), `make macro-mismatch` (the macro at ss and fs, 3 fixed-seed mismatch
@@ -258,3 +294,5 @@ is one LSB of code.
   the test or run that covers it and that run's result.
 - doc/failures.md: "Design failures met, and their fixes", one entry a failure.
 - doc/sense_amplifier.md: the sense amplifier, its devices and its offset budget.
+- doc/datasheet.md: the macro's datasheet, every row at every corner with its source and run.
+- doc/model.md: the real-number model, its parameter file and its bench.

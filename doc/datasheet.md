@@ -20,11 +20,11 @@ cap_mim_m3_1, and the calibration logic is synthesisable SystemVerilog (rtl/sram
 | cell | read-decoupled 9T, 24.0 um^2 | drawn | layout/rcol.py |
 | supply, temperature | 1.62 to 1.98 V, 0 to 85 C | | |
 | clock | 100 MHz, 50 % duty | the only frequency simulated | |
-| read access, CLK rise to Q | 4.50 ns worst | ss, 1.62 V, 0 C | macro, extracted column, CI run |
-| read energy | 15.97 pJ a read (limit 10 pJ, unmet) | tt, 1.8 V, 27 C, 100 MHz | macro, extracted column, CI run |
-| array standby leakage | 0.061 uA (macro 0.69 uA) | ff, 1.98 V, 85 C, EN low | leak, extracted column, CI run |
+| read access, CLK rise to Q | 4.37 ns worst | ss, 1.62 V, 0 C | macro, extracted column, CI run |
+| read energy | 15.80 pJ a read (limit 10 pJ, unmet) | tt, 1.8 V, 27 C, 100 MHz | macro, extracted column, CI run |
+| array standby leakage | 0.061 uA (macro 0.53 uA) | ff, 1.98 V, 85 C, EN low | leak, extracted column, CI run |
 | hold and read SNM | 485.0 mV worst | sf, 1.62 V, 30 mismatch samples | snm, schematic, CI run |
-| calibration | 9 to 10 clock cycles after RSTN release | | cal logic's own Icarus test |
+| calibration | 9.4 to 9.95 clock cycles after RSTN release | | cal bench (model with the cal logic, Icarus), CI run |
 | read column area | 8.025 x 79.625 um = 638.99 um^2 | 16 cells, precharge, sense amplifier | drawn |
 
 ## Runs
@@ -34,13 +34,16 @@ the extracted column or the model.
 
 | run | what was run |
 |---|---|
-| CI run | the CI run of commit 620b304: `.ci/run` on a clean clone with an empty HOME, which runs `make test` and `signoff run` on signoff/sram256.toml and signoff/rcol.toml |
-| noise runs | `signoff sim --out build/sim_noise signoff/sram256.toml noise --corner X` at tt, ss, ff, fs and sf, on the design of commit 620b304 with benches/noise.sp added |
+| CI run | the CI run of commit ae6381c: `.ci/run` on a clean clone with an empty HOME, which runs `make test` and `signoff run` on signoff/sram256.toml and signoff/rcol.toml |
+| noise runs | `signoff sim --out build/sim_noise signoff/sram256.toml noise --corner X` at tt, ss, ff, fs and sf, on the design of commit 620b304 with benches/noise.sp added (the sense amplifier, ladder and column are unchanged since) |
+| model runs | `signoff sim signoff/sram256.toml model --corner X` at ff and fs on commit 986e399, whose model bench's output check is mended (the CI run's stopped there) |
+| plot runs | the CI run's folders, read by doc/plots.py (`make plots`) |
 
 In the CI run the read column (rcol: 16 cells, precharge and sense amplifier) is drawn and extracted
 with its wiring capacitance, and every bench that instantiates it simulates the extracted netlist:
-macro, leak and colbench ("extracted column" below). The snm, wm, saoff, ladder and reptrip benches
-simulate schematics ("schematic"). The other blocks are simulated from their schematics in every
+macro, leak, model and colbench ("extracted column" below). The snm, wm, saoff, ladder, reptrip and
+noise benches simulate schematics ("schematic"); the ladder bench carries the extracted columns' VREF
+wire as a capacitor. Model figures come from rtl/sram256_model.sv on the model bench's block runs. The other blocks are simulated from their schematics in every
 bench.
 
 ## Blocks
@@ -99,9 +102,9 @@ Between the analog macro (circuits/sram256.spice) and the calibration logic:
 |---|---|---|
 | setup of A, WE, RE, D, EN to CLK rise | 0.7 ns | every input moves at this edge in the macro bench; smaller values were not simulated |
 | hold of A, WE, RE, D, EN after CLK rise | 0.3 ns | as setup |
-| read access, CLK rise (50 %) to Q (50 %) | 1.92 (ff) to 4.50 (ss) ns | row read_access, below |
-| CLK rise to SAE | 0.90 (ff) to 2.37 (ss) ns | read from the saved waveforms of the CI run's macro points |
-| SAE to Q | 0.89 (ff) to 2.14 (ss) ns | as CLK rise to SAE, over the 32 pattern reads of each point |
+| read access, CLK rise (50 %) to Q (50 %) | 2.02 (ff) to 4.37 (ss) ns | row read_access, below |
+| CLK rise to SAE | 0.99 (ff) to 2.26 (ss) ns | read from the saved waveforms of the CI run's macro points, every SAE of each point (a scratch script, not kept) |
+| SAE to Q | 0.88 (ff) to 2.14 (ss) ns | as CLK rise to SAE, to the last Q edge of that cycle |
 | write pulse on WR | about 1.7 ns at tt | self-timed from CLK rise; the design value of ctrl, not measured in these runs |
 
 ```
@@ -129,10 +132,10 @@ rise the latches close and the precharge turns off. In a write, WR of the addres
 self-timed pulse and the write drivers drive the captured D. In a read (RE high, WE low, READY
 high), RD of the addressed row rises and RDB falls. A cell holding 1 discharges its RBL, and a cell
 holding 0 leaves it at VDD. A timing replica in ctrl raises SAE when a column RBL reading 1 has
-fallen by 0.11 to 0.18 VDD, and each column's sense amplifier sets Q to 1 when its RBL is below
+fallen by 0.12 to 0.17 VDD, and each column's sense amplifier sets Q to 1 when its RBL is below
 VREF. RD ends one sense-amplifier decision after SAE, and SAE and the precharge return when CLK
 falls. From 1.62 to 1.98 V the whole read falls within the high phase of the clock (read access
-at most 4.50 ns); at 1.4 V, tt, Q settled 5.43 ns after CLK rise (CI run).
+at most 4.37 ns); at 1.4 V, tt, Q settled 5.25 ns after CLK rise (CI run).
 
 ## Standby and wake
 
@@ -199,21 +202,21 @@ its figure.
 | function_tt: bit errors at typical | 0 | 0 | | | | | extracted column | met |
 | pattern_errors: checkerboard and inverse on every row | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
 | pattern_errors_1v62 | 0 | 0 (1.62 V) | | 0 (1.62 V) | | | extracted column | met |
-| read_access | 5 ns | 2.78 | 4.50 | 1.92 | 3.49 | 3.78 | extracted column | met |
-| ref_error | 30 mV | 1.71 | 27.04 | 0.31 | 13.18 | 6.47 | extracted column | met |
-| read_energy | 10 pJ | 15.97 | | | | | extracted column | unmet, 15.97 pJ |
+| read_access | 5 ns | 2.75 | 4.37 | 2.02 | 3.43 | 3.71 | extracted column | met |
+| ref_error | 30 mV | 2.10 | 13.37 | 9.89 | 15.27 | 12.03 | extracted column | met |
+| read_energy | 10 pJ | 15.80 | | | | | extracted column | unmet, 15.80 pJ |
 | hold_snm, 1.62 V, 30 samples | 250 mV min | 574.3 | 585.1 | 546.1 | 621.9 | 485.0 | schematic | met |
 | read_snm, 1.62 V, 30 samples | 250 mV min | 574.3 | 585.1 | 546.1 | 621.9 | 485.0 | schematic | met |
 | write_margin, 1.98 V, 30 samples | 250 mV min | 693.0 | 621.3 | 753.6 | 521.4 | 858.9 | schematic | met |
 | sa_offset, worst of 16, 8 samples | 40 mV | 15.74 | 20.27 | 12.30 | 17.54 | 18.32 | schematic | met |
 | leakage, array, 1.98 V, 85 C | 1 uA | | | 0.061 | | | extracted column | met |
-| model_agreement | 15 % | FILL | FILL | FILL | FILL | FILL | model against the macro | FILL: final CI run |
-| cal_bench_failures | 0 | FILL | | | | | model (Icarus) | FILL: final CI run |
-| cal_cycles | 10 | FILL | | | | | model (Icarus) | FILL: final CI run |
-| cal_reset_unknowns | 0 | FILL | | | | | Icarus | FILL: final CI run |
-| flow_violations | 0 | FILL | | | | | OpenROAD flow | FILL: final CI run |
-| flow_setup_slack, slow and fast Liberty, 5 % derate | 0 ns min | FILL | | | | | OpenROAD flow | FILL: final CI run |
-| flow_hold_slack, slow and fast Liberty, 5 % derate | 0 ns min | FILL | | | | | OpenROAD flow | FILL: final CI run |
+| model_agreement | 15 % | 1.06 | 0.65 | 0.85 | 1.22 | 0.73 | model against its transistor run (extracted column) | met; ff and fs from the model runs |
+| cal_bench_failures | 0 | 0 | | | | | model with the cal logic, Icarus | met |
+| cal_cycles | 10 | 9.95 | | | | | model with the cal logic, Icarus | met |
+| cal_reset_unknowns | 0 | 0 | | | | | model with the cal logic, Icarus | met |
+| flow_violations | 0 | 0 | | | | | OpenROAD flow | met |
+| flow_setup_slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.147 | | | | | OpenROAD flow | met |
+| flow_hold_slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.209 | | | | | OpenROAD flow | met |
 | pattern_1v4 (stretch) | 0 | 0 (1.4 V) | | | | | extracted column | met |
 | read_snm_320 (stretch), 1.62 V, 30 samples | 320 mV min | 574.3 | 585.1 | 546.1 | 621.9 | 485.0 | schematic | met |
 | column_area (stretch) | none | 638.99 um^2 | | | | | drawn | printed |
@@ -223,47 +226,48 @@ its figure.
 | row | limit | tt | ss | ff | fs | sf | source | state |
 |---|---|---|---|---|---|---|---|---|
 | leak_settled: change between two late windows | 5 % | | | 0.43 | | | extracted column | met |
-| trim_code_c1 | 2 to 13 | 4 | 1 | 7 | 4 | 2 | extracted column | unmet, 1 at ss |
-| trim_code_c1_1v62 | 2 to 13 | 3 (1.62 V) | | 5 (1.62 V) | | | extracted column | met |
-| trim_code_c1_1v4 | 2 to 13 | 1 (1.4 V) | | | | | extracted column | unmet, 1 |
-| replica_trip | 0.25 LSB | 0.31 | 0.16 | 0.23 | 0.18 | 0.04 | schematic | unmet, 0.31 LSB at tt |
-| dv_gap: replica against far column at SAE | 4 % | 0.84 | 4.42 | 6.57 | 2.47 | 2.98 | extracted column | unmet, 6.57 % at ff |
-| dv_gap_1v62 | 4 % | 1.00 (1.62 V) | | 5.78 (1.62 V) | | | extracted column | unmet, 5.78 % at ff |
-| dv_gap_1v4 | 4 % | 0.02 (1.4 V) | | | | | extracted column | met |
-| vref_tau: tau(VREF), code 15 to 0 | 1.75 ns | 1.45 | 1.82 | 1.17 | 1.48 | 1.58 | schematic | unmet, 1.82 ns at ss |
-| sense_noise: 4 sigma of the sense noise | 9 mV | 1.77 | 1.73 | 1.96 | 2.14 | 1.69 | estimate from .noise: schematic sa and ladder, extracted column's RBL; noise runs | met |
+| trim_code_c1 | 2 to 13 | 4 | 2 | 5 | 4 | 2 | extracted column | met |
+| trim_code_c1_1v62 | 2 to 13 | 3 (1.62 V) | | 4 (1.62 V) | | | extracted column | met |
+| trim_code_c1_1v4 | 2 to 13 | 2 (1.4 V) | | | | | extracted column | met |
+| replica_trip | 0.25 LSB | 0.31 | 0.17 | 0.25 | 0.29 | 0.23 | schematic | unmet, 0.31 LSB at tt |
+| dv_gap: replica against far column at SAE | 4 % | 1.04 | 4.10 | 3.27 | 2.88 | 3.63 | extracted column | unmet, 4.10 % at ss |
+| dv_gap_1v62 | 4 % | 0.69 (1.62 V) | | 4.53 (1.62 V) | | | extracted column | unmet, 4.53 % at ff |
+| dv_gap_1v4 | 4 % | 0.29 (1.4 V) | | | | | extracted column | met |
+| vref_tau: tau(VREF), code 15 to 0 | 1.75 ns | 1.75 | 2.18 | 1.43 | 1.79 | 1.91 | schematic, with the extracted columns' VREF wire | unmet, 2.18 ns at ss |
+| sense_noise: 4 sigma of the sense noise | 9 mV | 1.77 | 1.73 | 1.96 | 2.14 | 1.69 | estimate from .noise: schematic sa and ladder, extracted column's RBL | met |
+| model_access: the model's read access | 5 ns | 2.76 | 4.35 | 2.03 | 3.42 | 3.71 | model | met; ff and fs from the model runs |
+| model_standby: the model's standby current | 1 uA | | | 0.52 | | | model | met; from the model runs |
 | column_errors (signoff/rcol.toml) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
 | column_errors_mismatch (signoff/rcol.toml), 8 samples | 0 | | 0 | | 0 | | extracted column | met |
 
-sense_noise was not part of the CI run. Its figures come from the noise runs.
-
 ### Figures printed for the design review
 
-Macro bench, extracted column, CI run. dv_far is the fall of the far column's RBL reading 1 at SAE.
-margin_1 is the least VREF - RBL over the bits read as 1 and margin_0 the least RBL - VREF over the
+Macro bench, extracted column, CI run (the macro runs gave the same figures). dv_far is the fall of
+the far column's RBL reading 1 at SAE. margin_1 is the least VREF - RBL over the bits read as 1 and margin_0 the least RBL - VREF over the
 bits read as 0, at SAE, over all 16 columns and all reads. vref_settle is the worst distance of VREF
 at a calibration sense from its tap, in LSB.
 
-| point | dv_far (of VDD) | margin_1 | margin_0 | vref_settle | read energy |
-|---|---|---|---|---|---|
-| tt | 259.4 mV (0.144) | 133.0 mV | 83.2 mV | 0.50 LSB | 15.97 pJ |
-| ss | 284.2 mV (0.175) | 129.0 mV | 113.9 mV | 0.51 LSB | 12.54 pJ |
-| ff | 213.7 mV (0.108) | 100.9 mV | 70.3 mV | 0.49 LSB | 20.20 pJ |
-| fs | 198.5 mV (0.123) | 88.2 mV | 64.7 mV | 0.47 LSB | 13.01 pJ |
-| sf | 275.3 mV (0.170) | 141.4 mV | 102.4 mV | 0.55 LSB | 12.62 pJ |
-| tt, 1.62 V | 247.6 mV (0.153) | 113.8 mV | 94.8 mV | 0.52 LSB | 12.79 pJ |
-| ff, 1.62 V | 189.0 mV (0.117) | 78.6 mV | 76.4 mV | 0.51 LSB | 13.18 pJ |
-| tt, 1.4 V | 226.3 mV (0.162) | 93.7 mV | 97.6 mV | 0.49 LSB | 9.38 pJ |
+| point | dv_far (of VDD) | margin_1 | margin_0 | c1, c0, TRIM | vref_settle | read energy |
+|---|---|---|---|---|---|---|
+| tt | 258.2 mV (0.143) | 132.3 mV | 83.1 mV | 4, 15, 10 | 0.51 LSB | 15.80 pJ |
+| ss | 266.8 mV (0.165) | 133.5 mV | 91.8 mV | 2, 15, 9 | 0.53 LSB | 12.41 pJ |
+| ff | 256.7 mV (0.130) | 116.0 mV | 96.5 mV | 5, 15, 10 | 0.50 LSB | 20.00 pJ |
+| fs | 194.7 mV (0.120) | 84.7 mV | 64.8 mV | 4, 15, 10 | 0.47 LSB | 12.88 pJ |
+| sf | 267.8 mV (0.165) | 132.9 mV | 102.1 mV | 2, 15, 9 | 0.56 LSB | 12.46 pJ |
+| tt, 1.62 V | 236.3 mV (0.146) | 103.1 mV | 94.8 mV | 3, 15, 9 | 0.53 LSB | 12.65 pJ |
+| ff, 1.62 V | 201.5 mV (0.124) | 90.5 mV | 76.2 mV | 4, 15, 10 | 0.51 LSB | 13.06 pJ |
+| tt, 1.4 V | 210.6 mV (0.150) | 96.7 mV | 78.6 mV | 2, 15, 9 | 0.51 LSB | 9.28 pJ |
 
-Ladder bench, schematic, CI run, after the code step from 15 to 0:
+Ladder bench, schematic with the 131 fF of VREF wire of 16 extracted columns, CI run, after the code
+step from 15 to 0:
 
 | corner | tau(VREF) | settled to 0.25 LSB | LSB | ladder current |
 |---|---|---|---|---|
-| tt | 1.45 ns | 6.36 ns | 1.353 % of VDD | 160.8 uA |
-| ss | 1.82 ns | 8.27 ns | 1.368 % | 121.3 uA |
-| ff | 1.17 ns | 5.06 ns | 1.332 % | 180.0 uA |
-| fs | 1.48 ns | 6.61 ns | 1.338 % | 139.7 uA |
-| sf | 1.58 ns | 7.18 ns | 1.357 % | 132.8 uA |
+| tt | 1.75 ns | 7.60 ns | 1.352 % of VDD | 160.7 uA |
+| ss | 2.18 ns | 9.73 ns | 1.367 % | 121.3 uA |
+| ff | 1.43 ns | 6.12 ns | 1.332 % | 180.0 uA |
+| fs | 1.79 ns | 7.88 ns | 1.338 % | 139.7 uA |
+| sf | 1.91 ns | 8.53 ns | 1.357 % | 132.8 uA |
 
 ## Sense margins and noise
 
@@ -295,7 +299,7 @@ clocked sense path is an estimate from .noise at one operating point (benches/no
 | fs | 438.1 uV | 688.6 fF | 84.7 uV | 69.1 uV | 295.4 uV | 2.14 mV |
 | sf | 322.5 uV | 745.1 fF | 71.1 uV | 62.7 uV | 263.6 uV | 1.69 mV |
 
-Noise runs; all figures are estimates from .noise and rms. The noise of the read current while a
+Noise runs and the CI run (the same figures); all are estimates from .noise and rms. The noise of the read current while a
 cell discharges its RBL, and supply noise, are not in these figures.
 
 ### Margins
@@ -311,14 +315,14 @@ sa_offset row at that corner (both taken wholly against each side), they are:
 
 | corner | margin_1 | margin_0 | 4 sigma noise | worst offset | margin_1 left | margin_0 left |
 |---|---|---|---|---|---|---|
-| tt | 133.0 mV | 83.2 mV | 1.77 mV | 15.74 mV | 115.5 mV | 65.7 mV |
-| ss | 129.0 mV | 113.9 mV | 1.73 mV | 20.27 mV | 107.0 mV | 91.9 mV |
-| ff | 100.9 mV | 70.3 mV | 1.96 mV | 12.30 mV | 86.7 mV | 56.1 mV |
-| fs | 88.2 mV | 64.7 mV | 2.14 mV | 17.54 mV | 68.5 mV | 45.0 mV |
-| sf | 141.4 mV | 102.4 mV | 1.69 mV | 18.32 mV | 121.4 mV | 82.4 mV |
+| tt | 132.3 mV | 83.1 mV | 1.77 mV | 15.74 mV | 114.8 mV | 65.6 mV |
+| ss | 133.5 mV | 91.8 mV | 1.73 mV | 20.27 mV | 111.5 mV | 69.8 mV |
+| ff | 116.0 mV | 96.5 mV | 1.96 mV | 12.30 mV | 101.7 mV | 82.2 mV |
+| fs | 84.7 mV | 64.8 mV | 2.14 mV | 17.54 mV | 65.0 mV | 45.1 mV |
+| sf | 132.9 mV | 102.1 mV | 1.69 mV | 18.32 mV | 112.9 mV | 82.1 mV |
 
-Margins from the CI run (macro, extracted column), noise from the noise runs, offsets from the CI
-run (saoff, schematic). The 0 side is the smaller at every corner. After a write of 0, the middle
+Margins from the CI run (macro, extracted column), noise and offsets from the CI run (noise, saoff,
+schematic). The 0 side is the smaller at every corner. After a write of 0, the middle
 node of the read stack sits below ground for microseconds and shares charge with the RBL at the next
 read of that row; the macro bench's read right after a flip of row 5 is among the reads of margin_0.
 
@@ -326,18 +330,18 @@ read of that row; the macro bench's read right after a flip of row 5 is among th
 
 | figure | value | condition | source, run |
 |---|---|---|---|
-| read energy, row read_energy | 15.97 pJ a read (limit 10 pJ, unmet) | tt, 1.8 V, 27 C, 100 MHz | macro, extracted column, CI run |
-| read power at one read a cycle | 1.60 mW | as read energy | 15.97 pJ x 100 MHz |
+| read energy, row read_energy | 15.80 pJ a read (limit 10 pJ, unmet) | tt, 1.8 V, 27 C, 100 MHz | macro, extracted column, CI run |
+| read power at one read a cycle | 1.58 mW | as read energy | 15.80 pJ x 100 MHz |
 | ladder current, EN high | 121 (ss) to 180 (ff) uA | | ladder, schematic, CI run |
 | ladder current, EN low | 0 | footer off | by design |
 | array standby leakage, row leakage | 0.061 uA | ff, 1.98 V, 85 C, EN low, mean from 16 to 18 us | leak, extracted column, CI run |
 | a cell with its share of the sense amplifier | 0.24 nA | as array | leak, extracted column, CI run |
-| macro standby current | 0.69 uA | as array, the whole macro | leak, extracted column, CI run |
+| macro standby current | 0.53 uA | as array, the whole macro | leak, extracted column, CI run |
 
 read energy is the supply energy of the macro averaged over the 32 pattern read cycles of the macro
-bench, from CLK rise to the next CLK rise. Of the 15.97 pJ, 6.0 pJ fall in the 2 ns after CLK falls
-(the precharge of the RBLs, of the timing replica's RBL and of the sense amplifiers' nodes) and
-6.3 pJ from 1 to 3 ns after CLK rises (the sense decisions). The ladder's 161 uA for the whole
+bench, from CLK rise to the next CLK rise. On the design of commit 620b304 (15.97 pJ), 6.0 pJ fell
+in the 2 ns after CLK falls (the precharge of the RBLs, of the timing replica's RBL and of the sense
+amplifiers' nodes) and 6.3 pJ from 1 to 3 ns after CLK rises (the sense decisions). The ladder's 161 uA for the whole
 10 ns cycle at tt are about 2.9 pJ of it.
 
 ## Area and layout
@@ -367,13 +371,13 @@ latch never sees the RBL.
 ![A read of a 0 and of a 1 at ss](read_ss.png)
 
 Cycles 31 and 32 of the macro bench at ss with the extracted column (CI run): column 15 reads a 0
-from row 1, then a 1 from row 2. RD is not in this plot, because the macro bench of commit 620b304
-did not save it; the bench now saves RD of rows 1 and 2, and `make plots` draws them from a run of
-this revision. After the decision the latch's regeneration couples into both inputs, and the RBL,
-which floats, stays down until the precharge at CLK fall while VREF recovers through the ladder.
+from row 1, then a 1 from row 2. RD of the row read rises about 1 ns after CLK, SAE about 2.2 ns
+after it, and RD falls one sense decision later. After the decision the latch's regeneration
+couples into both inputs, and the RBL, which floats, stays down until the precharge at CLK fall
+while VREF recovers through the ladder.
 
 The plots are generated by doc/plots.py (`make plots RUN=<run folder>`, which installs matplotlib
-from PyPI into build/plotenv); these were drawn from the CI run's folder.
+from PyPI into build/plotenv); these were drawn from the CI run's folder (commit ae6381c).
 
 ## Stability and start-up
 
@@ -397,40 +401,66 @@ applies. This was checked on every subcircuit in circuits/ by reading each trans
 
 ## Model, calibration bench and flow
 
-FILL (lead, from the final CI run): the real-number SystemVerilog model rtl/sram256_model.sv and its
-command bench `model` (the model's access time, leakage and reference error against the macro at
-each corner, and model_agreement); the self-checking cal bench `calbench` around the model
-(failures, cycles from RSTN release to READY, unknown outputs after reset); the OpenROAD flow `flow`
-of rtl/sram256_cal.sv (routing and DRC violations, setup and hold slack at the slow and fast corners
-with a 5 % derate).
+rtl/sram256_model.sv is a real-number SystemVerilog model of the macro for chip simulations
+(doc/model.md): the stored array, reads decided from the RBL level at SAE against VREF, the read
+access composed of its five parts, standby and active current, and the product's own calibration
+logic inside, which finds its codes from the replica levels. Every parameter comes from a file that
+the model bench writes from block runs at the corner. Behaviour a chip simulation sees: Q is unknown
+from power-up until the first sense decision (no reset defines it; the first calibration read sets
+it to 0), WE with RE writes and Q holds, WE and RE are ignored while READY is low, and EN low is
+standby.
+
+| corner | model t_access | transistor run | access_error_pct (row model_agreement, limit 15 %) | macro read_access | model ref_error | model standby current |
+|---|---|---|---|---|---|---|
+| tt | 2.755 ns | 2.784 ns | 1.06 | 2.751 ns | 8.0 mV | 0.0073 uA |
+| ss | 4.353 ns | 4.382 ns | 0.65 | 4.370 ns | 7.5 mV | 0.0042 uA |
+| ff | 2.028 ns | 2.045 ns | 0.85 | 2.017 ns | 0.6 mV | 0.52 uA |
+| fs | 3.423 ns | 3.465 ns | 1.22 | 3.434 ns | 15.3 mV | 0.26 uA |
+| sf | 3.705 ns | 3.732 ns | 0.73 | 3.708 ns | 4.4 mV | 0.0043 uA |
+
+Model bench, CI run at tt, ss and sf; at ff and fs the CI run's model bench stopped on its own output
+check (README, Results), and these figures are the model runs on commit 986e399. The transistor run
+is the far column, extracted, with every load of the read path; macro read_access is the CI run's.
+The model's ref_error is static (no kickback or settling), so it is not held to the macro's.
+
+The cal bench (benches/calbench_tb.sv, Icarus) runs the model with the cal logic inside over nine
+replica-level cases (R1 below the bottom tap, above the top tap, on a tap and between taps; R0 at VDD
+and inside the range; the replica amplifier's offset at +-30 mV). Each case checks every SAR trial
+code, the midpoint code with READY, the cycles from RSTN release, EN low mid-SAR (the SAR clears and
+restarts), EN low after the trim (READY drops, TRIM kept, READY back 2 cycles after EN), RSTN in
+standby, WE with RE, an access before READY, and reads and writes after READY, and counts every
+unknown output after reset: the cal logic's outputs and READY throughout, Q from the first sense
+decision on. In the CI run: failures 0, cycles 9.95 (release 0.5 ns after a CLK fall; 9.40 for a release 1 ns after a rise), reset_unknowns 0, and 432 unknown Q bits before the first decision (three check points in each of the nine cases).
+
+The cal logic through the stock OpenROAD flow (flow/run.sh; sky130hd, 100 MHz, routed, timed at the
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate): 0 violations (routing, antenna, electrical and DRC), setup slack 0.147 ns at the slow corner, hold slack 0.209 ns at the fast one (CI run);
+17 registers, 1488 um^2 of cells on a 60 x 60 um die. The flow's constraints assume EN and RSTN
+settle within 2 ns after CLK rise (the logic samples them on the fall) and SA_REP within 3.8 ns after
+CLK rise (3.36 ns at ss in the macro runs of commit 620b304; at tt, 1.4 V it came at 4.07 ns, a
+supply the flow does not time). TRIM reaches the logic's pins 1.62 ns after CLK fall at the slow
+corner and 0.56 ns at the fast one, where the macro bench's d_cosim takes 0.1 ns.
 
 ## Known limits
 
 Every open item of signoff/pending, with its figure:
 
-- Read energy: 15.97 pJ at tt against 10 pJ (CI run, extracted column). 6.0 pJ falls in the 2 ns
-  after CLK falls and 6.3 pJ in the sense decisions.
-- Trim range: c1 = 1 at ss and at tt, 1.4 V against 2 to 13 (CI run, extracted column), because the
-  window at SAE spreads from 0.108 VDD at ff to 0.175 VDD at ss. The SAE chain, not the timing
-  replica, sets the window. ref_error is still met at ss (27.04 mV) and the pattern reads with 0
-  errors.
+- Read energy: 15.80 pJ at tt against 10 pJ (CI run, extracted column). On the design of commit
+  620b304, 6.0 pJ of a read cycle fell in the 2 ns after CLK falls (precharges) and 6.3 pJ in the
+  sense decisions; the ladder's 161 uA are 2.9 pJ of it.
+- Sense window gap: the R1 replica's dV at SAE_REP differs from the far column's by 4.10 % at ss
+  and 4.53 % at ff, 1.62 V, against 4 % (CI run, extracted column). The replica falls behind the
+  far column at ss and sf and ahead of it at ff; centring the gap with repcol's capacitor would take
+  c1 below 2 at ss and sf.
 - Replica trip: 0.31 LSB at tt against 0.25 LSB (CI run, schematic), after three recorded attempts.
-- tau(VREF): 1.82 ns at ss against 1.75 ns (CI run, schematic). The input pairs of the 16 sense
-  amplifiers add their gate capacitance to VREF.
-- Sense window gap: the replica RBL's dV at SAE_REP differs from the far column's by 6.57 % at ff
-  and 4.42 % at ss, and by 5.78 % at ff, 1.62 V, against 4 % (CI run, extracted column). The
-  replica RBL falls ahead of the far column at ff and behind it at ss, so one capacitor cannot
-  match both.
-- VREF settling at a calibration sense: 0.47 (fs) to 0.55 (sf) LSB at the eight macro points
-  against a design target of 0.25 LSB (CI run, extracted column).
-- The real-number model, its model_agreement row, the cal bench around the model and the OpenROAD
-  flow of the cal logic are not in this datasheet's runs; their rows stand in the section above.
-  The second planted circuit fault (one that moves a figure of the model) and the planted logic
-  fault wait for them.
-- CI time: 91.5 min of wall time for the CI run on 8 cores against an aim of 30 min and a budget
-  of 10 min a macro point. Its macro points took 33 to 43 min each on one thread (the file times
-  of their run folders), and in an earlier CI run (commit 7f4b198) a macro point held up to
-  4.3 GB in ngspice.
+- tau(VREF): 2.18 ns at ss against 1.75 ns (CI run, schematic ladder with the 131 fF of VREF wire of
+  16 extracted columns). The input pairs of the 16 sense amplifiers and their wire load VREF.
+- VREF settling at a calibration sense: 0.47 (fs) to 0.56 (sf) LSB at the eight macro points
+  against a design target of 0.25 LSB (CI run, extracted column), with the macro bench moving TRIM
+  0.1 ns after CLK fall where the routed logic takes up to 1.62 ns.
+- The trim code c1 sits at the bottom of its range, 2, at ss, sf and tt, 1.4 V (CI run).
+- CI time: 105.6 min of wall time for the CI run on 8 cores against an aim of 30 min and a budget
+  of 10 min a macro point; each macro point takes about 40 to 48 min on one thread and holds about
+  3.8 GB in ngspice.
 - Macro with mismatch: `make macro-mismatch` (the macro at ss and fs, 3 fixed-seed samples each)
   is built but was not run on this design. Mismatch on the read path is covered by
   column_errors_mismatch on the extracted column.
@@ -441,7 +471,9 @@ Every open item of signoff/pending, with its figure:
 - Trim drift: one die trimmed at tt, 1.62 V, 0 C and read at 1.98 V, 85 C was run only on an
   earlier design, where it left a 1-side margin at SAE of -84.7 mV; it was not rerun on this
   design.
-- Area: the drawn column is 638.99 um^2 and the cell 24.0 um^2. Sixteen columns are larger than
-  the 256 flip-flops that the macro replaces, and the periphery is not drawn.
+- Area: the drawn column is 638.99 um^2 against a budget of 200 and the cell 24.0 um^2 against 9.
+  Sixteen columns take 10,224 um^2, more than the 7,687 um^2 of the 256 sky130_fd_sc_hd__edfxtp_1
+  flip-flops that the macro replaces, and the periphery is not drawn.
+- Q is unknown from power-up until the first sense decision (the first calibration read).
 - Noise: the sense noise is an estimate from .noise at one operating point. The read current's
   noise during the RBL's discharge and supply noise are not counted.

@@ -585,3 +585,14 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   and exits non-zero: a crash, not a catch.
 - Fix: the planted fault is a rowdec pfet-length slip (L = 0.15 in place of 0.18), which raises the
   model's standby current to 7.29 uA at ff against 0.691 (model_standby, limit 1 uA).
+
+## Model bench: a valid operating point read as a failed run (model_agreement at ff and fs)
+- Symptom: in the CI run of commit ae6381c the model bench stopped at ff and fs with "leak: Warning:
+  Dynamic gmin stepping failed", so model_agreement had no figure at those corners.
+- Cause: the bench's check of ngspice's output voided a run on any line with " failed"; ngspice had
+  gone on to true gmin stepping, which completed (leak.log of both runs), so the operating point was
+  valid. The designs before the new detector converged without stepping.
+- Fix: a failed stepping method voids the run only when no later one completes, and ngspice's
+  fall-back to a transient operating point always does; tests in tests/test_model_bench.py. The
+  model bench then gave access_error_pct 0.85 % at ff and 1.22 % at fs (`signoff sim` model, this
+  design), and the planted rowdec fault still moved model_standby to 7.13 uA at ff.

@@ -147,30 +147,23 @@ non-zero exit.
 
 ## Results
 
-Runs: `signoff sim --out build/sim_X signoff/sram256.toml model --corner X` at each corner X, on
-the benches, model and circuits of this branch's commit fd8c816, one run at a time; the run at tt
-was repeated on commit d4bdfe5 (the same bench, its output check moved into a function) with the
-same figures. The model's
-figures come from the model on its block runs; the transistor figure from the transistor run, whose
-blocks are schematics with the drawn column extracted (C only). The macro's figure is the read_access
-of the whole macro (the CI run of commit 620b304, extracted column, worst of 32 reads).
+Runs: the model bench in the CI run of commit ae6381c at tt, ss and sf; at ff and fs that run's bench
+stopped on its own check of ngspice's output (Design failures met, "Model bench: a valid operating
+point read as a failed run"), and the figures there are `signoff sim signoff/sram256.toml model
+--corner X` on commit 986e399, which mends the check. The model's figures come from the model on its
+block runs; the transistor figure from the transistor run, whose blocks are schematics with the drawn
+column extracted (C only). The macro's figure is the read_access of the whole macro in the same CI
+run (extracted column, worst of 32 reads).
 
-| corner | model t_access_ns | transistor_t_access_ns | access_error_pct | macro t_access_ns | ref_error_mv (model) | leak_ua (model) | c1, TRIM (model) |
-|---|---|---|---|---|---|---|---|
-| tt | 2.782 | 2.800 | 0.63 | 2.78 | 6.47 | 0.0073 | 4, 10 |
-| ss | 4.485 | 4.513 | 0.62 | 4.50 | 0.01 | 0.0042 | 2, 9 |
-| ff | 1.933 | 1.945 | 0.64 | 1.92 | 6.51 | 0.691 | 6, 11 |
-| fs | 3.472 | 3.510 | 1.07 | 3.49 | 13.86 | 0.264 | 5, 10 |
-| sf | 3.776 | 3.801 | 0.65 | 3.78 | 1.13 | 0.0043 | 2, 9 |
+| corner | model t_access_ns | transistor_t_access_ns | access_error_pct | macro t_access_ns | ref_error_mv (model) | leak_ua (model) | c1, TRIM (model) | c1, TRIM (macro) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.755 | 2.784 | 1.06 | 2.751 | 8.0 | 0.0073 | 4, 10 | 4, 10 |
+| ss | 4.353 | 4.382 | 0.65 | 4.370 | 7.5 | 0.0042 | 3, 9 | 2, 9 |
+| ff | 2.028 | 2.045 | 0.85 | 2.017 | 0.6 | 0.52 | 4, 10 | 5, 10 |
+| fs | 3.423 | 3.465 | 1.22 | 3.434 | 15.3 | 0.26 | 5, 10 | 4, 10 |
+| sf | 3.705 | 3.732 | 0.73 | 3.708 | 4.4 | 0.0043 | 3, 9 | 2, 9 |
 
-The transistor run's access time lies within 1.3 % of the macro's at every corner (+0.7 % tt,
-+0.3 % ss, +1.3 % ff, +0.6 % fs, +0.5 % sf). The macro's codes were c1, TRIM = 4, 10 at tt; 1, 8 at
-ss; 7, 11 at ff; 4, 10 at fs; 2, 9 at sf.
-
-| corner | block runs (s) | transistor run (s) | whole bench (min:s) | largest run (MB) |
-|---|---|---|---|---|
-| tt | 72 | 51 | 2:05 | 2041 |
-| ss | 86 | 53 | 2:20 | 2041 |
-| ff | 102 | 59 | 2:43 | 2040 |
-| fs | 85 | 57 | 2:24 | 2041 |
-| sf | 92 | 64 | 2:39 | 2041 |
+The transistor run's access time lies within 1.4 % of the macro's at every corner. The model's
+ref_error is static: kickback and settling are not in it, so it is not held to the macro's. The whole
+bench took about 2.5 min a corner on one thread, its largest run about 2 GB (the runs of the branch
+that built it, before this design).
