@@ -189,7 +189,7 @@ All runs are on the schematic of every block but the read column, which is drawn
      - `.ci/run` on a clean clone of commit ae6381c (this design) with an empty HOME: `make test`, then `signoff run` on
        signoff/sram256.toml and signoff/rcol.toml, every row at its corners (105.6 min wall time); SIGNOFF FAIL for sram256 only on the model rows at ff and fs and the model fault, through the model bench's own output check, mended in commit 986e399 (model runs)
    * - model runs
-     - `signoff sim signoff/sram256.toml model` at ff and fs on commit 986e399, and `signoff run --only faults` on a clean clone of it
+     - `signoff sim signoff/sram256.toml model` at ff and fs on commit 986e399, and at ff on a copy of it with the planted rowdec fault applied
    * - macro runs
      - `signoff sim signoff/sram256.toml macro` at each of the eight macro points, on this design
    * - reptrip runs

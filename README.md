@@ -49,8 +49,10 @@ SIGNOFF PASS for rcol and SIGNOFF FAIL for sram256: besides the rows listed in s
 model bench stopped at ff and fs on its own check of ngspice's output, which read a valid operating
 point as a failed run (Design failures met, "Model bench: a valid operating point read as a failed
 run"); so the model rows had no figure there and the planted model fault could not be judged. Commit
-986e399 mends that check; the model runs (`signoff sim signoff/sram256.toml model` at ff and fs on
-986e399) and `signoff run --only faults` on a clean clone of 986e399 stand in for those items. The
+986e399 mends that check. Standing in for those items: the model runs (`signoff sim
+signoff/sram256.toml model` at ff and fs on 986e399), the planted model fault shown caught by the same
+command at ff on a patched copy of 986e399 (model_standby 7.13 uA), and `make test` on a clean clone of
+986e399 (119 tests pass). The whole CI has not been run on 986e399. The
 macro runs: `signoff sim signoff/sram256.toml macro`, one macro point a run, at each of the eight
 points (tt, ss, ff, fs, sf; tt and ff at 1.62 V; tt at 1.4 V); the CI run's macro figures equal
 theirs. Every block is simulated from its schematic except the read column, which is drawn and
