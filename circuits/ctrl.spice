@@ -143,7 +143,7 @@ XRPC3 RBLREP PCHB VDD precharge
 XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as a column SA is until SAE
 Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um
 XCREP RBLREP VSS sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 ; 70 fF: sets the window at 0.12-0.17 VDD, so the R1 level lies 2 LSB inside the ladder at ss, sf and 1.4 V
-* detector: a ratioed inverter that trips near VDD/2, then two inverters that square its edge; the
+* detector: a ratioed inverter sized to trip near VDD/2, then two inverters that square its edge; the
 *   skewed one it replaces tripped at VDD - |Vtp|, a fraction of VDD that moved with the corner
 *   (Design failures met, "Sense window: the detector's trip followed the pfet threshold")
 XMdtn det1 RBLREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; detector nfet: minimum, a light load on the replica RBL
@@ -151,7 +151,7 @@ XMdtp det1 RBLREP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMd2n det2 det1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; squaring stage
 XMd2p det2 det1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
 XMd3n SAE_RAW det2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SAE_RAW driver: two NAND3 inputs and the RPULSE delay chain (~20 fF)
-XMd3p SAE_RAW det2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pull-up of the same gate: SAE_RAW rises in ~60 ps
+XMd3p SAE_RAW det2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pull-up of the same gate, 3x for the pfet
 * sense enables: SAE = SAE_RAW & CLKI & (RDEN | RDCAL), SAE_REP = SAE_RAW & CLKI & RDCAL, through the same
 * gate and driver into matched loads, so both rise together
 * Most of the sense window is the SAE chain's delay times the cell's slew, so the chain is sized for speed

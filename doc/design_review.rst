@@ -114,7 +114,7 @@ figure or a budget wrong without wrong data).
      - fixed: errors = 0 at all eight macro points (macro runs, extracted column)
    * - R16 The trim does not measure the die: c1 = 0 at tt, ss and ff
      - high
-     - Sense window cut (faster SAE detector and drivers, replica rows loaded as an array row), then a detector that trips near VDD/2 at every corner and a 70 fF timing-replica MIM; replica comparison made unbiased (R24)
+     - Sense window cut (faster SAE detector and drivers, replica rows loaded as an array row), then a detector sized to trip near VDD/2 and a 70 fF timing-replica MIM; replica comparison made unbiased (R24)
      - macro bench prints c1, c0, trim; rows trim_code_c1, trim_code_c1_1v62, trim_code_c1_1v4 hold c1 in 2..13 at every macro point (CI)
      - met: c1 = 2 at ss, sf and tt, 1.4 V; 3 at tt, 1.62 V; 4 at tt, fs and ff, 1.62 V; 5 at ff (macro runs, CI). The window at SAE spreads from 0.120 VDD (fs) to 0.165 VDD (ss, sf) (Design failures met, "Sense window: the detector's trip followed the pfet threshold")
    * - R17 The leakage figure is a transient of a node kicked below ground

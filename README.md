@@ -117,7 +117,7 @@ The macro bench also prints, for the design review (macro runs, extracted column
 | tt, 1.4 V | 210.6 (0.150) | 96.7 | 78.6 | 2, 15, 9 | 0.51 | 9.28 |
 
 A 1 lies below VREF and a 0 above it at SAE at every point. The window spreads from 0.120 VDD at fs
-to 0.165 VDD at ss and sf, since the detector of the timing replica trips near VDD/2 at every
+to 0.165 VDD at ss and sf, since the detector of the timing replica is sized to trip near VDD/2 at every
 corner (Design failures met, "Sense window: the detector's trip followed the pfet threshold"); c1
 sits at the bottom of its range at ss, sf and 1.4 V.
 
@@ -199,7 +199,7 @@ about 1.7 ns) and the write drivers drive the latched D. Read (RDEN = RE and not
 RD[A] rises and RDB[A] falls; a cell holding 1 discharges its RBL, a 0 leaves it at VDD. The timing
 replica in ctrl (a dummy RD row wired as an array row of the drawn column, and 14 read stacks onto a
 replica RBL with a 70 fF MIM) falls about 4.4 times as fast as a column RBL reading 1; a ratioed
-inverter that trips near VDD/2, squared by two more, raises SAE_raw, and SAE follows when a column
+inverter sized to trip near VDD/2, squared by two more, raises SAE_raw, and SAE follows when a column
 RBL reading 1 has fallen 0.12-0.17 VDD (see Results); SAE reaches the column SAs
 in read and cal cycles (RDEN or RDCAL), SAE_REP the replica SA and the kick replicas in cal cycles
 only; Q = 1 when RBL < VREF. RD ends one SA decision after SAE. CLK fall: the latches reopen, SAE

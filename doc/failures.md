@@ -461,7 +461,7 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   0.5 VDD at ff and 0.6-0.7 VDD at ss: the skewed detector (8/0.15 pfet against a 0.84/1 nfet)
   turns over only once its pfet conducts, at VDD - |Vtp|, and |Vtp| is the larger fraction of VDD
   at ss, 1.62 V, 0 C. Its slow output edge then took most of the SAE chain's time.
-- Fix: a ratioed inverter (0.42/0.15 nfet, 1/0.15 pfet) that trips near VDD/2 at every corner,
+- Fix: a ratioed inverter (0.42/0.15 nfet, 1/0.15 pfet) sized to trip near VDD/2 (not measured alone),
   squared by two small inverters, and the timing replica's MIM cut from 85 to 70 fF. On the short
   deck, with 85 fF the far column's dV at SAE was 0.141 VDD at ff, 0.155 at tt and 0.177 at ss;
   with 70 fF 0.129 at ff, 0.163 at ss and 0.151 at tt, 1.4 V. The macro (`signoff sim` macro, one
