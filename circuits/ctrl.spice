@@ -138,7 +138,7 @@ XRC0P RBLREP VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.12
 XRC1N RBLREP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RBL load: TG nfet of a second cell
 XRC1P RBLREP VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RBL load: TG pfet of the second cell
 XRPC RBLREP PCHB VDD precharge ; the column's precharge
-XRPC2 RBLREP PCHB VDD precharge ; second and third precharge: the RBL carries about 3.7 columns' C
+XRPC2 RBLREP PCHB VDD precharge ; second and third precharge: the RBL carries about 3.2 columns' C
 XRPC3 RBLREP PCHB VDD precharge
 XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as a column SA is until SAE
 Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um
