@@ -1,21 +1,21 @@
 * column sense amplifier: strongarm with kick compensation, buffered sr latch
 .subckt sa INP INN SAE Q VDD VSS
 * local enable buffer
-XE1P SAEB SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; one small gate on the sae wire
-XE1N SAEB SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast fall of saeb, so saed rises early
-XE2P SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; saed follows sae; l = 0.25 for standby leakage (off across the supply then)
-XE2N SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-down of the buffer
+XE1P SAEB SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one small gate on the sae wire
+XE1N SAEB SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; fast fall of saeb, so saed rises early
+XE2P SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; saed follows sae into 1.3 um2 of compensation gate; l = 0.25 for standby leakage
+XE2N SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-down of the buffer, done within reset
 * kick compensation: channels that vanish as the pair's form
-XK1  SAED INP  SAED VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; gate charge released at sae, cancels most of the pair's net kick
-XK2  SAED INN  SAED VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; twin of XK1
+XK1  SAED INP  SAED VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; gate charge released at sae, centres the systematic offset over the corners
+XK2  SAED INN  SAED VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; twin of XK1
 * strongarm core
-XM0  T    SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; current-limited tail: slow common-source fall, long integration
-XM1  DP   INP  T    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input pair: 3 um2 a device for sigma(vos)
-XM2  DN   INN  T    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twin of XM1
-XM3  OP   ON   DP   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; latch nfet: 0.75 um2, its offset divided by the pair's gain
-XM4  ON   OP   DN   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; twin of XM3
-XM5  OP   ON   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; latch pfet: acts after the decision, little offset
-XM6  ON   OP   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XM5
+XM0  T    SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; current-limited tail: slow common-source fall, long integration
+XM1  DP   INP  T    VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; input pair: 2.5 um2 a device, half of sigma(vos)
+XM2  DN   INN  T    VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; twin of XM1
+XM3  OP   ON   DP   VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; latch nfet: 0.875 um2, the other half of sigma(vos) at a gain of 0.46
+XM4  ON   OP   DN   VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; twin of XM3
+XM5  OP   ON   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; latch pfet: acts after the decision, little offset
+XM6  ON   OP   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; twin of XM5
 XS1  OP   SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset of op within the low phase
 XS2  ON   SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; twin of XS1
 XS3  DP   SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset of dp: no memory of the last decision
@@ -37,6 +37,6 @@ XL4N QB   QI   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * q buffer into about 20 fF
 XB1P QN   QI   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; first stage: loads qi lightly
 XB1N QN   QI   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; first stage
-XB2P Q    QN   VDD  VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; output stage: x3
-XB2N Q    QN   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; output stage: x3
+XB2P Q    QN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; output stage: x2 into the q pin
+XB2N Q    QN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; output stage: x2
 .ends sa

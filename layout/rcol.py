@@ -29,65 +29,69 @@ AXIS = 2.5
 LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
         "DP": AXIS - 0.8, "ON": AXIS - 0.4, "SAE": AXIS, "OP": AXIS + 0.4, "DN": AXIS + 0.8,
         "T": 0.545, "VREF": 4.13, "PCHB": 4.93, "SS": 0.145, "RR": 0.545,
-        "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53, "SAEB": 5.33, "SAED": 4.93}
+        "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53, "SAEB": 6.13, "SAED": 4.93}
 SUPPLY = ("VDD", "VSS")
 
 # sense amplifier and precharge devices as in circuits/sa.spice: total width, length, fingers
 SIZE = {
-    "E1P": (0.84, 0.15, 1), "E1N": (1.0, 0.15, 1), "E2P": (4.0, 0.25, 4), "E2N": (0.84, 0.15, 1),
-    "K1": (1.2, 0.5, 2), "K2": (1.2, 0.5, 2),
-    "M0": (1.0, 0.4, 1), "M1": (6.0, 0.5, 4), "M2": (6.0, 0.5, 4),
-    "M3": (3.0, 0.25, 2), "M4": (3.0, 0.25, 2), "M5": (1.0, 0.15, 1), "M6": (1.0, 0.15, 1),
+    "E1P": (0.5, 0.15, 1), "E1N": (0.6, 0.15, 1), "E2P": (1.3, 0.25, 2), "E2N": (0.42, 0.15, 1),
+    "K1": (1.3, 0.5, 2), "K2": (1.3, 0.5, 2),
+    "M0": (0.84, 0.5, 2), "M1": (5.0, 0.5, 4), "M2": (5.0, 0.5, 4),
+    "M3": (2.5, 0.35, 2), "M4": (2.5, 0.35, 2), "M5": (0.6, 0.15, 1), "M6": (0.6, 0.15, 1),
     "S1": (0.42, 0.15, 1), "S2": (0.42, 0.15, 1), "S3": (0.42, 0.15, 1), "S4": (0.42, 0.15, 1),
     "I1P": (0.42, 0.2, 1), "I2P": (0.42, 0.2, 1), "I1N": (0.84, 0.15, 1), "I2N": (0.84, 0.15, 1),
     "L1P": (0.84, 0.2, 1), "L2P": (0.84, 0.2, 1), "L3P": (0.84, 0.2, 1), "L4P": (0.84, 0.2, 1),
     "L1N": (0.42, 0.15, 1), "L2N": (0.42, 0.15, 1), "L3N": (0.42, 0.15, 1), "L4N": (0.42, 0.15, 1),
-    "B1P": (0.84, 0.2, 1), "B1N": (0.42, 0.15, 1), "B2P": (2.52, 0.2, 2), "B2N": (1.26, 0.15, 2),
+    "B1P": (0.84, 0.2, 1), "B1N": (0.42, 0.15, 1), "B2P": (1.68, 0.2, 2), "B2N": (0.84, 0.15, 2),
     "PC": (0.84, 0.15, 1),
 }
 
 # sense amplifier and precharge rows, top to bottom: kind, side (+1 puts the tracks above the
-# devices), the met1 tracks from the devices out (one a net, nets joined by commas share one),
-# and the diffusion strips as (x, nodes and gates (net, device) in turn)
+# devices), the met1 tracks from the innermost out (one a net, nets joined by commas share one),
+# and the diffusion strips as (x, nodes and gates (net, device) in turn). The inner tracks run
+# over the devices; a gate contact over a supply node reaches only outwards, so its net (SAE in
+# the reset row) takes the outermost track. Twins sit on one track or alternate between rows.
 ROWS_SA = [
     # reset and latch pfets about the axis, precharge
-    ("p", +1, "DP,DN ON,PCHB SAE OP,RBL",
+    ("p", +1, "DP,DN,RBL OP,PCHB ON SAE",
      [(AXIS - 2.185, ["DP", ("SAE", "S3"), "VDD", ("SAE", "S1"), "OP", ("ON", "M5"), "VDD",
                       ("OP", "M6"), "ON", ("SAE", "S2"), "VDD", ("SAE", "S4"), "DN"]),
       (5.9, ["RBL", ("PCHB", "PC"), "VDD"])]),
     # output inverter, NOR latch and Q buffer pfets
-    ("p", -1, "SS,QI ON,QN OP,Q RR QB",
+    ("p", -1, "RR,QN ON,QI,Q OP QB SS",
      [(0.18, ["SS", ("ON", "I1P"), "VDD", ("OP", "I2P"), "RR"]),
       (2.10, ["QB", ("SS", "L3P"), "", ("QI", "L4P"), "VDD", ("QB", "L2P"), "", ("RR", "L1P"), "QI"]),
       (5.08, ["QN", ("QI", "B1P"), "VDD", ("QN", "B2P"), "Q", ("QN", "B2P"), "VDD"])]),
     # output inverter, NOR latch and Q buffer nfets
-    ("n", +1, "SS QI RR,QB ON,QN OP,Q",
+    ("n", +1, "RR,QB,Q ON,QI OP,QN SS",
      [(0.18, ["SS", ("ON", "I1N"), "VSS", ("OP", "I2N"), "RR"]),
       (2.10, ["VSS", ("RR", "L1N"), "QI", ("QB", "L2N"), "VSS", ("QI", "L4N"), "QB", ("SS", "L3N"), "VSS"]),
       (5.38, ["VSS", ("QN", "B2N"), "Q", ("QN", "B2N"), "VSS", ("QI", "B1N"), "QN"])]),
-    # latch nfets about the axis, tail and enable buffer nfets
-    ("n", -1, "ON DP,DN OP SAED T SAE SAEB",
+    # latch nfets about the axis, enable buffer nfets
+    ("n", -1, "OP,SAED DP,DN,SAEB SAE ON",
      [(AXIS - 1.785, ["OP", ("ON", "M3"), "DP", ("ON", "M3"), "OP"]),
       (AXIS + 0.135, ["ON", ("OP", "M4"), "DN", ("OP", "M4"), "ON"]),
-      (4.6, ["T", ("SAE", "M0"), "VSS", ("SAE", "E1N"), "SAEB"]),
+      (4.6, ["VSS", ("SAE", "E1N"), "SAEB"]),
       (6.52, ["SAED", ("SAEB", "E2N"), "VSS"])]),
-    # input pair and kick compensation as cross-coupled quads: this row A B, the next B A
-    ("n", +1, "SAED T DP RBL VREF DN",
+    # input pair and kick compensation as cross-coupled quads: this row A B, the next B A; a
+    # finger of the tail at the end of each, so T stays within the two rows
+    ("n", +1, "RBL DP,SAED DN VREF SAE T",
      [(AXIS - 1.705, ["T", ("INP", "M1"), "DP", ("INP", "M1"), "T", ("INN", "M2"), "DN",
-                      ("INN", "M2"), "T"], "dummies"),
-      (AXIS + 2.45, ["SAED", ("INP", "K1"), "SAED", ("INN", "K2"), "SAED"])]),
-    ("n", -1, "SAED T DN VREF RBL DP",
+                      ("INN", "M2"), "T", ("SAE", "M0"), "VSS"], "dummies"),
+      (AXIS + 3.35, ["SAED", ("INP", "K1"), "SAED", ("INN", "K2"), "SAED"])]),
+    ("n", -1, "VREF DN,SAED DP RBL SAE T",
      [(AXIS - 1.705, ["T", ("INN", "M2"), "DN", ("INN", "M2"), "T", ("INP", "M1"), "DP",
-                      ("INP", "M1"), "T"], "dummies"),
-      (AXIS + 2.45, ["SAED", ("INN", "K2"), "SAED", ("INP", "K1"), "SAED"])]),
+                      ("INP", "M1"), "T", ("SAE", "M0"), "VSS"], "dummies"),
+      (AXIS + 3.35, ["SAED", ("INN", "K2"), "SAED", ("INP", "K1"), "SAED"])]),
     # enable buffer pfets
-    ("p", +1, "SAE SAEB SAED",
-     [(3.7, ["SAEB", ("SAE", "E1P"), "VDD", ("SAEB", "E2P"), "SAED", ("SAEB", "E2P"), "VDD",
-             ("SAEB", "E2P"), "SAED", ("SAEB", "E2P"), "VDD"])]),
+    ("p", +1, "SAEB SAE,SAED",
+     [(3.7, ["SAEB", ("SAE", "E1P"), "VDD", ("SAEB", "E2P"), "SAED", ("SAEB", "E2P"), "VDD"])]),
 ]
 INPUTS = {"INP": "RBL", "INN": "VREF"}
 
 TRACK_PITCH = 0.40
+TRACK_INNER = 0.2
+WIRE = 0.14                 # signal wires at the minimum width, pads at vias and contacts
 
 
 def nm(value):
@@ -259,6 +263,8 @@ def strip(draw, x, rail, side, height, sequence, dummies=False):
         net, device = sequence[k]
         width, length = finger(device)
         left = centres[-1] + reach(sequence[k - 1], length)
+        if gates and gates[-1][1] > width:
+            left = max(left, centres[-1] + 0.22)   # poly clear of the wider node's diffusion
         gates.append((net, width, length, left))
         centres.append(left + length + reach(sequence[k + 1], length))
 
@@ -311,6 +317,17 @@ def strip(draw, x, rail, side, height, sequence, dummies=False):
     return terminals
 
 
+def merged(pads):
+    """Pads along a minimum-width wire, joined where the gap between them is under the spacing rule."""
+    joined = []
+    for low, high in sorted(pads):
+        if joined and low - joined[-1][1] < 0.14:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], high))
+        else:
+            joined.append((low, high))
+    return joined
+
+
 def tracks(draw, terminals, plan, first, side, vias):
     """Take each net's terminals to its lane on the met1 track that the plan gives it."""
     ends = {}
@@ -321,12 +338,15 @@ def tracks(draw, terminals, plan, first, side, vias):
             left, right = min(xs) - 0.16, max(xs) + 0.16
             assert all(right + 0.14 <= a or b + 0.14 <= left for a, b in ends.get(index, [])), net
             ends.setdefault(index, []).append((left, right))
-            draw.box(MET1, left, track - 0.13, right, track + 0.13)
+            draw.box(MET1, left, track - WIRE / 2, right, track + WIRE / 2)
+            pads = [(x - 0.145, x + 0.145) for name, x, y in terminals if name == net]
+            for low, high in merged(pads + [(LANE[net] - 0.16, LANE[net] + 0.16)]):
+                draw.box(MET1, low, track - 0.13, high, track + 0.13)
             draw.via1(LANE[net], track)
             vias.setdefault(net, []).append(track)
             for name, x, y in terminals:
                 if name == net:
-                    draw.box(LI, x - 0.085, y, x + 0.085, track + side * 0.085)
+                    draw.box(LI, x - 0.085, min(y, track - 0.085), x + 0.085, max(y, track + 0.085))
                     draw.square(MCON, x, track, 0.17)
     assert {name for name, x, y in terminals} <= set(plan.replace(",", " ").split())
     return first + side * TRACK_PITCH * (len(plan.split()) - 1)
@@ -343,9 +363,11 @@ def periphery(layout):
         for device in devices:
             drawn[device] = drawn.get(device, 0) + 1
         height = max(finger(device)[0] for device in devices)
-        span = height + 0.35 + 0.45
+        # tracks run over the devices; the outermost clears the gate contacts
+        outermost = max(height + 0.4, TRACK_INNER + TRACK_PITCH * (len(plan.split()) - 1))
+        span = outermost - TRACK_PITCH * (len(plan.split()) - 1)
         if side > 0:
-            rail = top - span - TRACK_PITCH * (len(plan.split()) - 1)
+            rail = top - outermost
             tap = rail - 0.42
             tap_kind = PSDM if kind == "n" else NSDM
             draw.tap_strip(0.2, 7.6, tap, tap_kind)
@@ -397,7 +419,10 @@ def main(path):
             assert high + 0.14 <= low or top + 0.14 <= min(ys) - 0.16, net
         if net not in SUPPLY:
             spans.setdefault(LANE[net], []).append((min(ys) - 0.16, high))
-        draw.box(MET2, LANE[net] - 0.13, min(ys) - 0.16, LANE[net] + 0.13, high)
+        half = 0.13 if net in SUPPLY or net == "RBL" else WIRE / 2
+        draw.box(MET2, LANE[net] - half, min(ys) - 0.16, LANE[net] + half, high)
+        for start, end in merged([(y - 0.16, y + 0.16) for y in vias[net]]):
+            draw.box(MET2, LANE[net] - 0.13, start, LANE[net] + 0.13, end)
         if net in SUPPLY:
             for y in ys:
                 draw.via1(LANE[net], y)
@@ -406,7 +431,7 @@ def main(path):
     shield = 2 * AXIS - LANE["VSS"]
     core = [y for net in ("DP", "DN", "OP", "ON") for y in vias[net]]
     low, high = min(core) - 0.16, max(core) + 0.16
-    draw.box(MET2, shield - 0.13, low, shield + 0.13, high)
+    draw.box(MET2, shield - WIRE / 2, low, shield + WIRE / 2, high)
     for y in vias["VSS"]:
         if low < y < high:
             draw.via1(shield, y)

@@ -596,3 +596,54 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   fall-back to a transient operating point always does; tests in tests/test_model_bench.py. The
   model bench then gave access_error_pct 0.85 % at ff and 1.22 % at fs (`signoff sim` model, this
   design), and the planted rowdec fault still moved model_standby to 7.13 uA at ff.
+
+## Sense offset: the smaller sense amplifier over its sigma target (sa_offset)
+- Symptom: saoff at tt (8 samples, schematic) on the sizes cut for read energy: pair 3/0.5 with
+  latch nfets 1.5/0.25 gave sigma(Vos) 6.80 mV, pair 4/0.5 with 2/0.25 gave 6.11 to 6.20 mV, and
+  pair 4/0.5 with 2/0.5 gave 6.78 mV, against the target of 6. The worst offsets, 16 to 22 mV, stayed
+  far inside the 40 mV limit.
+- Cause: the latch nfets at L = 0.5 regenerate later and are referred in with a gain of 0.60, where
+  0.37 at L = 0.25, which undoes their larger area. Besides the pair and the latch nfets, the tail and
+  the enable buffer refer their threshold shifts in through the unequal answer of the floating RBL
+  and the held VREF to the kick (gains 0.13 for XM0 and XE2P in a single-SA deck with the saoff
+  bench's input impedances, none with equal inputs).
+- Fix, partial: pair 5/0.5 and latch nfets 2.5/0.35. saoff at tt gives sigma 6.22 mV, pair alone
+  3.03 and latch alone 2.74 (mismatch kept in those devices only, through mult = 1e6 on the rest);
+  the target is not met, and the rest of 4.7 mV is the next place to look.
+
+## Sense offset: compensation scaled with the pair left 8 mV at ss
+- Symptom: with the pair at 5/0.5 and the compensation at 1.0/0.5, the earlier ratio, saoff
+  without mismatch (scratch copies) gave a systematic offset of 4.97 mV at tt and 7.97 mV at ss.
+- Cause: the smaller enable buffer (1.3/0.25 pfet in place of 4/0.25) raises SAED later against the
+  pair's kick, so the same ratio returns too little of the kick in time.
+- Fix: compensation at 1.3/0.5: 1.03 mV at tt, 3.53 at ss, -2.19 at ff, -0.76 at fs and 2.56 at sf
+  (same runs); 1.6/0.5 gave -4.79 mV at fs.
+
+## Column layout: a tail finger beside the wider pair node
+- Symptom: the first extraction with the tail drawn as fingers at the end of the pair's rows gave
+  XM0 as W = 1.34 in the layout against 0.84, and the next gave poly.4 errors (Magic) beside it.
+- Cause: a node's diffusion reaches 0.145 um from its centre, and a gate of L = 0.5 starts 0.14 um
+  from it, so the 1.25 um T node ran 5 nm under the 0.42 um tail gate. Pulling the node back left
+  the tail's poly touching the wider diffusion.
+- Fix: a gate narrower than the one before it starts 0.22 um from the node's centre, 0.075 um clear
+  of the wider diffusion. The next run passed drc and lvs.
+
+## Column layout: minimum-width wires notched between pads
+- Symptom: with met1 tracks and met2 lanes at 0.14 um, `signoff run signoff/rcol.toml --only
+  drc,lvs` gave 60 met1.2 and 8 met2.2 errors (Magic) and m2.2 (KLayout), all between pads.
+- Cause: the pads at contacts (0.29 um) and vias (0.32 um) stand out of the thin wire, and where two
+  lay less than 0.14 um apart the gap between them is a notch under the spacing rule.
+- Fix: pads closer than 0.14 um are drawn as one pad along the wire. The next run passed drc and lvs,
+  and the six core nets fell from 30.6 to 28.8 fF.
+
+## Column layout: the six core nets not halved
+- Symptom: the redrawn sense amplifier (16.3 um high, against 30.4) extracts 28.15 fF on DP, DN, OP,
+  ON, T and SAED together (`signoff extract signoff/rcol.toml rcol`), against 50.07 fF before and a
+  target of half.
+- Cause: the lanes of OP, ON, DP and DN still cross the two rows of the output inverters, NOR latch
+  and Q buffer that lie between the core's pfets and nfets, and the cross-coupled pair's tracks run
+  side by side in four rows (1.3 fF from OP to ON).
+- Tried (extraction only, not kept): the SAE lane off the axis, 27.84 fF (T and SAE took more);
+  the SAEB lane away from SAED, 0.3 fF less.
+- Fix: none yet. Moving the output inverters into the core rows, and the core nfets next to the core
+  pfets, is the next layout step.
