@@ -609,7 +609,9 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   bench's input impedances, none with equal inputs).
 - Fix, partial: pair 5/0.5 and latch nfets 2.5/0.35. saoff at tt gives sigma 6.22 mV, pair alone
   3.03 and latch alone 2.74 (mismatch kept in those devices only, through mult = 1e6 on the rest);
-  the target is not met, and the rest of 4.7 mV is the next place to look.
+  at the five corners sigma is 4.66 (fs) to 7.84 mV (sf), so the target is not met. The rest of
+  4.7 mV at tt is the next place to look: a scratch copy with XE2's pfet at 2.6/0.25 gave 6.51 mV
+  at sf against 7.65 mV with the same seeds.
 
 ## Sense offset: compensation scaled with the pair left 8 mV at ss
 - Symptom: with the pair at 5/0.5 and the compensation at 1.0/0.5, the earlier ratio, saoff

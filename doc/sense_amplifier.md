@@ -32,79 +32,144 @@ the decision window.
 
 | device | sa W/L (um) | reason |
 |---|---|---|
-| XM1, XM2 | 6/0.5 | input pair, 3 um2 a device: 2.8 mV of sigma(Vos) |
-| XM3, XM4 | 3/0.25 | latch nfets, 0.75 um2: their offset is referred in with a gain of 0.39 |
-| XM5, XM6 | 1/0.15 | latch pfets: act after the decision, 0.006 of their offset is referred in |
-| XM0 | 1/0.4 | current-limited tail: slow common-source fall, long integration |
-| XK1, XK2 | 1.2/0.5 | kick compensation, sized to null the systematic offset of the saoff bench at tt while XE2's pfet was 4/0.15; about 6 mV remains with 4/0.25 |
-| XE1 | 0.84/0.15 p, 1/0.15 n | local SAE buffer, first stage: one small gate on the SAE wire |
-| XE2 | 4/0.25 p, 0.84/0.15 n | second stage: SAED follows SAE; the pfet at L = 0.25 because it is off across the full supply in standby |
+| XM1, XM2 | 5/0.5 | input pair, 2.5 um2 a device: half of sigma(Vos) |
+| XM3, XM4 | 2.5/0.35 | latch nfets, 0.875 um2: their offset is referred in with a gain of 0.46 |
+| XM5, XM6 | 0.6/0.15 | latch pfets: act after the decision, 0.01 of their offset is referred in |
+| XM0 | 0.84/0.5 | current-limited tail: slow common-source fall, long integration; drawn as two fingers beside the pair |
+| XK1, XK2 | 1.3/0.5 | kick compensation, 0.65 um2 a device against the pair's 2.5: sized to centre the systematic offset over the five corners |
+| XE1 | 0.5/0.15 p, 0.6/0.15 n | local SAE buffer, first stage: one small gate on the SAE wire |
+| XE2 | 1.3/0.25 p, 0.42/0.15 n | second stage: SAED follows SAE into the compensation gates; the pfet at L = 0.25 because it is off across the full supply in standby |
 | XS1-XS4 | 0.42/0.15 | reset pfets of OP, ON, DP, DN |
 | XI1, XI2 | 0.42/0.2 p, 0.84/0.15 n | low-threshold inverters between OP, ON and the latch |
 | XL1-XL4 | 0.84/0.2 p, 0.42/0.15 n | NOR SR latch, pfets at L = 0.2 for standby leakage |
-| XB1, XB2 | x1, x3 | Q buffer into about 20 fF |
+| XB1, XB2 | x1, x2 | Q buffer into about 20 fF |
 
-`sarep` doubles the enable buffer, the compensation and the StrongARM core, so that it has twice the
-gate charge on an RBL of twice the capacitance and the same speed. The SR latch and buffer are those
-of `sa`. Its INP-side compensation XK1 is 3.9/0.5 against 2.4/0.5 for XK2. In a calibration read
-the 16 column SAs fire with their RBLs at VDD and kick VREF by an amount that depends on the code,
-and repcol gives the replica RBL three kick replicas (column SAs with the replica RBL on INN) so that
-it takes the same kick. XK1 sets the rest: at 3.9/0.5 the replica trip lies 0.17 LSB below the
-static level at code 3 and 0.20 LSB above it at code 12 at tt (reptrip at tt, schematic).
+Each device is charged from VDD in every decision, so each is the smallest that its share of the
+offset budget or of the decision time allows. The channel charge of the input pair
+is drawn again from VDD when T is reset, which makes the pair the largest single cost. In a single-SA
+deck at tt (schematic, with the earlier layout's wiring halved on each internal net) 0.5 um2 more
+a pair device costs about 12 fC a decision, and 0.2 um2 more a latch nfet about 3 fC.
+
+`sarep` doubles the enable buffer's second stage, the compensation and the StrongARM core, so that it
+has twice the gate charge on an RBL of twice the capacitance and the same speed. The first buffer
+stage, the SR latch and the Q buffer are those of `sa`. Its INP-side compensation XK1 is 4.2/0.5
+against 2.6/0.5 for XK2, the ratio of the earlier design. In a calibration read the 16 column SAs
+fire with their RBLs at VDD and kick VREF by an amount that depends on the code, and repcol gives the
+replica RBL three kick replicas (column SAs with the replica RBL on INN) so that it takes the same
+kick. XK1 sets the rest: the replica trip lies 0.022 LSB from the static level at code 3 and 0.075
+LSB at code 12 at tt (reptrip at tt, schematic, `signoff sim` reptrip); the other corners have not
+been run with these sizes.
 
 ## Offset
 
 The `saoff` bench fires the 16 column SAs together against the ladder's VREF at trim code 4, each
 RBL floating on 22 fF behind 100 kohm, and bisects each SA's trip point to 0.08 mV. The rows below
-come from the sa_offset row of the CI run of commit 7f4b198 (`signoff run`, schematic), 8 mismatch
-samples of 16 SAs at each corner. The mean is that of the 128 SAs; sigma is the root mean square of
-the eight samples' sigmas.
+come from `signoff sim signoff/sram256.toml saoff --corner C` on this design, one corner a run, 8
+mismatch samples of 16 SAs at each corner (schematic). The mean is that of the 128 SAs; sigma is the
+root mean square of the eight samples' sigmas.
 
-| corner | worst (mV) | mean (mV) | sigma (mV) |
-|---|---|---|---|
-| tt | 15.74 | 6.33 | 4.73 |
-| ss | 20.27 | 10.49 | 4.66 |
-| ff | 12.30 | 2.40 | 5.04 |
-| sf | 18.32 | 7.63 | 5.19 |
-| fs | 17.54 | 8.79 | 4.33 |
+| corner | worst (mV) | mean (mV) | sigma (mV) | earlier design: worst, mean, sigma (mV) |
+|---|---|---|---|---|
+| tt | 15.90 | 2.66 | 6.22 | 15.74, 6.33, 4.73 |
+| ss | 18.40 | 4.79 | 6.37 | 20.27, 10.49, 4.66 |
+| ff | 14.57 | -1.66 | 6.03 | 12.30, 2.40, 5.04 |
+| sf | 22.62 | 5.84 | 7.84 | 18.32, 7.63, 5.19 |
+| fs | 12.38 | 2.68 | 4.66 | 17.54, 8.79, 4.33 |
 
-At the four crossings (`signoff sim` on signoff/sweeps/crossings.toml, 8 samples each) the worst is
-17.23 mV at ss_cold_high. The mean of 2 to 10 mV is the compensation's residue since XE2's pfet went
-to L = 0.25: with 4/0.15 the same bench gave a worst of 10.43 mV and a mean of 1.06 mV at tt.
+The earlier design's figures are those of the CI run of commit 7f4b198 with the 6/0.5 pair.
 
 The limit is 40 mV worst at every corner, and the design target is sigma(Vos) <= 6 mV.
 
-### Split of sigma(Vos) between pair and latch
+The worst offset lies within the limit at every corner, and the mean is 6.1 mV or less in magnitude
+at every corner, where the earlier design had up to 10.5 mV. Sigma misses its target at tt, ss, ff
+and sf, most at sf (7.84 mV), where the slow pfet of the enable buffer raises SAED late. A scratch
+copy with XE2's pfet at 2.6/0.25 gave 6.51 mV and a mean of 0.07 mV at sf against 7.65 mV and
+3.99 mV for this design with the same seeds (saoff deck at sf, 8 samples, schematic); it has not
+been run at the other corners (Design failures met, "Sense offset: the smaller sense amplifier over
+its sigma target").
 
-The kit's mismatch is a threshold shift of each device, 3.36 mV um / sqrt(WL) for the nfet (times a
-geometry factor near 1.1 to 1.4) and 5.86 mV um / sqrt(WL) for the pfet. A plain ngspice deck at
-tt without mismatch holds one SA between two 22 fF inputs, places a 10 mV source in series with the
-gate of one device at a time, and bisects the trip point to 0.04 mV. The shift of the trip point
-gives that device's gain to the input, and its share is gain x sigma(Vt) x sqrt(2) for the pair of
-twins.
+### Split of sigma(Vos)
 
-| devices | gain | sigma(Vt) a device (mV) | share of sigma(Vos) (mV) |
-|---|---|---|---|
-| input pair XM1, XM2 | 0.89 | 2.22 | 2.80 |
-| latch nfets XM3, XM4 | 0.39 | 5.43 | 2.99 |
-| compensation XK1, XK2 | 0.11 | 6.19 | 0.94 |
-| latch pfets XM5, XM6 | 0.006 | 15.1 | 0.13 |
-| tail, resets, inverters, SR latch | 0.00 | | 0.00 |
-| total (root sum of squares) | | | 4.20 |
+The kit's mismatch term scales with 1/sqrt(mult), and mult changes nothing else in this kit's
+model. Two further saoff runs at tt (8 samples, scratch copies of sa) set mult = 1e6 on every
+device but the input pair, and then on every device but the latch nfets, so that each run keeps
+the mismatch of those two devices alone.
 
-The deck ran with XE2's pfet at 4/0.15, and its total lies close to the 4.73 mV of the tt row
-above. The pair and the latch nfets take about equal shares. For `sarep`, whose devices in these
-places have twice the area, the same gains give about 2.9 mV.
+| mismatch kept in | sigma(Vos) at tt (mV) |
+|---|---|
+| input pair XM1, XM2 | 3.03 |
+| latch nfets XM3, XM4 | 2.74 |
+| every device (the row above) | 6.22 |
+| the rest, by difference of squares | 4.69 |
+
+The pair and the latch nfets take about equal shares. The rest is larger than either: a single-SA
+deck at tt with INN on 352 fF (as VREF) and INP on 22 fF (as an RBL), with a 10 mV source in series
+with one gate at a time, refers the tail XM0 with a gain of 0.13, the buffer's XE2P with 0.13 and
+XE1N with 0.05, where the same deck with both inputs on 22 fF refers them with none. Their threshold
+shifts move the time at which the kick and its compensation land, and the RBL, which floats, and
+VREF, which the ladder holds, answer that unequally. The latch pfets, resets, inverters and SR latch
+refer in with gains under 0.01.
 
 ## Delay
 
-SAE at 50 % to Q at 50 % into 20 fF, with the inputs 50 mV apart, from the same single-SA deck
-without mismatch, with XE2's pfet at 4/0.15: 874 ps at tt and 1224 ps at ss. A read with the full
-sense window (about 0.075 VDD on either side of VREF) resolves faster. In the drawn column the
-sense amplifier's own wiring makes it slower: SAE to Q 1.43 ns at tt and 2.25 ns at ss (colbench,
-extracted column).
+SAE at 50 % to Q at 50 %, the larger of a read of 0 and a read of 1 in the column bench on the
+extracted column (colbench's sense_ns): 2.215 ns at ss, against 2.252 ns with the earlier design
+(`signoff sim signoff/rcol.toml colbench --corner ss`, each on its own extracted column), and
+1.386 ns at tt, 0.995 ns at ff, 1.800 ns at fs and 1.859 ns at sf (`signoff run
+signoff/rcol.toml` on this design, no mismatch). With mismatch at ss the 8 samples lie between
+2.154 and 2.286 ns.
+
+## Charge a decision
+
+A scratch copy of colbench's deck on the extracted column at tt gives the sense amplifier's devices
+their own supply and integrates its current over each 10 ns read cycle. The charge includes the
+SAE buffer, the SR latch and the Q buffer with the Q pin's 20 fF.
+
+| read | earlier design (fC) | this design (fC) |
+|---|---|---|
+| 0, Q holds | 198.9 | 142.6 |
+| 0, Q falls | 229.6 | 168.0 |
+| 1, Q rises | 253.6 | 194.1 |
+
+The 51 fC between a held and a rising Q is mostly the Q pin's load. With every Q toggling, the mean
+of the two Q edges is 181 fC, 5.2 pJ a read for 16 columns at 1.8 V, against 241.6 fC and 7.0 pJ
+with the earlier design.
+
+## Layout
+
+The sense amplifier and precharge take 16.3 um of the column's height below the array (30.4 um in
+the earlier layout), in seven rows: the reset and latch pfets with the precharge, the output
+inverter, NOR latch and Q buffer pfets and then nfets, the latch nfets with the enable buffer's
+nfets, the two rows of the input pair as cross-coupled quads with a dummy gate at one end and a tail
+finger at the other, and the enable buffer's pfets. The met1 tracks of a row run over its devices
+where the contacts allow, signal wires are at minimum width with pads only at contacts and vias, and
+the tail lies in the pair's rows, so that T stays within them. The drawn column is 8.025 x 65.525 um
+(525.84 um2). The wiring capacitance of the sense amplifier's nets, from `signoff extract
+signoff/rcol.toml rcol` (each net's sum of extracted capacitances):
+
+| net | earlier layout (fF) | this layout (fF) |
+|---|---|---|
+| DP | 8.74 | 4.04 |
+| DN | 8.89 | 4.27 |
+| OP | 9.71 | 5.82 |
+| ON | 9.00 | 5.99 |
+| T | 6.53 | 4.08 |
+| SAED | 7.19 | 3.96 |
+| the six | 50.07 | 28.15 |
+| SAEB | 5.58 | 2.75 |
+| SS, RR, QI, QB, QN | 18.78 | 14.28 |
+| RBL | 22.79 | 19.86 |
+| VREF | 8.22 | 5.34 |
+| SAE | 10.38 | 8.07 |
+
+The six nets of the core are 44 % below the earlier layout, short of half. DN carries 0.23 fF more
+than DP: DN couples 0.57 fF to its input VREF and 0.96 fF to OP, where DP couples 0.41 fF to RBL
+and 0.83 fF to ON. ON carries 0.17 fF more than OP, most of it from SAE (1.28 fF against 1.06).
 
 ## Kickback
+
+The figures of this section were measured on the earlier sizing (6/0.5 pair, XE2's pfet at 4/0.15)
+and have not been repeated on this design.
 
 A plain ngspice deck at tt without mismatch, with XE2's pfet at 4/0.15 and sarep's XK1 at 4/0.5,
 fires 16 `sa` and one `sarep` together: each column RBL
