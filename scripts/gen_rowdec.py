@@ -23,14 +23,22 @@ SIZE = {
     "ical":  (0.42, 0.84, "RDCAL out to ctrl's SAE_REP gate"),
     "p32":   (0.84, 0.84, None),   # A[3:2] predecode NAND3s: reason names the code
     "ip32":  (0.64, 1.26, "drives 4 row NAND3 inputs"),
+    "ipw":   (0.84, 1.68, "drives 4 WR row NAND3 inputs and 4 RD row write branches"),
     "p10":   (0.64, 0.84, None),   # A[1:0] predecode NAND2s: reason names the code
-    "ip10":  (0.84, 1.68, "drives 8 row NAND3 inputs (4 RD, 4 WR)"),
+    "ip10":  (0.84, 1.68, "drives 8 row gates' feet (4 RD, 4 WR)"),
     "rg":    (1, 0.84, "row NAND3: 1.0 um series nfets pull the driver input down in ~50 ps"),
     "rd":    (1, 3, "RD driver: 3 um pfet raises 16 TG nfet gates + 48 um wire (~35 fF) in ~0.1 ns at tt"),
     "rb":    (0.42, 0.84, "RDB pre-inverter: small, to keep the row NAND3 load light"),
     "re":    (1.5, 1.5, "RDB driver: 1.5 um nfet drops 16 TG pfet gates + wire (~30 fF)"),
     "wg":    (1, 0.84, "WR row NAND3, as the RD one"),
     "wd":    (1.5, 3, "WR driver: 3 um pfet raises 32 access gates + 48 um wire (~36 fF) in ~0.1 ns at tt"),
+    "rw":    (0.42, 1.68, None),   # write branch of the read row gate: reasons in rd_row
+    "xg":    (0.42, 0.42, "write-end gate: WPULSE & WEN, so the pulse runs in write cycles only"),
+    "xb":    (0.84, 1.68, "WG: the gated WPULSE, into the delay and the WEND gate"),
+    "xd":    (0.42, 0.84, "write-end delay stage: L = 0.5 um; with the row's gates RD rises ~0.6 ns after the cell flips at tt"),
+    "xw":    (0.42, 0.84, "pulse-width stage: L = 0.75 um; three set ~0.65 ns at tt, so RD rises fully and X charges"),
+    "xe":    (0.64, 0.64, "WEND NAND3: WG, WG_D and WG_W high together for ~0.65 ns at tt"),
+    "ixe":   (1, 2, "WEND driver: 16 row gate inputs + 50 um wire (~45 fF)"),
 }
 LATCH_WHY = {
     "tin": "input switch of latch L{s}: on while CLKI low; minimum", "tip": "pfet half of the same switch",
@@ -47,18 +55,19 @@ HEAD = """\
 """
 
 
-def fet(name, d, g, s, b, w, why):
+def fet(name, d, g, s, b, w, why, l=None):
     """One device line; nfet or pfet by bulk; diffusion as the layout's 0.29 um contacted ends."""
-    model, l = (PFET, LP) if b == "VDD" else (NFET, LN)
+    model, lmin = (PFET, LP) if b == "VDD" else (NFET, LN)
+    l = l or lmin
     ad, pd = f"{round(w * 0.29, 6):g}", f"{round(2 * (w + 0.29), 6):g}"
     return (f"XM{name} {d} {g} {s} {b} {model} w={w:g} l={l:g} ad={ad} as={ad} pd={pd} ps={pd}"
             f" ; {why}\n")
 
 
-def inv(name, out, inp, size, why=None):
+def inv(name, out, inp, size, why=None, l=None):
     wn, wp, reason = SIZE[size]
-    return (fet(name + "n", out, inp, "VSS", "VSS", wn, why or reason)
-            + fet(name + "p", out, inp, "VDD", "VDD", wp, SAME))
+    return (fet(name + "n", out, inp, "VSS", "VSS", wn, why or reason, l)
+            + fet(name + "p", out, inp, "VDD", "VDD", wp, SAME, l))
 
 
 def nand(name, out, ins, size, why=None):
@@ -85,10 +94,30 @@ def latch(s):
             + fet(x + "tfp", lt, "CKB", m, "VDD", wp, why["tfp"]))
 
 
-def rd_row(p, ins, rd, rdb):
-    """Read row: NAND3, RD driver, RDB pre-inverter and driver."""
-    return (nand(p + "g", p + "_n", ins, "rg") + inv(p + "d", rd, p + "_n", "rd")
-            + inv(p + "b", p + "_x", p + "_n", "rb") + inv(p + "e", rdb, p + "_x", "re"))
+def rd_row(p, ins, wins, rd, rdb):
+    """Read row: AOI gate, RD driver, RDB pre-inverter and driver. The gate is the NAND3 of the read
+    inputs ins (RPULSE, read predecode, shared foot) with a write branch wins (WEND, write predecode)
+    beside the first two, on the same foot: RD = RPULSE & PR & PB | WEND & PW & PB."""
+    wn, wp, why = SIZE["rg"]
+    rn, rp, _ = SIZE["rw"]
+    out, mid, foot, top = p + "_n", p + "g_s0", p + "g_s1", p + "g_s2"
+    held = wins[0] == "VSS"
+    w0 = "write branch, held off: as an array row's" if held else "write branch: WEND; minimum, a light load on the read path's node"
+    w1 = "write branch, held off" if held else "write branch: write predecode"
+    p3 = ("write pull-up pair, held on: as an array row's" if held
+          else "write pull-up pair, both on in reads; 2x, as the RD fall after WEND runs through it and PR's")
+    return (fet(p + "gn0", out, ins[0], mid, "VSS", wn, why)
+            + fet(p + "gn1", mid, ins[1], foot, "VSS", wn, "series nfet 2 of 3")
+            + fet(p + "gn2", foot, ins[2], "VSS", "VSS", wn, "series nfet 3 of 3, shared with the write branch")
+            + fet(p + "gw0", out, wins[0], p + "g_w", "VSS", rn, w0)
+            + fet(p + "gw1", p + "g_w", wins[1], foot, "VSS", rn, w1)
+            + fet(p + "gp0", out, ins[0], top, "VDD", wp, "read pull-up pair, as the NAND3's, on the output")
+            + fet(p + "gp1", out, ins[1], top, "VDD", wp, "second of the pair")
+            + fet(p + "gp2", out, ins[2], "VDD", "VDD", wp, "parallel pull-up of the foot")
+            + fet(p + "gp3", top, wins[0], "VDD", "VDD", rp, p3)
+            + fet(p + "gp4", top, wins[1], "VDD", "VDD", rp, "second of the pair")
+            + inv(p + "d", rd, out, "rd")
+            + inv(p + "b", p + "_x", out, "rb") + inv(p + "e", rdb, p + "_x", "re"))
 
 
 def wr_row(i, ins):
@@ -116,6 +145,19 @@ def rowdec():
     out.append(inv("ire", "RDEN", "RDEN_N", "irden"))
     out.append(nand("gwe", "WEN_N", ["WE_L", "READY_L", "CLKI"], "wen"))
     out.append(inv("iwe", "WEN", "WEN_N", "iwen"))
+    out.append("* write-end pulse: WEND = WG & WG_D & WG_W, WG = WPULSE & WEN, WG_D it delayed ~0.35 ns at tt and WG_W\n"
+               "* its inverse ~0.6 ns later: a read pulse on the written row once the cell has flipped, ending well\n"
+               "* before CLK falls, so that the read stack of each new 0 charges its middle node from the floating\n"
+               "* RBL, which precharge restores while CLK is low\n")
+    out.append(nand("gwx", "WG_N", ["WPULSE", "WEN"], "xg"))
+    out.append(inv("bwx", "WG", "WG_N", "xb"))
+    out.append(inv("dx0", "wx0", "WG", "xd", l=0.5))
+    out.append(inv("dx1", "WG_D", "wx0", "xd", l=0.5))
+    out.append(inv("dx2", "wx2", "WG_D", "xw", l=0.75))
+    out.append(inv("dx3", "wx3", "wx2", "xw", l=0.75))
+    out.append(inv("dx4", "WG_W", "wx3", "xw", l=0.75))
+    out.append(nand("gxe", "WEND_N", ["WG", "WG_D", "WG_W"], "xe"))
+    out.append(inv("ixe", "WEND", "WEND_N", "ixe"))
     wn, wp, why = SIZE["cal"]   # NOR2: parallel nfets, series pfets 1.5x for the stack
     out.append(fet("gcaln0", "RDCAL_N", "RDR1_L", "VSS", "VSS", wn, why)
                + fet("gcaln1", "RDCAL_N", "RDR0_L", "VSS", "VSS", wn, "parallel pull-down 2")
@@ -125,24 +167,27 @@ def rowdec():
     out.append("* predecode (A3,A2) with the read and write enables; (A1,A0) plain\n")
     for k in range(4):
         hi, lo = k >> 1, k & 1
-        for p, en, kind in (("r", "RDEN", "read"), ("w", "WEN", "write")):
+        for p, en, kind, drv in (("r", "RDEN", "read", "ip32"), ("w", "WEN", "write", "ipw")):
             out.append(nand(f"p{p}{k}", f"P{p.upper()}{k}_N", [bit("A3", hi), bit("A2", lo), en], "p32",
                             f"{kind} predecode A[3:2]={k}"))
-            out.append(inv(f"ip{p}{k}", f"P{p.upper()}{k}", f"P{p.upper()}{k}_N", "ip32"))
+            out.append(inv(f"ip{p}{k}", f"P{p.upper()}{k}", f"P{p.upper()}{k}_N", drv))
         out.append(nand(f"pb{k}", f"PB{k}_N", [bit("A1", hi), bit("A0", lo)], "p10", f"predecode A[1:0]={k}"))
         out.append(inv(f"ipb{k}", f"PB{k}", f"PB{k}_N", "ip10"))
     out.append("* rows: row i = 4 * A[3:2] + A[1:0]; WR[i] = WPULSE & WEL & READYL & row_i,\n"
-               "* RD[i] = RPULSE & RDEN & row_i, RDB[i] = not RD[i]\n")
+               "* RD[i] = (RPULSE & RDEN | WEND & WEN) & row_i, RDB[i] = not RD[i]\n")
     for i in range(ROWS):
         out.append(f"* row {i}\n")
-        out.append(rd_row(f"r{i}", ["RPULSE", f"PR{i // 4}", f"PB{i % 4}"], f"RD{i}", f"RDB{i}"))
+        out.append(rd_row(f"r{i}", ["RPULSE", f"PR{i // 4}", f"PB{i % 4}"], ["WEND", f"PW{i // 4}"],
+                          f"RD{i}", f"RDB{i}"))
         out.append(wr_row(i, ["WPULSE", f"PW{i // 4}", f"PB{i % 4}"]))
-    out.append("* replica rows: RR1 = RPULSE & RDR1L, RR0 = RPULSE & RDR0L, RRB = not RR, each identical to an RD row\n")
+    out.append("* replica rows: RR1 = RPULSE & RDR1L, RR0 = RPULSE & RDR0L, RRB = not RR, each identical to an RD row,\n"
+               "* its write branch held off\n")
     for q in (1, 0):
-        out.append(rd_row(f"q{q}", ["RPULSE", f"RDR{q}_L", "VDD"], f"RR{q}", f"RRB{q}"))
+        out.append(rd_row(f"q{q}", ["RPULSE", f"RDR{q}_L", "VDD"], ["VSS", "VSS"], f"RR{q}", f"RRB{q}"))
     out.append("* pulse wires along the decoder\n")
     out.append(f"Cw_rpulse RPULSE VSS {C_PULSE} ; RPULSE wire: along 16 rows + 2 replica rows, ~50 um of met at 0.2 fF/um\n")
     out.append(f"Cw_wpulse WPULSE VSS {C_PULSE} ; WPULSE wire: along 16 rows, ~50 um of met at 0.2 fF/um\n")
+    out.append(f"Cw_wend WEND VSS {C_PULSE} ; WEND wire: along 16 rows, ~50 um of met at 0.2 fF/um\n")
     out.append("Cw_wen WEN VSS 20f ; WEN wire: to the 16 wdrv (16 x 3 um) and along the decoder, ~100 um of met at 0.2 fF/um\n")
     out.append(".ends rowdec\n")
     return "".join(out)
