@@ -2,7 +2,7 @@ sram256 macro bench: power-up, self-trim, checkerboard and inverse on every row 
 * stimulus: ideal levels from scripts/macro_stim.py (make gen); data move exactly at the setup and hold edges
 *   RSTN released at 22 ns with EN high; cal trims VREF (4 + 4 SAR reads of the replica rows)
 *   from cycle 14: the checkerboard written to rows 0..15 and read, then its inverse
-*   row 5 written to all 1s, to all 0s and read in the next cycle (read after a flip)
+*   row 5 written to all 1s and read, then to all 0s and read in the next cycle (reads after a flip)
 *   a cycle with WE = RE = 1 and an idle cycle (Q must hold), then a read of that write
 *   a write with EN falling 0.3 ns after its rising edge, standby, wake and a read of that word
 .include $ROOT/benches/macro_stim.inc
@@ -79,11 +79,13 @@ XM vdd 0 clk en a3 a2 a1 a0 we re d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 
 + sa_rep cal_rdr1 cal_rdr0 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_ready sram256
 
 * calibration logic (rtl/sram256_cal.sv, compiled by make build) in Icarus through d_cosim; adc_bridge
-* at VDD/2, dac_bridge with 100 ps edges into the macro's dbuf inverters
+* at VDD/2, dac_bridge with 100 ps edges into the macro's dbuf inverters. Its outputs move 1.62 ns after
+* CLK fall, the routed logic's clock to TRIM at the slow Liberty corner (sram256 datasheet, "Model,
+* calibration bench and flow")
 aadc [clk s_RSTN en sa_rep] [dclk drstn den dsarep] a2d
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 acal [dclk drstn den dsarep] [drdr1 drdr0 dtrim3 dtrim2 dtrim1 dtrim0 dready] cal
-.model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/sram256_cal.vvp"] delay=100p
+.model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/sram256_cal.vvp"] delay=1.62n
 adac [drdr1 drdr0 dtrim3 dtrim2 dtrim1 dtrim0 dready] [cal_rdr1 cal_rdr0 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_ready] d2a
 .model d2a dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
@@ -96,8 +98,8 @@ adac [drdr1 drdr0 dtrim3 dtrim2 dtrim1 dtrim0 dready] [cal_rdr1 cal_rdr0 cal_tri
 .save v(xm.sae) v(xm.sae_rep) v(xm.vref) v(xm.rbl_rep) v(xm.xcol15.rbl) i(vddm)
 .save v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl)
 .save v(sa_rep) v(cal_trim3) v(cal_trim2) v(cal_trim1) v(cal_trim0)
-* RD of rows 1 and 2, read in cycles 31 and 32 (doc/plots.py)
-.save v(xm.rd1) v(xm.rd2)
+* RD of rows 1 and 2, read in cycles 31 and 32 (doc/plots.py), and of row 5, written and read after a flip
+.save v(xm.rd1) v(xm.rd2) v(xm.rd5)
 .save v(xm.xref.t0) v(xm.xref.t1) v(xm.xref.t2) v(xm.xref.t3) v(xm.xref.t4) v(xm.xref.t5) v(xm.xref.t6) v(xm.xref.t7) v(xm.xref.t8) v(xm.xref.t9) v(xm.xref.t10) v(xm.xref.t11) v(xm.xref.t12) v(xm.xref.t13) v(xm.xref.t14) v(xm.xref.t15)
 .tran 20p {tstop} 0 100p
 .control
@@ -105,7 +107,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata macro.dat v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.sae) v(xm.sae_rep) v(xm.vref) v(xm.rbl_rep) v(xm.xcol15.rbl) i(vddm) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(sa_rep) v(cal_trim3) v(cal_trim2) v(cal_trim1) v(cal_trim0) v(xm.xref.t0) v(xm.xref.t1) v(xm.xref.t2) v(xm.xref.t3) v(xm.xref.t4) v(xm.xref.t5) v(xm.xref.t6) v(xm.xref.t7) v(xm.xref.t8) v(xm.xref.t9) v(xm.xref.t10) v(xm.xref.t11) v(xm.xref.t12) v(xm.xref.t13) v(xm.xref.t14) v(xm.xref.t15) v(xm.rd1) v(xm.rd2)
+wrdata macro.dat v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.sae) v(xm.sae_rep) v(xm.vref) v(xm.rbl_rep) v(xm.xcol15.rbl) i(vddm) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(sa_rep) v(cal_trim3) v(cal_trim2) v(cal_trim1) v(cal_trim0) v(xm.xref.t0) v(xm.xref.t1) v(xm.xref.t2) v(xm.xref.t3) v(xm.xref.t4) v(xm.xref.t5) v(xm.xref.t6) v(xm.xref.t7) v(xm.xref.t8) v(xm.xref.t9) v(xm.xref.t10) v(xm.xref.t11) v(xm.xref.t12) v(xm.xref.t13) v(xm.xref.t14) v(xm.xref.t15) v(xm.rd1) v(xm.rd2) v(xm.rd5)
 quit
 .endc
 .end

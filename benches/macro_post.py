@@ -17,7 +17,12 @@ $SIGNOFF_DIR/macro.dat and prints the figures of the rows and of the design revi
                  sense, and the code loaded at the first access (R16);
                  margin_1_mv, margin_0_mv: the worst of VREF - RBL over the bits read as 1 and of
                  RBL - VREF over the bits read as 0, at SAE, over all 16 columns and all reads;
-                 vref_read_v, v1_v, v0_v: VREF at the first array SAE, V1 and V0 of ref_error_mv.
+                 vref_read_v, v1_v, v0_v: VREF at the first array SAE, V1 and V0 of ref_error_mv;
+                 rbl0_median_mv, rbl0_worst_mv: VDD less the RBL of the bits read as 0 at SAE over all
+                 reads, median and lowest level, v0_mv: VDD - V0, and zero_gap_mv = |V0 - the lowest
+                 level| (R37); margin_1_flip_mv, margin_0_flip_mv: the margins of the reads right after
+                 a flip, the word of 1s and the word of 0s (R20, R38); vref_spread_lsb: max - min of
+                 VREF at SAE over the pattern reads, in LSB (R39).
 The schedule comes from scripts/macro_stim.py. Any missing column, unparsed line, missing edge or
 empty set of measurements is an error (exit 1): a check that can't run fails."""
 import bisect
@@ -180,20 +185,35 @@ def measure(t, cols):
                 dv_far.append(vdd - at(t, cols["v(xm.xcol15.rbl)"], s[0]))
     if not dv_far:
         raise MeasureError("no SAE in a read of a 1 in column 15")
-    margin1, margin0 = [], []
+    margin1, margin0, level0, vref_pattern = [], [], [], []
+    flip = {"ones_r": [], "flip_r": []}
     for c in reads:
         s = crossings(t, cols["v(xm.sae)"], half, True, rises[c["cycle"]], rises[c["cycle"] + 1])
         if not s:
+            if c["tag"] in flip:
+                raise MeasureError(f"no SAE in the read after a flip ({c['tag']})")
             continue
         vref = at(t, cols["v(xm.vref)"], s[0])
+        if c["tag"] in ("cb_r", "inv_r"):
+            vref_pattern.append(vref)
         for j in range(ms.COLS):
             v = at(t, cols[RBLS[j]], s[0])
             if c["expect"] >> j & 1:
                 margin1.append(vref - v)
             else:
                 margin0.append(v - vref)
+                level0.append(v)
+            if c["tag"] in flip:
+                flip[c["tag"]].append(vref - v if c["expect"] >> j & 1 else v - vref)
     if not margin1 or not margin0:
         raise MeasureError("no SAE in the reads for the margins")
+    if len(vref_pattern) < 2:
+        raise MeasureError("fewer than two pattern reads with an SAE for the VREF spread")
+    if len(flip["ones_r"]) != ms.COLS or len(flip["flip_r"]) != ms.COLS:
+        raise MeasureError("the reads after a flip are missing from the schedule")
+    level0.sort()
+    n0 = len(level0)
+    median0 = (level0[(n0 - 1) // 2] + level0[n0 // 2]) / 2
     dv_rep = vdd - v1
     return {
         "errors": errors,
@@ -212,6 +232,13 @@ def measure(t, cols):
         "vref_read_v": vref_read,
         "v1_v": v1,
         "v0_v": v0,
+        "rbl0_median_mv": (vdd - median0) * 1e3,
+        "rbl0_worst_mv": (vdd - level0[0]) * 1e3,
+        "v0_mv": (vdd - v0) * 1e3,
+        "zero_gap_mv": abs(v0 - level0[0]) * 1e3,
+        "margin_1_flip_mv": min(flip["ones_r"]) * 1e3,
+        "margin_0_flip_mv": min(flip["flip_r"]) * 1e3,
+        "vref_spread_lsb": (max(vref_pattern) - min(vref_pattern)) / lsb,
     }
 
 

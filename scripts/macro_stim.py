@@ -37,8 +37,10 @@ def schedule():
         s.append(dict(op="W", addr=r, data=cb(r) ^ 0xFFFF, tag="inv_w"))
     for r in range(ROWS):
         s.append(dict(op="R", addr=r, expect=cb(r) ^ 0xFFFF, tag="inv_r"))
-    # read right after a flip: row 5 written to all 1s, then all 0s, read in the next cycle (review R20)
+    # reads right after a flip: row 5 written to all 1s and read, the worst data for the 1 side and the
+    # window, then written to all 0s and read in the next cycle (design review R20, R37)
     s.append(dict(op="W", addr=5, data=0xFFFF, tag="flip_w1"))
+    s.append(dict(op="R", addr=5, expect=0xFFFF, tag="ones_r"))
     s.append(dict(op="W", addr=5, data=0x0000, tag="flip_w0"))
     s.append(dict(op="R", addr=5, expect=0x0000, tag="flip_r"))
     # Q held through a cycle with WE = RE = 1 (write wins) and an idle cycle (review R4, second review 4)

@@ -43,11 +43,14 @@ def build(p):
     SAE_REP pulse at sae_ns; the replica RBL is v1 in the R1 steps and v0 in the R0 steps. In the
     SAR cycles TRIM holds the trial code from the CLK fall before, VREF sits settle_lsb above its
     tap until SAE and is kicked down by kick_mv 0.2 ns after it; SA_REP moves at SAE. An RBL reading 1
-    is dv_far below VDD in every column, one reading 0 is at VDD unless listed in droop0."""
+    is dv_far below VDD in every column unless listed in dv1, one reading 0 is droop0_all below VDD
+    unless listed in droop0. VREF in a read cycle is vref unless listed in vref_reads."""
     vdd = p["vdd"]
     lsb = 0.0135 * vdd
     steps, trim = calibrate(p)
     droop = {(c, b): mv for c, b, mv in p.get("droop0", [])}
+    dv1 = {(c, b): mv for c, b, mv in p.get("dv1", [])}
+    vref_reads = {c: v for c, v in p.get("vref_reads", [])}
     flips = {(c, b) for c, b in p.get("flip", [])}
     skips = set(p.get("skip_read", []))
     glitch = {(c, b) for c, b in p.get("glitch", [])}
@@ -117,12 +120,12 @@ def build(p):
             if cyc in cal and ph >= p["sae_ns"] + 0.2:
                 vref -= p.get("kick_mv", 0.0) * 1e-3
         else:
-            vref = p["vref"]
+            vref = vref_reads.get(cyc, p["vref"])
         for b in range(ms.COLS):
             if read and c["expect"] >> b & 1:
-                vals[f"v(xm.xcol{b}.rbl)"] = vdd - p["dv_far"]
+                vals[f"v(xm.xcol{b}.rbl)"] = vdd - dv1.get((cyc, b), p["dv_far"] * 1e3) * 1e-3
             elif read:
-                vals[f"v(xm.xcol{b}.rbl)"] = vdd - droop.get((cyc, b), 0.0) * 1e-3
+                vals[f"v(xm.xcol{b}.rbl)"] = vdd - droop.get((cyc, b), p.get("droop0_all", 0.0)) * 1e-3
             else:
                 vals[f"v(xm.xcol{b}.rbl)"] = vdd
         vals["v(vdd)"] = vdd
@@ -176,10 +179,26 @@ class MacroPost(unittest.TestCase):
     def test_flip_case_in_schedule(self):
         tags = [c["tag"] for c in ms.SCHEDULE]
         i = tags.index("flip_r")
-        self.assertEqual(tags[i - 2:i], ["flip_w1", "flip_w0"])
-        c = ms.SCHEDULE[i]
-        self.assertEqual((c["op"], c["addr"], c["expect"]), ("R", ms.SCHEDULE[i - 1]["addr"], 0))
-        self.assertEqual(ms.SCHEDULE[i - 2]["data"], 0xFFFF)
+        self.assertEqual(tags[i - 3:i + 1], ["flip_w1", "ones_r", "flip_w0", "flip_r"])
+        w1, r1, w0, r0 = ms.SCHEDULE[i - 3:i + 1]
+        self.assertEqual(len({w1["addr"], r1["addr"], w0["addr"], r0["addr"]}), 1)
+        self.assertEqual((w1["op"], w1["data"], r1["op"], r1["expect"]), ("W", 0xFFFF, "R", 0xFFFF))
+        self.assertEqual((w0["op"], w0["data"], r0["op"], r0["expect"]), ("W", 0, "R", 0))
+        self.assertEqual(r0["cycle"], w0["cycle"] + 1)
+
+    def test_pattern_reads_kept(self):
+        pattern = [c for c in ms.SCHEDULE if c["tag"] in ("cb_r", "inv_r")]
+        self.assertEqual(len(pattern), 32)
+        self.assertEqual([c["cycle"] for c in pattern], list(range(30, 46)) + list(range(62, 78)))
+
+    def test_flip_read_without_sae_fails(self):
+        for tag in ("flip_r", "ones_r"):
+            with self.subTest(tag):
+                p = dict(CASES["base"])
+                p["skip_read"] = [c["cycle"] for c in ms.SCHEDULE if c["tag"] == tag]
+                write(self.d, *build(p))
+                with self.assertRaises(mp.MeasureError):
+                    mp.measure(*mp.load(os.path.join(self.d, "macro.dat")))
 
     def test_missing_file_fails(self):
         r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "macro_post.py"), self.d],
