@@ -596,3 +596,38 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   fall-back to a transient operating point always does; tests in tests/test_model_bench.py. The
   model bench then gave access_error_pct 0.85 % at ff and 1.22 % at fs (`signoff sim` model, this
   design), and the planted rowdec fault still moved model_standby to 7.13 uA at ff.
+
+## Read after a write: the array's 0-RBL below VDD, R0 at code 15 (design review R37)
+- Symptom: in the macro runs the array's 0-RBL at SAE sat 18-30 mV (median over the reads) and
+  33-45 mV (worst, the read right after a flip) below VDD at the five corners, while the R0 replica
+  read 4-7 mV above VDD and c0 was 15 at every point. A short deck (the extracted column with ctrl,
+  rowdec, one wdrv and the other 15 columns as loads; row 5 written 1, then 0, and read in the next
+  cycle; scratch, not kept) put that read's RBL 66.5 mV (tt), 69.3 mV (ss) and 68.3 mV (fs) below
+  a second read of the same 0.
+- Cause: the write of 0 turns the read nfet off while its middle node X sits at 0; the nfet's
+  channel charge kicks X to -0.64 V at tt, where the off TG nfet conducts and pulls the floating RBL
+  down during the write. At the first read X shares its charge with the RBL. R0's stacks never see
+  a write, so their X nodes stay at VDD.
+- Fix: rowdec raises the written row's RD inside its write: WEND = WG & WG_D & WG_W, with WG =
+  WPULSE & WEN, WG_D it delayed by two L = 0.5 stages and WG_W its inverse three L = 0.75 stages
+  later, into a write branch of each RD row gate (AOI, write nfets 0.42 um), so each new 0's X
+  charges from the floating RBL and precharge restores the RBL while CLK is low. The replica rows
+  carry the same gate with the write branch held off. On the short deck RD5 is above VDD/2 from 1.88
+  to 2.43 ns after CLK rise at tt, 2.85 to 3.50 at ss, 2.37 to 3.07 at fs, 2.47 to 3.17 at sf and
+  1.44 to 1.93 at ff, after the cell's flip (1.08 ns at tt, 1.65 at ss) and before WR falls, and
+  the read after the flip sits within 0.1 (tt), 1.7 (ss), 1.9 (fs), 1.3 (sf) and 1.5 mV (ff) of the
+  second read. Read cycles: CLK to RD 3.5 ps (tt) to 5.4 ps (fs) later, from the write nfet's drain
+  on the row gate's output, CLK to Q within 1 ps, dV at SAE 1.0-1.6 mV smaller.
+
+## Write-end pulse: past CLK fall at ss, then too short to raise RD
+- Symptom: on the short deck of the entry above, a pulse that began at WPULSE's fall (WEND =
+  not WG & WG delayed) held RD5 above VDD/2 from 5.22 to 6.57 ns after CLK rise at ss, past CLK
+  fall; one that ended at WPULSE's fall (WEND = WG & WG delayed) still let RD5 fall 5.10 ns after
+  CLK rise at ss. Timed inside WPULSE with a width set by L = 0.5 stages, RD5 peaked at 0.50 V at
+  tt and 0.31 V at ss, so X charged through the TG pfet alone.
+- Cause: WPULSE falls 2.7 ns (tt) to 3.8 ns (ss) after CLK rise, and from its fall to RD's took
+  0.86 ns at tt through WG, WEND, the row gate's series pull-up and the RD driver. A long-L stage
+  whose load is one small gate switches in about 0.1 ns, so a width stage must drive another
+  long-L stage.
+- Fix: the pulse is timed from WPULSE's rise, its width by three L = 0.75 stages in a chain, and
+  the write pull-up pair of the row gate is 1.68 um (entry above).
