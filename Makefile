@@ -12,9 +12,11 @@
 #   make plots                 the datasheet's PNGs in doc/ from a signoff run folder (RUN), matplotlib from PyPI
 CONFIG ?= signoff/sram256.toml
 BENCH ?= macro
-# Cores for signoff run: each macro point holds ~3.6 GB in ngspice (the kit's models cost ~0.75 MB a
-# device instance, ~4,600 devices), so 8 at once would exceed this 23 GB machine; 5 fit.
+# Cores for signoff run: each macro point holds about 4 GB in ngspice (the kit's models cost about 0.8 MB
+# a device instance, about 4,900 devices), so 8 at once would exceed this 23 GB machine; 5 fit, and the
+# column's runs (about 0.25 GB each) take the other 3 cores.
 SIGNOFF_JOBS ?= 5
+COLUMN_JOBS ?= 3
 SWEEP_JOBS ?= 5
 CORNER ?= tt
 PYTHON ?= python3
@@ -65,9 +67,11 @@ sim: build layout
 flow:
 	bash flow/run.sh
 
+# The column's configuration runs beside the macro's on the cores that the macro points leave free.
 signoff: build layout
-	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
+	@rc=0; signoff run -j $(COLUMN_JOBS) signoff/rcol.toml > build/signoff_rcol.log 2>&1 & col=$$!; \
+	  signoff run -j $(SIGNOFF_JOBS) signoff/sram256.toml || rc=1; \
+	  wait $$col || rc=1; cat build/signoff_rcol.log; exit $$rc
 
 crossings: build layout
 	signoff run -j $(SWEEP_JOBS) signoff/sweeps/crossings.toml
