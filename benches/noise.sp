@@ -35,7 +35,7 @@ XB3 s_t3 trim3 vdd 0 dbuf
 XB2 s_t2 trim2 vdd 0 dbuf
 XB1 s_t1 trim1 vdd 0 dbuf
 XB0 s_t0 trim0 vdd 0 dbuf
-XREF trim3 trim2 trim1 trim0 vdd vref vdd 0 refladder
+XREF trim3 trim2 trim1 trim0 vdd vdd 0 vref vdd 0 refladder
 XL0 vin vref vdp vdd q0 vdd 0 sadecide
 XL1 vin vref vdp vdd q1 vdd 0 sadecide
 XL2 vin vref vdp vdd q2 vdd 0 sadecide

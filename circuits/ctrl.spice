@@ -1,5 +1,5 @@
 * ctrl: clock buffer, enable latch, precharge, write and read pulses, timing replica and sense enables
-.subckt ctrl CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS
+.subckt ctrl CLK EN RDEN RDCAL WEN CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS
 * clock buffer: CLKI, same polarity, clocks the input latches of rowdec and wdrv
 XMc1n CLK_N CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pre-driver: 1/4 of the CLKI driver
 XMc1p CLK_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pull-up of the same gate
@@ -30,10 +30,11 @@ XMgpp1 PCHB_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2
 XMipn PCHB PCHB_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PCHB driver: 18 precharge pfet gates (0.84/0.15) + wire (~45 fF)
 XMipp PCHB PCHB_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
 Cw_pchb PCHB VSS 10f ; PCHB wire: across 16 columns at 3 um pitch = 48 um of met at 0.2 fF/um
-* write pulse: WPULSE = CLKI & ENL & not(CLKI delayed ~1.7 ns at tt), a self-timed pulse after CLK rise;
-* the delay is a chain of 5 long-L inverters, odd: inverted
-XMwd0n wd0 CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
-XMwd0p wd0 CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+* write pulse: WPULSE = WEN & ENL & not(WEN delayed ~1.7 ns at tt), a self-timed pulse after CLK rise in
+* write cycles only (WEN from rowdec: WE and READY latched, gated by CLKI); reads and idle cycles leave the
+* chain still. The delay is a chain of 5 long-L inverters, odd: inverted
+XMwd0n wd0 WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
+XMwd0p wd0 WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
 XMwd1n wd1 wd0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
 XMwd1p wd1 wd0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
 XMwd2n wd2 wd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
@@ -42,10 +43,10 @@ XMwd3n wd3 wd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XMwd3p wd3 wd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
 XMwd4n WDLY_N wd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay stage: L = 1 um sets ~0.35 ns a stage; tracks process
 XMwd4p WDLY_N wd3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
-XMgwn0 WP_N CLKI gw_s0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; WPULSE NAND3
+XMgwn0 WP_N WEN gw_s0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; WPULSE NAND3
 XMgwn1 gw_s0 ENL gw_s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 2 of 3
 XMgwn2 gw_s1 WDLY_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series nfet 3 of 3
-XMgwp0 WP_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
+XMgwp0 WP_N WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
 XMgwp1 WP_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 2
 XMgwp2 WP_N WDLY_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3
 XMiwn WPULSE WP_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; WPULSE driver: 16 row NAND3 inputs + 50 um wire (~50 fF)
@@ -68,12 +69,16 @@ XMirn RPULSE RP_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMirp RPULSE RP_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
 * timing replica: dummy row, a copy of a rowdec RD row (NAND3, drivers, wires, 16 TG gate loads) fired by
 * RPULSE; SAE rises when a column RBL has fallen 0.15-0.18 VDD at every corner
+* The dummy row ends once SAE_RAW rises, so the replica RBL stops about a third of VDD down instead of
+* falling to the rail for the rest of RPULSE; the detector's input is then well past its trip.
+XMsrn SAE_RAW_N SAE_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; SAE_RAW_N for the dummy row: minimum, a light load on SAE_RAW
+XMsrp SAE_RAW_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
 XMrepgn0 rep_n RPULSE repg_s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; row NAND3, twice a rowdec row's: the dummy row leads the array rows by ~30 ps, part of the window
 XMrepgn1 repg_s0 VDD repg_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series nfet 2 of 3
-XMrepgn2 repg_s1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series nfet 3 of 3
+XMrepgn2 repg_s1 SAE_RAW_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series nfet 3 of 3: SAE_RAW_N, high until the trip, so the row rises as before
 XMrepgp0 rep_n RPULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 1
 XMrepgp1 rep_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 2
-XMrepgp2 rep_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3
+XMrepgp2 rep_n SAE_RAW_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up 3: ends the dummy row at SAE_RAW
 XMrepdn RDREP rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; RD driver, twice a rowdec row's: leads the array RD
 XMrepdp RDREP rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; pull-up of the same gate
 XMrepbn rep_x rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RDB pre-inverter, twice a rowdec row's

@@ -42,12 +42,12 @@ def top():
         out.append(f"XB_TRIM{k} CAL_TRIM{k} TRIM{k} VDD VSS dbuf\n")
     out.append("XB_READY CAL_READY READY VDD VSS dbuf ; also the READY pin\n")
     out.append("* clock, enable latch, precharge, pulses and the timing replica\n")
-    out.append("XCTRL CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS ctrl\n")
+    out.append("XCTRL CLK EN RDEN RDCAL WEN CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS ctrl\n")
     out.append("* row decoder with the replica-row drivers\n")
     out.append(f"XROW {a} WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE {wr} {rd} {rdb} "
                "RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS rowdec\n")
     out.append("* trimmed reference and replica column\n")
-    out.append("XREF TRIM3 TRIM2 TRIM1 TRIM0 ENL VREF VDD VSS refladder\n")
+    out.append("XREF TRIM3 TRIM2 TRIM1 TRIM0 ENL READY CLKI VREF VDD VSS refladder\n")
     out.append("XREP RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL_REP VDD VSS repcol\n")
     out.append("* the 16 columns, each with its write driver\n")
     for j in range(COLS):

@@ -6,41 +6,69 @@ import sys
 OUT = "circuits/refladder.spice"
 TAPS = 16
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
-UNIT = "sky130_fd_pr__res_high_po_5p73 l=1.5"   # one LSB; the half-LSB is two in parallel
-RB = "sky130_fd_pr__res_high_po_0p69 l=18.25"     # the rest of the string
+LSB = 0.0135                  # of VDD
+BOTTOM = 1 - 15.5 * LSB       # share of the string below tap 0 (RB and footer)
+R_FAST = 4500                 # fast string, ohm at tt
+N_PAR = 4                     # fast segment: N_PAR devices in parallel
+N_SER = 8                     # slow segment: N_SER of the same devices in series
+SCALE = N_PAR * N_SER
+UNIT_W, RB_W = 2.85, 1.41     # res_high_po widths of the unit and the bottom device
+RB_PIECES = 4                 # the bottom device as pieces in series, for its length
 W_MIN, L_MIN = 0.42, 0.15     # static logic: minimum devices
 L_LEAK = 0.25                 # static-logic pfets: L = 0.25 for standby leakage
-W_FOOT = 8
-W_TGP, W_TGN = 12, 0.42        # mux TG, both at L_MIN (reasons in WHY_TGP/WHY_TGN)
+W_FOOT = 32                   # fast footer; the slow footer is W_FOOT / SCALE
+R_FOOT = 60 * 8 / W_FOOT      # fast footer on-resistance, ohm (60 ohm at w = 8)
+W_TGP, L_TGP, W_TGN = 20, 0.25, 0.42
+W_TGP_SLOW = W_TGP / SCALE
+L_DELAY = 2                   # footer hold-on delay inverters
+L_OFF = 1                     # fast decode pull-ups: a slow turn-off of the fast TG
 MIM = "w=11.2 l=11.2"
 C_WIRE = "9f"
 
-WHY_UNIT = "one LSB: unit 5p73 l=1.5, ~151 ohm (0.0135 x 11.2 kohm)"
-WHY_RH = "half-LSB top segment: unit || unit"
-WHY_RB = ("rest of the string: ~8.8 kohm so tap0 = VDD - 15.5 LSB with the footer; a narrow 0p69 for "
-          "area, its head share differs from the unit's, so the LSB moves a little with res corner and "
-          "temperature")
-WHY_FOOT = "footer: ~60 ohm on (<1 % of the string, so the LSB barely depends on it); off with ENL low"
-WHY_TB = ("complement of TRIM: minimum, L=0.25 for standby leakage (speed not needed: 6.5 ns to settle)",
-          "complement of TRIM: minimum nfet")
-# NAND2 + inverter: (pull-up A, pull-up B, series nfet A, series nfet B, inverter pfet, inverter nfet)
-WHY_PRE = ("predecode NAND pull-up: minimum, L=0.25 for leakage",) * 2 + (
-    "predecode NAND series nfet: minimum (static, slow is fine)", "predecode NAND series nfet: minimum",
-    "predecode inverter: minimum, L=0.25 for leakage", "predecode inverter nfet: minimum")
-WHY_DEC = ("decode NAND pull-up: minimum, L=0.25 for leakage",) * 2 + (
-    "decode NAND series nfet: minimum",) * 2 + (
-    "SEL inverter: minimum, L=0.25 for leakage", "SEL inverter nfet: minimum")
-WHY_TGP = ("TG pfet: carries the tap (Vsg 1.3-1.8 V); w=12 keeps tau with the 1.4x ladder")
-WHY_TGN = ("TG nfet: minimum; near VDD it barely conducts (Vgs < 0.4 V at the taps), "
-           "it completes the TG at low supply")
-WHY_MIM = ("decoupling: 2 fF/um^2 x 11.35^2 = 258 fF; with 16 TG junctions (~80 fF est.) and cw_vref "
-           "~350 fF = 16 x C(RBL) of a column without its SA (22 fF at tt), so the kick of the 16 SAs "
-           "moves VREF as much as each SA's kick moves its RBL")
+
+def res(w, l):
+    """res_high_po at tt, 30 C: heads and body as in the kit's model."""
+    weff = w - 0.001 - 0.0672 * max(0.69 - w, 0)
+    return 345.8312 / (weff + 0.1558) + 317.3885 * (l + 0.247) / weff
+
+
+def length(w, r):
+    """Length of a res_high_po of width w for resistance r."""
+    weff = w - 0.001 - 0.0672 * max(0.69 - w, 0)
+    return (r - 345.8312 / (weff + 0.1558)) * weff / 317.3885 - 0.247
+
+
+R_UNIT = N_PAR * LSB * R_FAST                              # one device of an LSB segment
+R_RB = N_PAR * (BOTTOM * R_FAST - R_FOOT)                  # one device of the bottom segment
+L_UNIT = round(length(UNIT_W, R_UNIT), 2)
+L_PIECE = round(length(RB_W, R_RB / RB_PIECES), 2)
+UNIT = f"sky130_fd_pr__res_high_po_{UNIT_W:.2f}".replace(".", "p") + f" l={L_UNIT:g}"
+PIECE = f"sky130_fd_pr__res_high_po_{RB_W:.2f}".replace(".", "p") + f" l={L_PIECE:g}"
+
+WHY_UNIT_F = f"fast LSB: {N_PAR} units in parallel, {R_UNIT / N_PAR:.0f} ohm"
+WHY_UNIT_S = f"slow LSB: the same unit, {N_SER} in series"
+WHY_RH_F = f"fast half-LSB: {2 * N_PAR} units in parallel"
+WHY_RH_S = f"slow half-LSB: two chains of {N_SER} units"
+A_CHAIN = RB_PIECES * L_PIECE * RB_W
+SIGMA_RB = 3.552 / A_CHAIN ** 0.5 * (1 / N_PAR + 1 / N_SER) ** 0.5     # %, the kit's body pelgrom
+WHY_RB_F = (f"fast bottom: {N_PAR} chains of {RB_PIECES} pieces in parallel; {A_CHAIN:.0f} um2 a chain, "
+            f"so the two bottoms differ by sigma {SIGMA_RB:.2f} % ({SIGMA_RB / 100 * 0.166 / LSB:.2f} LSB at the taps)")
+WHY_RB_S = f"slow bottom: the same chains, {N_SER} in series"
+WHY_FOOT_F = f"fast footer: ~{R_FOOT:.0f} ohm, 0.4 % of the string; on with ENL while FAST"
+WHY_FOOT_S = f"slow footer: w / {SCALE}, so its drop scales with the string; on with ENL"
+WHY_TGP = (f"fast TG pfet: carries the tap (Vsg 1.3-1.8 V); L={L_TGP:g} so that off it leaks "
+           "little into VREF while the slow string holds it")
+WHY_TGN = "fast TG nfet: minimum; near VDD it barely conducts, it completes the TG at low supply"
+WHY_TGS = f"slow switch: the fast pfet / {SCALE}; pfet alone, the taps sit near VDD"
+WHY_MIM = ("decoupling: 2 fF/um^2 x 11.35^2 = 258 fF; with the TG junctions and the columns' wire, "
+           "C_VREF is about 16 C(RBL), so the 16 SAs kick VREF as each SA kicks its RBL")
 WHY_WIRE = "wire: VREF along the 16-column sense row, ~45 um of met2 at ~0.2 fF/um (est.)"
 
-HEAD = """\
+HEAD = f"""\
 * refladder: trimmed sense reference, generated by scripts/gen_refladder.py (make gen)
-* With ENL low the footer is off: no current, and every tap and VREF park at VDD.
+* Two strings of the same ratios: the fast one holds VREF while READY is low and for one CLK fall
+* after READY rises, so that TRIM settles quickly in calibration; then the slow one, at {SCALE}x its
+* resistance, in its place. With ENL low both footers are off and VREF parks at VDD.
 """
 
 
@@ -52,48 +80,121 @@ def fet(name, d, g, s, b, w, l, why):
             f" ; {why}\n")
 
 
-def nand2_inv(x, nout, stack, out, a, b, why):
-    """NAND2 of a, b onto nout (pull-ups, then series nfets), then an inverter onto out."""
-    return (fet(x + "PA", nout, a, "VDD", "VDD", W_MIN, L_LEAK, why[0])
-            + fet(x + "PB", nout, b, "VDD", "VDD", W_MIN, L_LEAK, why[1])
-            + fet(x + "NA", nout, a, stack, "VSS", W_MIN, L_MIN, why[2])
-            + fet(x + "NB", stack, b, "VSS", "VSS", W_MIN, L_MIN, why[3])
-            + fet(x + "IP", out, nout, "VDD", "VDD", W_MIN, L_LEAK, why[4])
-            + fet(x + "IN", out, nout, "VSS", "VSS", W_MIN, L_MIN, why[5]))
+def inv(x, out, a, why, wn=W_MIN, wp=W_MIN, l=None):
+    ln, lp = (l, l) if l else (L_MIN, L_LEAK)
+    return (fet(x + "P", out, a, "VDD", "VDD", wp, lp, why)
+            + fet(x + "N", out, a, "VSS", "VSS", wn, ln, "nfet of the same gate"))
+
+
+def nand(x, out, ins, why, lp=L_LEAK, why_p="parallel pull-up"):
+    """NAND of ins onto out: parallel pull-ups, series nfets (first input at the output)."""
+    n = len(ins)
+    nodes = [out] + [f"{x}S{k}" for k in range(n - 1)] + ["VSS"]
+    lines = [fet(f"{x}P{k}", out, a, "VDD", "VDD", W_MIN, lp,
+                 why if k == 0 else why_p) for k, a in enumerate(ins)]
+    lines += [fet(f"{x}N{k}", nodes[k], a, nodes[k + 1], "VSS", W_MIN, L_MIN, "series nfet")
+              for k, a in enumerate(ins)]
+    return "".join(lines)
+
+
+def tg(x, a, b, gn, gp, why):
+    """Transmission gate between a and b, on with gn high and gp low."""
+    return (fet(x + "N", a, gn, b, "VSS", W_MIN, L_MIN, why)
+            + fet(x + "P", a, gp, b, "VDD", W_MIN, L_LEAK, "pfet half of the same switch"))
 
 
 def trim(bit, k):
     return f"TRIM{bit}" if k else f"TB{bit}"
 
 
-def refladder():
-    out = [HEAD, ".subckt refladder TRIM3 TRIM2 TRIM1 TRIM0 ENL VREF VDD VSS\n",
-           "* ladder, VDD down: RH = LSB/2, 15 LSBs (tap15 .. tap0), RB (79 % of the string), footer;\n"
-           "* ~160 uA at 1.98 V. Every LSB and the half-LSB are the same device, so tap ratios hold\n"
-           "* over res corners and temperature.\n"]
-    out += [f"XRH{n} VDD T15 VSS {UNIT} ; {WHY_RH}\n" for n in (1, 2)]
-    out += [f"XRU{k} T{k} T{k - 1} VSS {UNIT} ; {WHY_UNIT}\n" for k in range(TAPS - 1, 0, -1)]
-    out.append(f"XRB T0 NF VSS {RB} ; {WHY_RB}\n")
-    out.append(fet("MF", "NF", "ENL", "VSS", "VSS", W_FOOT, L_MIN, WHY_FOOT))
-    out.append("* TRIM complements (TRIM comes from cal through two inverters, full CMOS)\n")
+def strings():
+    out = [f"* fast string, VDD down: half-LSB, 15 LSBs (T15 .. T0), bottom, footer ({1.8e6 / R_FAST:.0f} uA at tt)\n"]
+    out += [f"XFH{n} VDD T15 VSS {UNIT} ; {WHY_RH_F}\n" for n in range(2 * N_PAR)]
+    for k in range(TAPS - 1, 0, -1):
+        out += [f"XFU{k}_{n} T{k} T{k - 1} VSS {UNIT} ; {WHY_UNIT_F}\n" for n in range(N_PAR)]
+    for n in range(N_PAR):
+        nodes = ["T0"] + [f"FB{n}_{p}" for p in range(RB_PIECES - 1)] + ["FNF"]
+        out += [f"XFB{n}_{p} {nodes[p]} {nodes[p + 1]} VSS {PIECE} ; {WHY_RB_F}\n"
+                for p in range(RB_PIECES)]
+    out.append(fet("MFF", "FNF", "FOOTF", "VSS", "VSS", W_FOOT, L_MIN, WHY_FOOT_F))
+
+    out.append(f"* slow string: every segment of the fast one as the same devices in series ({1.8e6 / R_FAST / SCALE:.1f} uA at tt)\n")
+    for n in range(2):
+        nodes = ["VDD"] + [f"SH{n}_{s}" for s in range(N_SER - 1)] + ["ST15"]
+        out += [f"XSH{n}_{s} {nodes[s]} {nodes[s + 1]} VSS {UNIT} ; {WHY_RH_S}\n" for s in range(N_SER)]
+    for k in range(TAPS - 1, 0, -1):
+        nodes = [f"ST{k}"] + [f"SU{k}_{s}" for s in range(N_SER - 1)] + [f"ST{k - 1}"]
+        out += [f"XSU{k}_{s} {nodes[s]} {nodes[s + 1]} VSS {UNIT} ; {WHY_UNIT_S}\n" for s in range(N_SER)]
+    nodes = ["ST0"] + [f"SB{p}" for p in range(N_SER * RB_PIECES - 1)] + ["SNF"]
+    out += [f"XSB{p} {nodes[p]} {nodes[p + 1]} VSS {PIECE} ; {WHY_RB_S}\n" for p in range(N_SER * RB_PIECES)]
+    out.append(fet("MFS", "SNF", "ENL", "VSS", "VSS", W_FOOT / SCALE, L_MIN, WHY_FOOT_S))
+    return out
+
+
+def select():
+    out = ["* speed select: Q = READY taken at CLK fall, SLOW = READY & Q, FAST = not SLOW; a\n"
+           "* negative-edge flip-flop of two transmission-gate latches on CLKI\n"]
+    out.append(inv("ICK", "CKB", "CLKI", "local CLKB for the flip-flop: minimum"))
+    out.append(tg("TM", "READY", "MM", "CLKI", "CKB", "master input switch, on while CLKI high: minimum"))
+    out.append(inv("IM1", "MMB", "MM", "master forward inverter: minimum"))
+    out.append(inv("IM2", "MMF", "MMB", "master feedback inverter: minimum"))
+    out.append(tg("TMF", "MMF", "MM", "CKB", "CLKI", "master feedback switch, on while CLKI low"))
+    out.append(tg("TS", "MMB", "SM", "CKB", "CLKI", "slave input switch, on while CLKI low: minimum"))
+    out.append(inv("IS1", "Q", "SM", "slave forward inverter, also Q: minimum"))
+    out.append(inv("IS2", "SMF", "Q", "slave feedback inverter: minimum"))
+    out.append(tg("TSF", "SMF", "SM", "CLKI", "CKB", "slave feedback switch, on while CLKI high"))
+    out.append(nand("GF", "FAST", ["READY", "Q"], "FAST = not(READY & Q): low READY selects the fast string at once"))
+    out.append(inv("IF", "SLOW", "FAST", "SLOW: minimum, 4 predecode gates"))
+    out.append("* fast footer: ENL & (FAST | FAST delayed): on at once with FAST, off a few ns after it, once\n"
+               "* the fast TG has turned off slowly with the fast string still on, so the handover\n"
+               "* leaves neither the fast taps' rise to VDD nor the TG's channel charge on VREF\n")
+    chain = ["SLOW"] + [f"SD{k}" for k in range(1, 4)] + ["SLOWD"]
     for k in range(4):
-        out.append(fet(f"IP{k}", f"TB{k}", f"TRIM{k}", "VDD", "VDD", W_MIN, L_LEAK, WHY_TB[0]))
-        out.append(fet(f"IN{k}", f"TB{k}", f"TRIM{k}", "VSS", "VSS", W_MIN, L_MIN, WHY_TB[1]))
-    out.append("* 2:4 predecode of TRIM1:0 (PA) and TRIM3:2 (PB): NAND2 then inverter\n")
-    for p, hi, lo in (("A", 1, 0), ("B", 3, 2)):
+        out.append(inv(f"ISD{k}", chain[k + 1], chain[k], f"hold-on delay: L = {L_DELAY:g} um", l=L_DELAY))
+    out.append(nand("GKEEP", "KEEP", ["SLOW", "SLOWD"], "KEEP = FAST | FAST delayed: minimum"))
+    out.append(nand("GFF", "FFN", ["ENL", "KEEP"], "fast footer enable NAND2: minimum"))
+    out.append(inv("IFF", "FOOTF", "FFN", "fast footer gate driver: 32 um of gate", wn=1, wp=2))
+    return out
+
+
+def decode():
+    out = ["* TRIM complements (TRIM comes from cal through two inverters, full CMOS)\n"]
+    for k in range(4):
+        out.append(inv(f"IT{k}", f"TB{k}", f"TRIM{k}", "complement of TRIM: minimum"))
+    out.append("* predecode: TRIM3:2 as PB, TRIM1:0 with FAST as PF and with SLOW as PS\n")
+    for k in range(4):
+        out.append(nand(f"GPB{k}", f"PBN{k}", [trim(3, k >> 1), trim(2, k & 1)], "predecode NAND2: minimum"))
+        out.append(inv(f"IPB{k}", f"PB{k}", f"PBN{k}", "predecode inverter: minimum"))
+    for sel, name in (("FAST", "PF"), ("SLOW", "PS")):
         for k in range(4):
-            out.append(nand2_inv(f"P{p}{k}", f"P{p}N{k}", f"P{p}S{k}", f"P{p}{k}",
-                                 trim(hi, k >> 1), trim(lo, k & 1), WHY_PRE))
-    out.append("* final decode: SELB_k = NAND2(PB, PA) drives the TG pfet, SEL_k = its inverse drives the TG nfet\n")
+            out.append(nand(f"G{name}{k}", f"{name}N{k}", [trim(1, k >> 1), trim(0, k & 1), sel],
+                            "predecode NAND3 with the speed select: minimum"))
+            out.append(inv(f"I{name}{k}", f"{name}{k}", f"{name}N{k}", "predecode inverter: minimum"))
+    out.append("* final decode: SELBF_k and SELF_k drive the fast TG, SELBS_k the slow switch\n")
     for k in range(TAPS):
-        out.append(nand2_inv(f"D{k}", f"SELB{k}", f"DS{k}", f"SEL{k}", f"PB{k // 4}", f"PA{k % 4}", WHY_DEC))
-    out.append("* 16:1 transmission-gate mux onto VREF: TRIM = k selects VREF = VDD - (15.5 - k) * LSB,\n"
-               "* LSB = 0.0135 VDD; tau(VREF) = (R_thevenin of the tap + R_TG) x C(VREF), worst at code 0\n")
+        out.append(nand(f"GDF{k}", f"SELBF{k}", [f"PB{k // 4}", f"PF{k % 4}"],
+                        f"fast decode NAND2: pull-ups at L = {L_OFF:g} um turn the TG off slowly", lp=L_OFF,
+                        why_p="parallel pull-up, as the first"))
+        out.append(inv(f"IDF{k}", f"SELF{k}", f"SELBF{k}", "fast TG nfet drive: minimum"))
+        out.append(nand(f"GDS{k}", f"SELBS{k}", [f"PB{k // 4}", f"PS{k % 4}"], "slow decode NAND2: minimum"))
+    return out
+
+
+def mux():
+    out = ["* two 16:1 muxes onto VREF: TRIM = k selects VDD - (15.5 - k) * LSB, LSB = 0.0135 VDD;\n"
+           "* tau(VREF) is set by the fast string, worst at code 0\n"]
     for k in range(TAPS):
-        out.append(fet(f"TP{k}", "VREF", f"SELB{k}", f"T{k}", "VDD", W_TGP, L_MIN, WHY_TGP))
-        out.append(fet(f"TN{k}", "VREF", f"SEL{k}", f"T{k}", "VSS", W_TGN, L_MIN, WHY_TGN))
+        out.append(fet(f"TFP{k}", "VREF", f"SELBF{k}", f"T{k}", "VDD", W_TGP, L_TGP, WHY_TGP))
+        out.append(fet(f"TFN{k}", "VREF", f"SELF{k}", f"T{k}", "VSS", W_TGN, L_MIN, WHY_TGN))
+        out.append(fet(f"TSP{k}", "VREF", f"SELBS{k}", f"ST{k}", "VDD", W_TGP_SLOW, L_TGP, WHY_TGS))
     out.append(f"XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 {MIM} ; {WHY_MIM}\n")
     out.append(f"cw_vref VREF VSS {C_WIRE} ; {WHY_WIRE}\n")
+    return out
+
+
+def refladder():
+    out = [HEAD, ".subckt refladder TRIM3 TRIM2 TRIM1 TRIM0 ENL READY CLKI VREF VDD VSS\n"]
+    out += strings() + select() + decode() + mux()
     out.append(".ends refladder\n")
     return "".join(out)
 

@@ -596,3 +596,39 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   fall-back to a transient operating point always does; tests in tests/test_model_bench.py. The
   model bench then gave access_error_pct 0.85 % at ff and 1.22 % at fs (`signoff sim` model, this
   design), and the planted rowdec fault still moved model_standby to 7.13 uA at ff.
+
+## Reference ladder: tau(VREF) 2.0 ns at ss on a fast string at 1.5x the current
+- Symptom: with the fast string at 7.5 kohm (235 uA at tt) and 12 um mux pfets at L = 0.25, the
+  ladder bench gave tau_ns = 2.00 at ss against the bound of 1.5 ns (design review R39).
+- Cause: VREF carries about 1.25 pF (the MIM, the columns' wire and 17 sense-amplifier inputs), so the
+  deepest tap's Thevenin resistance sets tau almost alone; the mux pfet is a small part of it.
+- Fix: the fast string at 4.5 kohm (400 uA at tt, only while READY is low) with 20 um mux pfets:
+  tau_ns 1.34 at ss, 1.27 sf, 1.01 fs, 1.00 tt, 0.79 ff (`signoff sim` ladder, schematic).
+
+## Reference ladder: a unit of negative length in the sizing sweep
+- Symptom: fast strings of 5 and 5.5 kohm built from 1p41 units gave tau_ns 1.21 to 1.45 at ss, far
+  below the trend of the other points.
+- Cause: a 1p41 head alone is about 221 ohm, above the 4-unit LSB device those strings need (270 and
+  297 ohm), so the generator computed lengths of -0.03 and 0.09 um.
+- Fix: the unit is a 2p85 device (head about 115 ohm) at 0.9 um for 243 ohm.
+
+## Reference handover: VREF 5.1 LSB above its tap after the slow string took over
+- Symptom: the handover bench at tt read VREF 125 mV above tap 8 at the first SAE on the slow string.
+- Cause: at the CLK fall that selects the slow string, the fast footer turned off about 1 ns before
+  the fast mux pfet (20 um, driven by a minimum NAND2) had opened, so the fast taps rose to VDD
+  through it.
+- Fix: the fast footer is held on for four L = 2 um inverter delays after FAST falls, and the fast
+  decode NAND2s have L = 1 um pull-ups, so the fast TG turns off slowly into a string that is still on.
+
+## Reference handover: the column SAs' kick walks VREF up on the slow string (vref_handover)
+- Symptom: with the handover mended, the read at once after READY sits within 0.03 LSB of its tap at
+  tt and 0.21 LSB at ss, but VREF at SAE on the slow string climbs read after read: 1.05, 2.06, 2.71,
+  3.15 and 3.49 LSB above tap 8 at tt over the five reads after the handover (2.41 LSB at ss).
+- Cause: the 16 column SAs draw the channel charge of their INN devices from VREF at SAE and return it
+  at reset, so VREF sits about 0.35 V low while SAE is high (about a third of the cycle). On the fast
+  string that is restored within the cycle; on a string whose tau is about 30 ns the mean of VREF
+  equals the tap, so VREF before each SAE settles about that kick times SAE's duty above the tap,
+  whatever the string's resistance, once tau is much longer than the cycle.
+- Fix: none in this issue. A slow string cannot hold VREF at SAE within 0.25 LSB while that kick
+  stands; it needs the kick removed at the sense amplifier's input, or a reference that restores
+  VREF within the cycle.
