@@ -40,18 +40,18 @@ XLOAD vref vdd 0 senseloads
 
 * stimulus: fast string (READY low) at code 15 until 20 ns, then code 0; READY 1.62 ns after the CLK
 * fall at 40 ns, so the slow string takes over at the fall at 50 ns
-.tran 5p 160n 0 40p
+.tran 5p 300n 0 40p
 
 * measurement: tau from the tail (50 % to 10 % of the step), settle_ns from the TRIM edge to 0.25 LSB;
-* the two strings' taps with both footers on (38 ns), and VREF held by the slow string at code 0 (160 ns)
+* the two strings' taps with both footers on (38 ns), and VREF held by the slow string at code 0 (300 ns, about 8 of its tau after the handover)
 * against the fast string's tap 0
 .control
 run
 meas tran v15 find v(vref) at=19n
 meas tran v0 find v(vref) at=38n
 meas tran idd find i(vdd) at=38n
-meas tran idds find i(vdd) at=160n
-meas tran vslow find v(vref) at=160n
+meas tran idds find i(vdd) at=300n
+meas tran vslow find v(vref) at=300n
 meas tran tstep when v(trim0)={vdd/2} fall=1
 let vlsb = 0.0135 * v(vdd)[0]
 let vhalf = v0 + (v15 - v0) * 0.5
