@@ -69,7 +69,7 @@ XMirn RPULSE RP_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMirp RPULSE RP_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
 * timing replica: dummy row, a copy of a rowdec RD row (NAND3, drivers, wires, 16 TG gate loads) fired by
 * RPULSE; SAE rises when a column RBL has fallen 0.15-0.18 VDD at every corner
-* The dummy row ends once SAE_RAW rises, so the replica RBL stops about a third of VDD down instead of
+* The dummy row ends once SAE_RAW rises, so the replica RBL stops near 0.3 V (tt) instead of
 * falling to the rail for the rest of RPULSE; the detector's input is then well past its trip.
 XMsrn SAE_RAW_N SAE_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; SAE_RAW_N for the dummy row: minimum, a light load on SAE_RAW
 XMsrp SAE_RAW_N SAE_RAW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate

@@ -603,7 +603,7 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Cause: VREF carries about 1.25 pF (the MIM, the columns' wire and 17 sense-amplifier inputs), so the
   deepest tap's Thevenin resistance sets tau almost alone; the mux pfet is a small part of it.
 - Fix: the fast string at 4.5 kohm (400 uA at tt, only while READY is low) with 20 um mux pfets:
-  tau_ns 1.34 at ss, 1.27 sf, 1.01 fs, 1.00 tt, 0.79 ff (`signoff sim` ladder, schematic).
+  tau_ns 1.37 at ss, 1.30 sf, 1.05 fs, 1.02 tt, 0.81 ff (`signoff sim` ladder, schematic).
 
 ## Reference ladder: a unit of negative length in the sizing sweep
 - Symptom: fast strings of 5 and 5.5 kohm built from 1p41 units gave tau_ns 1.21 to 1.45 at ss, far
@@ -621,9 +621,10 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   decode NAND2s have L = 1 um pull-ups, so the fast TG turns off slowly into a string that is still on.
 
 ## Reference handover: the column SAs' kick walks VREF up on the slow string (vref_handover)
-- Symptom: with the handover mended, the read at once after READY sits within 0.03 LSB of its tap at
-  tt and 0.21 LSB at ss, but VREF at SAE on the slow string climbs read after read: 1.05, 2.06, 2.71,
-  3.15 and 3.49 LSB above tap 8 at tt over the five reads after the handover (2.41 LSB at ss).
+- Symptom: with the handover mended, the read at once after READY sits within 0.21 LSB of its tap
+  (0.03 tt, 0.21 ss, 0.09 ff, 0.14 fs, 0.13 sf), but VREF at SAE on the slow string climbs read after
+  read: 1.07, 2.09, 2.75, 3.20 and 3.49 LSB above tap 8 at tt over the five reads after the handover;
+  the worst is 2.41 LSB at ss, 4.37 ff, 3.14 fs, 2.79 sf (`signoff sim` handover, schematic).
 - Cause: the 16 column SAs draw the channel charge of their INN devices from VREF at SAE and return it
   at reset, so VREF sits about 0.35 V low while SAE is high (about a third of the cycle). On the fast
   string that is restored within the cycle; on a string whose tau is about 30 ns the mean of VREF
