@@ -62,7 +62,7 @@ XC15 rd rdb pchb sae vref vdd 0 colread
 
 * control, reference and replica column (no replica row fires: its RBL stays at VDD, as R0's)
 XCTRL clk vdd rden rdcal 0 clki enl pchb wpulse rpulse sae sae_rep vdd 0 ctrl
-XREF trim3 trim2 trim1 trim0 enl ready clki vref vdd 0 refladder
+XREF trim3 trim2 trim1 trim0 enl ready clki sae vref vdd 0 refladder
 XREPC 0 0 vdd vdd pchb sae_rep vref sa_rep rbl_rep vdd 0 repcol
 
 * drivers and loads
@@ -93,10 +93,12 @@ Cw_vref vref 0 131f ; VREF's wire in 16 drawn columns: 8.2 fF each in the extrac
 * stimulus: cal reads at codes 14 and 15 (TRIM moved 1.62 ns after the CLK falls at 0 and 10 ns,
 * the routed cal logic's delay); at the fall at 20 ns the midpoint, code 8, and READY arrive together
 * 1.62 ns later; reads at once from the rise at 25 ns. The fast string holds VREF for the read at 25 ns,
-* the slow one from the fall at 30 ns for the reads at 35 to 75 ns.
-.tran 5p 80n 0 20p
+* the slow one from the fall at 30 ns for the 16 reads at 35 to 185 ns, about four of the slow
+* path's time constants, so that VREF at SAE reaches its periodic state.
+.tran 5p 190n 0 20p
 
-* measurement: VREF at each read's SAE against the static tap 8 of the string that holds it, in LSB
+* measurement: VREF at each read's SAE against the static tap 8 of the string that holds it, in LSB;
+* spread_lsb: VREF's spread at SAE over the 16 slow reads; drift_lsb: its mean move a read over the last four
 .control
 save v(vdd) v(vref) v(sae) v(xref.t8) v(xref.st8) v(xref.slow)
 run
@@ -107,14 +109,25 @@ meas tran v3 find v(vref) when v(sae)={vdd/2} rise=3
 meas tran t3 when v(sae)={vdd/2} rise=3
 let read_lsb = abs(v3 - ref_fast) / vlsb
 let later_lsb = 0
-foreach k 4 5 6 7 8
+let later_min = 1e3
+let later_max = -1e3
+foreach k 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   meas tran v$k find v(vref) when v(sae)={vdd/2} rise=$k
-  let e = abs(v$k - ref_slow) / vlsb
-  if e > later_lsb
-    let later_lsb = e
+  let e = (v$k - ref_slow) / vlsb
+  if abs(e) > later_lsb
+    let later_lsb = abs(e)
+  end
+  if e > later_max
+    let later_max = e
+  end
+  if e < later_min
+    let later_min = e
   end
 end
-meas tran slow_end find v(xref.slow) at=79n
+let spread_lsb = later_max - later_min
+let last_lsb = abs(v19 - ref_slow) / vlsb
+let drift_lsb = abs(v19 - v15) / vlsb / 4
+meas tran slow_end find v(xref.slow) at=189n
 let handover_lsb = read_lsb
 if later_lsb > handover_lsb
   let handover_lsb = later_lsb
@@ -123,6 +136,9 @@ let sae_ns = (t3 - 25n) * 1e9
 echo "sae_ns = $&sae_ns"
 echo "read_lsb = $&read_lsb"
 echo "later_lsb = $&later_lsb"
+echo "spread_lsb = $&spread_lsb"
+echo "last_lsb = $&last_lsb"
+echo "drift_lsb = $&drift_lsb"
 echo "handover_lsb = $&handover_lsb"
 quit
 .endc

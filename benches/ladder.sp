@@ -1,4 +1,4 @@
-sram256 ladder bench: settling of VREF on the fast string after the largest code step (15 to 0), and the slow string's taps against the fast string's
+sram256 ladder bench: settling of VREF on the fast string after the largest code step (15 to 0)
 * circuit
 * the sense inputs on VREF: 16 column sa and the replica sa, held in reset
 .subckt senseloads VREF VDD VSS
@@ -28,30 +28,26 @@ Vt3 s_t3 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Vt2 s_t2 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Vt1 s_t1 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Vt0 s_t0 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-Vrdy s_rdy 0 pwl(0 0 41.62n 0 41.72n {vdd})
+Vrdy s_rdy 0 0
 Vclk clki 0 pulse({vdd} 0 0 0.1n 0.1n 5n 10n)
 XB3 s_t3 trim3 vdd 0 dbuf
 XB2 s_t2 trim2 vdd 0 dbuf
 XB1 s_t1 trim1 vdd 0 dbuf
 XB0 s_t0 trim0 vdd 0 dbuf
 XBR s_rdy ready vdd 0 dbuf
-XREF trim3 trim2 trim1 trim0 vdd ready clki vref vdd 0 refladder
+XREF trim3 trim2 trim1 trim0 vdd ready clki 0 vref vdd 0 refladder
 XLOAD vref vdd 0 senseloads
 
-* stimulus: fast string (READY low) at code 15 until 20 ns, then code 0; READY 1.62 ns after the CLK
-* fall at 40 ns, so the slow string takes over at the fall at 50 ns
-.tran 5p 300n 0 40p
+* stimulus: fast string (READY low) at code 15 until 20 ns, then code 0
+.tran 5p 40n 0 40p
 
 * measurement: tau from the tail (50 % to 10 % of the step), settle_ns from the TRIM edge to 0.25 LSB;
-* the two strings' taps with both footers on (38 ns), and VREF held by the slow string at code 0 (300 ns, about 8 of its tau after the handover)
-* against the fast string's tap 0
+* the fast string's LSB and deepest tap, and the currents of both strings with both footers on (38 ns)
 .control
 run
 meas tran v15 find v(vref) at=19n
 meas tran v0 find v(vref) at=38n
 meas tran idd find i(vdd) at=38n
-meas tran idds find i(vdd) at=300n
-meas tran vslow find v(vref) at=300n
 meas tran tstep when v(trim0)={vdd/2} fall=1
 let vlsb = 0.0135 * v(vdd)[0]
 let vhalf = v0 + (v15 - v0) * 0.5
@@ -60,34 +56,18 @@ let vquarter = v0 + 0.25 * vlsb
 meas tran thalf when v(vref)=vhalf fall=1
 meas tran ttenth when v(vref)=vtenth fall=1
 meas tran tquarter when v(vref)=vquarter fall=1
-let worst = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran t$k find v(xref.t$k) at=38n
-  meas tran st$k find v(xref.st$k) at=38n
-  let diff = abs(t$k - st$k) / vlsb
-  if diff > worst
-    let worst = diff
-  end
-end
-let hold_lsb = abs(vslow - t0) / vlsb
-if hold_lsb > worst
-  let worst = hold_lsb
-end
+meas tran t0 find v(xref.t0) at=38n
+meas tran t15 find v(xref.t15) at=38n
 let tau_ns = (ttenth - thalf) / ln(5) * 1e9
 let settle_ns = (tquarter - tstep) * 1e9
 let lsb_pct = (t15 - t0) / 15 / v(vdd)[0] * 100
-let fast_ua = (abs(idd) - abs(idds)) * 1e6
-let ladder_ua = abs(idds) * 1e6
+let ladder_ua = abs(idd) * 1e6
 let tap0_lsb = (v(vdd)[0] - t0) / vlsb
-let tap_diff_lsb = worst
 echo "tau_ns = $&tau_ns"
 echo "settle_ns = $&settle_ns"
 echo "lsb_pct = $&lsb_pct"
 echo "tap0_lsb = $&tap0_lsb"
-echo "fast_ua = $&fast_ua"
 echo "ladder_ua = $&ladder_ua"
-echo "hold_lsb = $&hold_lsb"
-echo "tap_diff_lsb = $&tap_diff_lsb"
 quit
 .endc
 .end

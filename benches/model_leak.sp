@@ -40,7 +40,7 @@ XROW 0 0 0 0 0 0 clki ready rdr1 rdr0 wpulse rpulse
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + rdb0 rdb1 rdb2 rdb3 rdb4 rdb5 rdb6 rdb7 rdb8 rdb9 rdb10 rdb11 rdb12 rdb13 rdb14 rdb15
 + rr1 rr0 rrb1 rrb0 rden rdcal wen vm 0 rowdec
-XREF trim3 trim2 trim1 trim0 enl ready clki vref vm 0 refladder
+XREF trim3 trim2 trim1 trim0 enl ready clki sae vref vm 0 refladder
 XREP rr1 rr0 rrb1 rrb0 pchb sae_rep vref sa_rep rbl_rep vm 0 repcol
 XB_RDR1 0 rdr1 vm 0 dbuf
 XB_RDR0 0 rdr0 vm 0 dbuf

@@ -29,7 +29,7 @@ XROW a3 a2 a1 a0 we re clki ready rdr1 rdr0 wpulse rpulse
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + rdb0 rdb1 rdb2 rdb3 rdb4 rdb5 rdb6 rdb7 rdb8 rdb9 rdb10 rdb11 rdb12 rdb13 rdb14 rdb15
 + rr1 rr0 rrb1 rrb0 rden rdcal wen vdd 0 rowdec
-XREF trim3 trim2 trim1 trim0 enl 0 clki vref vdd 0 refladder
+XREF trim3 trim2 trim1 trim0 enl 0 clki sae vref vdd 0 refladder
 XREP rr1 rr0 rrb1 rrb0 pchb sae_rep vref sa_rep rbl_rep vdd 0 repcol
 * the sense amplifiers' SR latches set, so that none starts metastable
 .ic v(xrep.xsa.qi)=0 v(xrep.xsa.qb)={vdd} v(xrep.xkr0.qi)=0 v(xrep.xkr0.qb)={vdd}

@@ -35,7 +35,10 @@ XB3 s_t3 trim3 vdd 0 dbuf
 XB2 s_t2 trim2 vdd 0 dbuf
 XB1 s_t1 trim1 vdd 0 dbuf
 XB0 s_t0 trim0 vdd 0 dbuf
-XREF trim3 trim2 trim1 trim0 vdd vdd 0 vref vdd 0 refladder
+XREF trim3 trim2 trim1 trim0 vdd vdd 0 0 vref vdd 0 refladder
+* the select flip-flop as a read finds it: Q = 1 held by the master with CLKI low, so the slow string
+* holds VREF; SAE is tied low so that the hold switch is on and the string's noise reaches VREF
+.nodeset v(xref.mm)={vdd} v(xref.sm)=0
 XL0 vin vref vdp vdd q0 vdd 0 sadecide
 XL1 vin vref vdp vdd q1 vdd 0 sadecide
 XL2 vin vref vdp vdd q2 vdd 0 sadecide
@@ -67,16 +70,19 @@ Irbl 0 xcol.rbl dc 0 ac 1
 * vref_ktc_uv: kT/C on the VREF node's capacitance, taken from its admittance at 1 GHz
 * vref_band_uv: VREF noise from .noise (ladder resistors, mux, loads) over the band
 * rbl_uv: the RBL's noise over all frequencies, which the precharge's turn-off samples
+* slow_sel_pct: SLOW at the operating point (100: the slow string holds VREF)
 * margin_4sigma_mv: 4 x the rms sum of sa_in, the larger VREF figure and rbl, against the 9 mV that the
 * 1-side budget leaves at dV = 0.15 VDD and 1.62 V
 .control
 op
+let slow_pct = v(xref.slow) / v(vdd) * 100
 ac lin 1 1e9 1e9
 noise v(xsa.xs.dp, xsa.xs.dn) vinp dec 20 10 1e9
 noise v(vref) ivref dec 20 10 1e9
 noise v(xcol.rbl) irbl dec 20 10 1e11
 * results by plot: op1, ac1, then a spectrum and an integral for each noise analysis
 let tk = op1.tk
+let slow_sel_pct = op1.slow_pct
 let cvref = imag(1/ac1.vref) / (2*pi*1e9)
 let sa_in = noise2.inoise_total
 let vref_band = noise4.onoise_total
@@ -93,6 +99,7 @@ let vref_uv = vref * 1e6
 let rbl_uv = rbl * 1e6
 let cvref_ff = cvref * 1e15
 let margin_4sigma_mv = 4 * sqrt(sa_in^2 + vref^2 + rbl^2) * 1e3
+echo "slow_sel_pct = $&slow_sel_pct"
 echo "cvref_ff = $&cvref_ff"
 echo "sa_in_uv = $&sa_in_uv"
 echo "vref_ktc_uv = $&vref_ktc_uv"

@@ -19,7 +19,7 @@ Cq Q VSS 12f ; Q pin wire and the next stage
 .ends colsense
 
 XCTRL clk vdd 0 vdd 0 clki enl pchb wpulse rpulse sae sae_rep vdd 0 ctrl
-XREF trim3 trim2 trim1 trim0 enl 0 clki vref vdd 0 refladder
+XREF trim3 trim2 trim1 trim0 enl 0 clki sae vref vdd 0 refladder
 XREP 0 0 vdd vdd vdd sae_rep vref sa_rep rbl vdd 0 repcol
 XLEV rbl pchb vx precharge
 XC0 pchb sae vref vdd 0 colsense

@@ -24,7 +24,7 @@ XENAN enm hi 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 XENBP enl enm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XENBN enl enm 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * TRIM1 and TRIM0 share TRIM3's driver (all three low)
-XREF t3 t2 t3 t3 enl lo lo inn vdd 0 refladder
+XREF t3 t2 t3 t3 enl lo lo sae inn vdd 0 refladder
 * inputs: each rbl floats behind 100 kohm on 22 fF, so it takes its kick like a precharged rbl
 Vp0 ps0 0 {0.845*vdd}
 Vp1 ps1 0 {0.845*vdd}

@@ -47,7 +47,7 @@ def top():
     out.append(f"XROW {a} WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE {wr} {rd} {rdb} "
                "RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS rowdec\n")
     out.append("* trimmed reference and replica column\n")
-    out.append("XREF TRIM3 TRIM2 TRIM1 TRIM0 ENL READY CLKI VREF VDD VSS refladder\n")
+    out.append("XREF TRIM3 TRIM2 TRIM1 TRIM0 ENL READY CLKI SAE VREF VDD VSS refladder\n")
     out.append("XREP RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL_REP VDD VSS repcol\n")
     out.append("* the 16 columns, each with its write driver\n")
     for j in range(COLS):

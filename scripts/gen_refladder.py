@@ -22,6 +22,7 @@ W_TGP, L_TGP, W_TGN = 20, 0.25, 0.42
 W_TGP_SLOW = W_TGP / SCALE
 L_DELAY = 2                   # footer hold-on delay inverters
 L_OFF = 1                     # fast decode pull-ups: a slow turn-off of the fast TG
+W_HOLD, L_HOLD = W_MIN, L_MIN # slow hold switch: least channel charge against C_VREF
 MIM = "w=11.2 l=11.2"
 C_WIRE = "9f"
 
@@ -60,6 +61,8 @@ WHY_TGP = (f"fast TG pfet: carries the tap (Vsg 1.3-1.8 V); L={L_TGP:g} so that 
            "little into VREF while the slow string holds it")
 WHY_TGN = "fast TG nfet: minimum; near VDD it barely conducts, it completes the TG at low supply"
 WHY_TGS = f"slow switch: the fast pfet / {SCALE}; pfet alone, the taps sit near VDD"
+WHY_HOLD = ("slow hold switch, off while SAE is high: minimum, its channel charge ~0.3 fC "
+            "against C_VREF, and it reverses at the close")
 WHY_MIM = ("decoupling: 2 fF/um^2 x 11.35^2 = 258 fF; with the TG junctions and the columns' wire, "
            "C_VREF is about 16 C(RBL), so the 16 SAs kick VREF as each SA kicks its RBL")
 WHY_WIRE = "wire: VREF along the 16-column sense row, ~45 um of met2 at ~0.2 fF/um (est.)"
@@ -69,6 +72,8 @@ HEAD = f"""\
 * Two strings of the same ratios: the fast one holds VREF while READY is low and for one CLK fall
 * after READY rises, so that TRIM settles quickly in calibration; then the slow one, at {SCALE}x its
 * resistance, in its place. With ENL low both footers are off and VREF parks at VDD.
+* The slow mux reaches VREF through a pfet that SAE opens: the 16 sense amplifiers' kick on VREF
+* reverses when they reset, and a string far slower than the cycle would otherwise average it in.
 """
 
 
@@ -186,14 +191,16 @@ def mux():
     for k in range(TAPS):
         out.append(fet(f"TFP{k}", "VREF", f"SELBF{k}", f"T{k}", "VDD", W_TGP, L_TGP, WHY_TGP))
         out.append(fet(f"TFN{k}", "VREF", f"SELF{k}", f"T{k}", "VSS", W_TGN, L_MIN, WHY_TGN))
-        out.append(fet(f"TSP{k}", "VREF", f"SELBS{k}", f"ST{k}", "VDD", W_TGP_SLOW, L_TGP, WHY_TGS))
+        out.append(fet(f"TSP{k}", "SVREF", f"SELBS{k}", f"ST{k}", "VDD", W_TGP_SLOW, L_TGP, WHY_TGS))
+    out.append("* slow hold switch: the slow mux's output reaches VREF only while SAE is low\n")
+    out.append(fet("THS", "VREF", "SAE", "SVREF", "VDD", W_HOLD, L_HOLD, WHY_HOLD))
     out.append(f"XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 {MIM} ; {WHY_MIM}\n")
     out.append(f"cw_vref VREF VSS {C_WIRE} ; {WHY_WIRE}\n")
     return out
 
 
 def refladder():
-    out = [HEAD, ".subckt refladder TRIM3 TRIM2 TRIM1 TRIM0 ENL READY CLKI VREF VDD VSS\n"]
+    out = [HEAD, ".subckt refladder TRIM3 TRIM2 TRIM1 TRIM0 ENL READY CLKI SAE VREF VDD VSS\n"]
     out += strings() + select() + decode() + mux()
     out.append(".ends refladder\n")
     return "".join(out)

@@ -633,3 +633,18 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: none in this issue. A slow string cannot hold VREF at SAE within 0.25 LSB while that kick
   stands; it needs the kick removed at the sense amplifier's input, or a reference that restores
   VREF within the cycle.
+
+## Reference handover: VREF about 1 LSB above its tap after the slow string takes over, with the hold switch
+- Symptom: with the slow mux reaching VREF through a pfet opened by SAE (refladder XTHS, 0.42/0.15),
+  the handover bench over 16 slow reads (`signoff sim` handover, schematic) gives 1.14 LSB at tt, 1.13
+  ss, 1.04 ff, 0.98 fs, 1.14 sf, against 2.4-4.4 LSB without the switch. The worst is the first slow
+  read (35 ns); VREF then decays read after read, 0.29, 0.44, 0.15, 0.36 and 0.44 LSB above the tap at
+  the 16th (tt, ss, ff, fs, sf), still moving 0.009-0.018 LSB a read.
+- Cause: two parts. First, the read at 25 ns is held by the fast string, which restores VREF while
+  SAE is high; the SAs' reverse kick at the CLK fall at 30 ns then lands on VREF as the fast TG turns
+  off, and only the slow path is left to remove it. Second, the switch turns on early in SAE's fall,
+  before the SAs have reset, while VREF is still about 0.35 V low, so the slow mux's output node
+  shares its charge into VREF every read; an estimate of a few fF at 0.35 V each 10 ns through the
+  slow path's ~40 kohm gives a few mV, as the decay's extrapolated end, 0.13-0.36 LSB, shows.
+- Fix: none yet. The switch must close only after the SAs have reset (its gate on SAE or a delayed
+  SAE), and the fast string must stay on through the reverse kick of the last read it holds.
