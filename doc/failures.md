@@ -736,3 +736,24 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   slow path's ~40 kohm gives a few mV, as the decay's extrapolated end, 0.13-0.36 LSB, shows.
 - Fix: none yet. The switch must close only after the SAs have reset (its gate on SAE or a delayed
   SAE), and the fast string must stay on through the reverse kick of the last read it holds.
+
+## Reference handover: the fast string held past the handover's CLK fall turns off into the next reads
+- Symptom: with the hold switch closed about 0.5 ns (ff) to 0.8 ns (ss) after SAE falls, through a
+  series pfet on SAE delayed, and the fast mux held on for two L = 2 um inverters after the handover's
+  CLK fall, the handover bench (`signoff sim` handover, schematic, 16 slow reads) gives 0.74 LSB at
+  tt, 1.24 ss, 1.53 ff, 1.64 fs, 1.24 sf, against 0.98-1.14 LSB before. The read at once stays within
+  0.22 LSB; at the 16th slow read VREF is 0.03-0.20 LSB from its tap and still moving 0.02-0.04 LSB a
+  read.
+- Cause: the fast TG's turn-off, set by the fast decode's L = 1 um pull-ups on 20 um of pfet gate,
+  lasts about 4 ns at ff and 7 ns at ss from FASTM's fall (SELBF at 0.9 VDD 4.1 ns and 7.4 ns after),
+  and the two L = 2 um inverters delay 1.7 ns at ff and 3.1 ns at ss, about twice as much at ss while
+  the time from CLK fall to the next SAE grows only from 6.07 to 7.38 ns. At ff the footer (two more
+  such inverters) turned off 2 ns before the TG had, and at ss the turn-off spanned the next read's
+  SAE, so a reset kick again lands on a fast path that is partly off. Settling the reset kick (about
+  4.5 tau, 3.6 ns at ff and 6.2 ns at ss) and a slow TG turn-off do not both fit between a CLK fall
+  and the next SAE.
+- Fix: none yet, and this change was not kept: the design stays at the hold switch of the entry
+  above, whose worst (0.98-1.14 LSB) is the smaller. The next attempt puts the fast path behind the
+  hold switch too, so that neither string sees the SAs' kick and the reset returns VREF to the level it
+  left; its series resistance must then keep tau within 1.5 ns at ss (1.37 ns today), and its channel
+  charge, which reverses at its close, lands on VREF at the decision of cal reads and array reads alike.
