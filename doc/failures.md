@@ -617,7 +617,17 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   1.44 to 1.93 at ff, after the cell's flip (1.08 ns at tt, 1.65 at ss) and before WR falls, and
   the read after the flip sits within 0.1 (tt), 1.7 (ss), 1.9 (fs), 1.3 (sf) and 1.5 mV (ff) of the
   second read. Read cycles: CLK to RD 3.5 ps (tt) to 5.4 ps (fs) later, from the write nfet's drain
-  on the row gate's output, CLK to Q within 1 ps, dV at SAE 1.0-1.6 mV smaller.
+  on the row gate's output, CLK to Q within 1 ps, dV at SAE 1.0-1.6 mV smaller. The macro
+  (`signoff sim` macro, extracted column, this design, TRIM at 1.62 ns) then gave:
+
+  | point | margin_0_mv (before) | 0-RBL at SAE, median, worst | V0 | margin_1_mv (before) | dv_gap_pct (before) | c1, c0 | errors |
+  |---|---|---|---|---|---|---|---|
+  | tt | 147.8 (83.1) | VDD + 26.2, VDD + 23.0 mV | VDD + 4.5 mV | 129.1 (132.3) | 1.03 (1.04) | 4, 15 | 0 |
+  | fs | 130.5 (64.8) | VDD + 23.2, VDD + 20.2 mV | VDD + 5.7 mV | 83.5 (84.7) | 2.74 (2.88) | 4, 15 | 0 |
+
+  The read right after the flip holds the worst 0-side margin (147.8 and 130.5 mV) and the word of
+  1s the worst 1-side margin. RD5 rises to VDD in the write of 0 (1.85 to 2.41 ns at tt, 2.32 to
+  3.03 ns at fs). The gap between V0 and the array's 0 level is the next entry.
 
 ## Write-end pulse: past CLK fall at ss, then too short to raise RD
 - Symptom: on the short deck of the entry above, a pulse that began at WPULSE's fall (WEND =
@@ -631,3 +641,18 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   long-L stage.
 - Fix: the pulse is timed from WPULSE's rise, its width by three L = 0.75 stages in a chain, and
   the write pull-up pair of the row gate is 1.68 um (entry above).
+
+## R0 replica below the array's 0 level: the precharge's release (zero_gap)
+- Symptom: with the write-end pulse, the macro at tt (`signoff sim` macro, tt, 1.8 V, extracted
+  column) put the array's 0-RBL at SAE 23.0 to 26.2 mV above VDD over the reads (26.2 median, and
+  24.8 in the read right after a flip), and V0 4.5 mV above VDD: zero_gap_mv = 18.5 against 10;
+  14.5 at fs (20.2 to 23.2 mV above VDD, V0 5.7).
+- Cause: PCHB's rise at CLK rise lifts each floating RBL through its precharge pfet's overlap and
+  the extracted PCHB-to-RBL wire (0.19 fF): a column's RBL stands 22.3 mV above VDD 0.6 ns after
+  CLK rise at tt (17.7 at fs), the replica RBL, with two precharges and no PCHB wire on four
+  columns' C, 8.3 mV (7.2 at fs). The
+  same shortfall is in every replica read, R1's included, so dv_gap was sized with it.
+- Fix: none in this issue. repcol would take four precharges and four columns' PCHB-to-RBL
+  coupling, which moves V1 with V0, together with the re-centring of dv_gap on the new sense
+  amplifier and ctrl. Two more R0 stacks (a scratch copy of repcol) moved V0 the other way, 5 mV
+  lower at tt on a short deck.
