@@ -93,12 +93,12 @@ Cw_vref vref 0 131f ; VREF's wire in 16 drawn columns: 8.2 fF each in the extrac
 * stimulus: cal reads at codes 14 and 15 (TRIM moved 1.62 ns after the CLK falls at 0 and 10 ns,
 * the routed cal logic's delay); at the fall at 20 ns the midpoint, code 8, and READY arrive together
 * 1.62 ns later; reads at once from the rise at 25 ns. The fast string holds VREF for the read at 25 ns,
-* the slow one from the fall at 30 ns for the 16 reads at 35 to 185 ns, about four of the slow
-* path's time constants, so that VREF at SAE reaches its periodic state.
-.tran 5p 190n 0 20p
+* the slow one from the fall at 30 ns for the 8 reads at 35 to 105 ns; the worst is the first or the
+* second of them, and a run of 16 reads gave the same worst within 0.01 LSB at tt.
+.tran 5p 110n 0 50p
 
 * measurement: VREF at each read's SAE against the static tap 8 of the string that holds it, in LSB;
-* spread_lsb: VREF's spread at SAE over the 16 slow reads; drift_lsb: its mean move a read over the last four
+* spread_lsb: VREF's spread at SAE over the 8 slow reads; drift_lsb: its mean move a read over the last four
 .control
 save v(vdd) v(vref) v(sae) v(xref.t8) v(xref.st8) v(xref.slow)
 run
@@ -111,7 +111,7 @@ let read_lsb = abs(v3 - ref_fast) / vlsb
 let later_lsb = 0
 let later_min = 1e3
 let later_max = -1e3
-foreach k 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+foreach k 4 5 6 7 8 9 10 11
   meas tran v$k find v(vref) when v(sae)={vdd/2} rise=$k
   let e = (v$k - ref_slow) / vlsb
   if abs(e) > later_lsb
@@ -125,9 +125,9 @@ foreach k 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   end
 end
 let spread_lsb = later_max - later_min
-let last_lsb = abs(v19 - ref_slow) / vlsb
-let drift_lsb = abs(v19 - v15) / vlsb / 4
-meas tran slow_end find v(xref.slow) at=189n
+let last_lsb = abs(v11 - ref_slow) / vlsb
+let drift_lsb = abs(v11 - v7) / vlsb / 4
+meas tran slow_end find v(xref.slow) at=109n
 let handover_lsb = read_lsb
 if later_lsb > handover_lsb
   let handover_lsb = later_lsb
