@@ -94,8 +94,8 @@ Cw_vref vref 0 131f ; VREF's wire in 16 drawn columns: 8.2 fF each in the extrac
 * the routed cal logic's delay); at the fall at 20 ns the midpoint, code 8, and READY arrive together
 * 1.62 ns later; reads at once from the rise at 25 ns. The fast string holds VREF for the read at 25 ns,
 * the slow one from the fall at 30 ns for the 8 reads at 35 to 105 ns; the worst is the first or the
-* second of them, and a run of 16 reads gave the same worst within 0.01 LSB at tt.
-.tran 5p 110n 0 50p
+* second of them (a run of 16 reads gave the same worst at tt).
+.tran 5p 110n 0 20p
 
 * measurement: VREF at each read's SAE against the static tap 8 of the string that holds it, in LSB;
 * spread_lsb: VREF's spread at SAE over the 8 slow reads; drift_lsb: its mean move a read over the last four

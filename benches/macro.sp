@@ -94,6 +94,8 @@ adac [drdr1 drdr0 dtrim3 dtrim2 dtrim1 dtrim0 dready] [cal_rdr1 cal_rdr0 cal_tri
 * 20 ps cap, a tt run of an earlier read port gave the same errors, t_access within 0.1 % and VREF
 * within 4 mV, in 0.6 of the time.
 .option klu bypass=1
+* The XSPICE bridges of the cal logic lower trtol from 7 to 1 for the whole circuit, about a fifth of
+* the run; xtrtol restores ngspice's default, which every other bench of the macro's blocks runs at.
 .save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
 .save v(xm.sae) v(xm.sae_rep) v(xm.vref) v(xm.rbl_rep) v(xm.xcol15.rbl) i(vddm)
 .save v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl)
@@ -106,6 +108,7 @@ adac [drdr1 drdr0 dtrim3 dtrim2 dtrim1 dtrim0 dready] [cal_rdr1 cal_rdr0 cal_tri
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+set xtrtol=7
 run
 wrdata macro.dat v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.sae) v(xm.sae_rep) v(xm.vref) v(xm.rbl_rep) v(xm.xcol15.rbl) i(vddm) v(xm.xcol0.rbl) v(xm.xcol1.rbl) v(xm.xcol2.rbl) v(xm.xcol3.rbl) v(xm.xcol4.rbl) v(xm.xcol5.rbl) v(xm.xcol6.rbl) v(xm.xcol7.rbl) v(xm.xcol8.rbl) v(xm.xcol9.rbl) v(xm.xcol10.rbl) v(xm.xcol11.rbl) v(xm.xcol12.rbl) v(xm.xcol13.rbl) v(xm.xcol14.rbl) v(sa_rep) v(cal_trim3) v(cal_trim2) v(cal_trim1) v(cal_trim0) v(xm.xref.t0) v(xm.xref.t1) v(xm.xref.t2) v(xm.xref.t3) v(xm.xref.t4) v(xm.xref.t5) v(xm.xref.t6) v(xm.xref.t7) v(xm.xref.t8) v(xm.xref.t9) v(xm.xref.t10) v(xm.xref.t11) v(xm.xref.t12) v(xm.xref.t13) v(xm.xref.t14) v(xm.xref.t15) v(xm.rd1) v(xm.rd2) v(xm.rd5)
 quit
