@@ -4,7 +4,7 @@ Design review of sram256
 One row a finding: the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it, with what that run gave. R1 to R15 are the findings of the review of the
 architecture, "case 1" to "case 4" those of the second review of the plan, R16 to R22 those of the
-review of the first landing and R23 to R27 those of the review of the revised plan. Runs are named
+review of the first landing, R23 to R27 those of the review of the revised plan, and R28 to R41 those of the review of the third landing and of its revised plan (R29 to R31, R34 and R35, findings on the records, have no row yet). Runs are named
 in the table of runs at the end. Severity: high (wrong data or a missed row), medium (a margin, a
 figure or a budget wrong without wrong data).
 
@@ -172,6 +172,51 @@ figure or a budget wrong without wrong data).
      - As R19; the model bench's transistor run is one far column (extracted) with every load of the read path, a few cycles
      - CI's wall time; the macro's memory
      - over (see R19); the model bench took about 2.5 min a corner in CI, its transistor run about 2 GB
+   * - R28 Read energy misses, and most of it is the column SAs
+     - high
+     - A two-speed reference (the fast string only while READY is low and one CLK fall after it, then a slow string of the same devices at 32 times the resistance); the column SA sized to its offset limit and redrawn with 44 % less wiring on its six core nets; the write pulse timed from WEN (write cycles only); the timing replica's dummy row cut at SAE_RAW
+     - read_energy row (macro, CI); block runs at tt for the ladder, ctrl and the SAs
+     - @R28@
+   * - R32 TRIM moves 1.5 ns earlier in the macro than the routed logic allows
+     - medium
+     - The macro bench's d_cosim model of the cal logic moves its outputs 1.62 ns after CLK fall, the routed logic's slow clock-to-TRIM (flow run)
+     - vref_settle_lsb at every macro point; the handover bench with TRIM and READY at 1.62 ns
+     - @R32@
+   * - R33 CI is near its ceiling, and its floor is memory
+     - medium
+     - No new macro point in CI; the column's configuration runs beside the macro's on the three cores the macro points leave free; the macro bench restores the truncation tolerance that the bridges lower (xtrtol = 7); the handover bench runs 8 reads. The memory per transistor instance is the kit's: its transistor is a subcircuit carrying 48 binned .model cards, which ngspice keeps for every instance; signoff's header includes the kit's own model files as they are
+     - CI's wall time; the macro's memory
+     - @R33@
+   * - R36 The macro is larger than the flip-flops it replaces
+     - high
+     - The SA and precharge redrawn at 16.3 um of height (30.4 before): the column is 8.025 x 65.525 um = 525.84 um^2 (638.99 before); the cell and the periphery are later work
+     - column_area (signoff/rcol.toml, CI)
+     - met for the SA (16.3 um against 18); open for the macro (signoff/pending: area)
+   * - R37 The R0 replica does not see the array's 0 level
+     - high
+     - rowdec raises the written row's RD inside its write (WEND), after the flip, so each new 0's read-stack node charges from the floating RBL, and precharge restores the RBL while CLK is low
+     - zero_gap rows (the array's 0-RBL at SAE against V0, at every macro point); both margins on the reads right after a flip
+     - @R37@
+   * - R38 Copying the 0-side droop into R0 costs the other side
+     - medium
+     - Not copied: the droop is removed in the array (R37)
+     - margin_1_flip_mv and margin_0_flip_mv at every macro point
+     - @R38@
+   * - R39 The settling target forgets the TRIM delay
+     - medium
+     - The fast string at 4.5 kohm with 20/0.25 mux pfets; the vref_tau row's limit set to 1.5 ns, (t_SAE - t_TRIM) / ln 32 with TRIM 1.62 ns after CLK fall
+     - vref_tau at every corner (ladder bench); vref_settle_lsb at every macro point
+     - @R39@
+   * - R40 The first read after READY meets the largest step on the slow string
+     - high
+     - The fast string stays selected one CLK fall after READY (a negative-edge flip-flop on READY in refladder); the fast footer is held on while the fast TG turns off slowly; the slow path reaches VREF through a hold switch opened by SAE
+     - vref_handover row: the handover bench at every corner
+     - @R40@
+   * - R41 The energy cuts reach about 9.2-9.7 pJ, not 8.5
+     - medium
+     - Aim at 9.0 pJ; the SA's sigma(Vos) set from its offset row and the margins the macro shows
+     - read_energy, sa_offset and both margins at every point
+     - @R41@
 
 Runs
 ----

@@ -195,19 +195,23 @@ CLK low: the input latches (A, WE, RE, READY, RDR1, RDR0 in rowdec; D in wdrv; E
 the pins and the decoder settles, but WEN, the write drivers' enable, is gated by CLKI, so nothing
 moves on the WBLs; PCHB low precharges every RBL; the SAs are in reset; their SR latches hold Q.
 CLK rise: the latches close; PCHB goes off. Write: WR[A] rises for a self-timed pulse (WPULSE,
-about 1.7 ns) and the write drivers drive the latched D. Read (RDEN = RE and not WE and READY):
+about 1.7 ns, made in write cycles only) and the write drivers drive the latched D; inside that pulse,
+after the cell has flipped, RD[A] rises for about 0.6 ns (WEND), so that the read stack's middle node
+of each cell now holding 0 charges from the floating RBL, which precharge restores while CLK is low
+(a first read after a write then sees the same 0 level as any other). Read (RDEN = RE and not WE and READY):
 RD[A] rises and RDB[A] falls; a cell holding 1 discharges its RBL, a 0 leaves it at VDD. The timing
 replica in ctrl (a dummy RD row wired as an array row of the drawn column, and 14 read stacks onto a
 replica RBL with a 70 fF MIM) falls about 4.4 times as fast as a column RBL reading 1; a ratioed
 inverter sized to trip near VDD/2, squared by two more, raises SAE_raw, and SAE follows when a column
 RBL reading 1 has fallen 0.12-0.17 VDD (see Results); SAE reaches the column SAs
 in read and cal cycles (RDEN or RDCAL), SAE_REP the replica SA and the kick replicas in cal cycles
-only; Q = 1 when RBL < VREF. RD ends one SA decision after SAE. CLK fall: the latches reopen, SAE
-falls, PCHB falls.
+only; Q = 1 when RBL < VREF. RD ends one SA decision after SAE, and the dummy row of the timing
+replica ends as SAE_RAW rises. CLK fall: the latches reopen, SAE falls, PCHB falls.
 
 Calibration: after RSTN release with EN high 2 cycles, cal reads replica row R1 for 4 SAR cycles
 (code c1), R0 for 4 (c0), then loads TRIM = (c0 + c1 + 1) >> 1 and raises READY (9 to 10 cycles).
-SA_REP is sampled and TRIM moved on CLK fall. EN low before the trim is loaded clears the SAR, which
+SA_REP is sampled and TRIM moved on CLK fall; the routed cal logic moves TRIM and READY up to 1.62 ns
+after it (slow Liberty corner), and the macro bench gives its d_cosim model that delay. EN low before the trim is loaded clears the SAR, which
 restarts once EN has been high 2 cycles; after the trim, EN low drops READY, which returns 2 cycles
 after EN rises, with TRIM kept.
 
@@ -216,20 +220,30 @@ an amount that depends on VDD - VREF, so on the code under trial. The replica RB
 replicas, column SAs in the same state with the replica RBL in VREF's place, so that it takes the same
 kick at every code.
 
+The reference has two speeds. While READY is low, and for one more CLK fall after READY rises (so that
+the handover happens on a static code), VREF is held by a fast string of 4.5 kohm (400 uA at tt)
+whose time constant at the deepest tap is at most 1.5 ns. After that a slow string of the same
+devices, each segment's four parallel units put as eight in series (32 times the resistance, 12.5 uA
+at tt), holds it through its own mux, and its path to VREF passes a pfet opened while SAE is high: the
+16 SAs pull VREF down by about 0.35 V while SAE is high and return that charge at their reset, and a
+string much slower than the cycle would otherwise hold VREF's average, not its level before SAE, on
+the tap. A negative-edge flip-flop on CLKI delays READY by one fall for the select. With EN low both
+footers are off and VREF parks at VDD.
+
 ## Blocks (circuits/, one subcircuit a file)
 
 | block | ports | notes |
 |---|---|---|
 | bitcell9t | WBL WBLB RBL WR RD RDB VDD VSS | every PMOS at L = 0.25 um for leakage; access 0.42/0.15 against pull-up 0.42/0.25; read nfet 0.42/4 sets the RBL's slew |
 | precharge | RBL PCHB VDD | PMOS precharge, on in standby |
-| sa | INP INN SAE Q VDD VSS | StrongARM, NMOS pair 6/0.5 (inputs near VDD), current-limited tail, kick compensation on a buffered SAE, equal inverters into a NOR SR latch, Q buffer (doc/sense_amplifier.md) |
+| sa | INP INN SAE Q VDD VSS | StrongARM, NMOS pair 5/0.5 (inputs near VDD), latch nfets 2.5/0.35, current-limited tail 0.84/0.5, kick compensation 1.3/0.5 on a buffered SAE, equal inverters into a NOR SR latch, Q buffer (doc/sense_amplifier.md) |
 | sarep | INP INN SAE Q VDD VSS | the replica SA: sa with its enable buffer, compensation and core doubled |
 | rcol | WR[15:0] RD[15:0] RDB[15:0] WBL WBLB PCHB SAE VREF Q VDD VSS | 16 cells + precharge + sa: the drawn column (layout/rcol.py, netlist generated) |
 | wdrv | D CLKI WEN WBL WBLB VDD VSS | input latch, inverter drivers; both outputs low with WEN low |
-| rowdec | A[3:0] WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE WR[15:0] RD[15:0] RDB[15:0] RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS | input latches, 2:4 predecode, drivers; RDEN = RE and not WE and READY; RDCAL = RDR1 or RDR0; WEN = WE and READY, gated by CLKI; replica-row drivers; the row wires are the drawn column's (generated) |
-| ctrl | CLK EN RDEN RDCAL CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS | clock buffer, EN latch (ENL), precharge, write and read pulses, timing replica (14 stacks, 70 fF MIM, a detector tripping near VDD/2); SAE gated by RDEN or RDCAL |
+| rowdec | A[3:0] WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE WR[15:0] RD[15:0] RDB[15:0] RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS | input latches, 2:4 predecode, drivers; RDEN = RE and not WE and READY; RDCAL = RDR1 or RDR0; WEN = WE and READY, gated by CLKI; replica-row drivers; WEND, a read pulse on the written row inside each write; the row wires are the drawn column's (generated) |
+| ctrl | CLK EN RDEN RDCAL WEN CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS | clock buffer, EN latch (ENL), precharge, the write pulse timed from WEN (write cycles only), the read pulse, timing replica (14 stacks, 70 fF MIM, a detector tripping near VDD/2, its dummy row cut at SAE_RAW); SAE gated by RDEN or RDCAL |
 | repcol | RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS | replica RBL: 4 R1 and 2 R0 stacks, 28 cell loads, 2 precharges, 3 kick replicas (sa), sarep, and an 85 fF MIM, so that it carries four drawn columns' C; replica rows wired as an array row of the drawn column |
-| refladder | TRIM[3:0] ENL VREF VDD VSS | res_high_po ladder, 161 uA at tt (LSB 0.0135 VDD, top tap VDD - LSB/2), NMOS footer, 4:16 decode, 16:1 TG mux with 12 um pfets, 258 fF MIM (C_VREF about 16 C_RBL) (generated) |
+| refladder | TRIM[3:0] ENL READY CLKI SAE VREF VDD VSS | two res_high_po strings of the same ratios (LSB 0.0135 VDD, top tap VDD - LSB/2): fast, 400 uA at tt, while READY is low and one CLK fall after, with a 16:1 TG mux of 20/0.25 pfets; slow, 12.5 uA at tt, with a pfet mux and a hold switch opened by SAE; NMOS footers, 4:16 decode, speed-select flip-flop, 258 fF MIM (generated) |
 | dbuf | IN OUT VDD VSS | two inverters from a cal output into the analog |
 | sram256 | VDD VSS CLK EN A[3:0] WE RE D[15:0] Q[15:0] READY SA_REP CAL_RDR1 CAL_RDR0 CAL_TRIM[3:0] CAL_READY | top; array typed out by scripts/gen_array.py |
 
@@ -240,20 +254,23 @@ SystemVerilog model for chip simulations, with the cal logic inside and every pa
 that the model bench writes at its corner (doc/model.md).
 
 Layout: layout/rcol.py draws the read column under the kit's logic rules: 16 cells, the precharge
-and the sense amplifier, whose input pair is two cross-coupled quads with dummies, 8.025 x 79.625 um
-(638.99 um^2). `make layout` builds build/rcol.gds; doc/rcol_layout.png is drawn from it by
+and the sense amplifier, whose input pair is two cross-coupled quads with dummies, 8.025 x 65.525 um
+(525.84 um^2); the sense amplifier and precharge take 16.3 um of it, with their tracks drawn over the
+devices and the tail in the pair's rows. `make layout` builds build/rcol.gds; doc/rcol_layout.png is drawn from it by
 doc/rcol_layout.py. The cell is 24.0 um^2; the read nfet's L = 4 um sets its width.
 
 ## Benches (benches/)
 
 | bench | prints | rows |
 |---|---|---|
-| macro | errors, t_access_ns, ref_error_mv, e_read_pj; for the design review dv_rep_mv, dv_far_mv, dv_gap_pct, vref_settle_lsb, c1, c0, trim, margin_1_mv, margin_0_mv | function_tt, pattern_errors, pattern_errors_1v62, read_access, ref_error, read_energy, pattern_1v4, trim_code_c1, trim_code_c1_1v62, trim_code_c1_1v4 |
+| macro | errors, t_access_ns, ref_error_mv, e_read_pj; for the design review dv_rep_mv, dv_far_mv, dv_gap_pct, vref_settle_lsb, c1, c0, trim, margin_1_mv, margin_0_mv, the array's 0-RBL at SAE (rbl0_median_mv, rbl0_worst_mv, against VDD) beside V0 (v0_mv) and their gap zero_gap_mv, both margins on the reads right after a flip, vref_spread_lsb over the 32 pattern reads | function_tt, pattern_errors, pattern_errors_1v62, read_access, ref_error, read_energy, pattern_1v4, trim_code_c1, trim_code_c1_1v62, trim_code_c1_1v4, dv_gap, dv_gap_1v62, dv_gap_1v4, zero_gap, zero_gap_1v62, zero_gap_1v4, vref_spread, vref_spread_1v62, vref_spread_1v4 |
 | snm | hold_mv, read_mv (benches/butterfly.py) | hold_snm, read_snm, read_snm_320 |
 | wm | write_mv | write_margin |
 | saoff | offset_mv, the worst of 16 sa firing together (benches/saoff.py) | sa_offset |
 | leak | array_ua, cell_na, macro_ua, window_change_pct, after 16 us of standby | leakage, leak_settled |
-| ladder | tau_ns, settle_ns, lsb_pct, ladder_ua after the 15-to-0 code step | vref_tau |
+| ladder | tau_ns, settle_ns, lsb_pct, ladder_ua on the fast string after the 15-to-0 code step | vref_tau |
+| ladder_match | tap_diff_lsb: every slow tap, and VREF held by the slow string at every code, against the fast tap, from operating points | ref_tap_match |
+| handover | VREF against its tap at the SAE of the read right after READY (fast string) and of the 8 reads after it (slow string), with ctrl, repcol and 16 column SAs; TRIM and READY 1.62 ns after CLK fall | vref_handover |
 | reptrip | trip_error_lsb: the replica SA's clocked trip against a static replica RBL level, codes 3 and 12 (benches/reptrip.py) | replica_trip |
 | colbench | errors, margins and sense time of the extracted column with real drivers (signoff/rcol.toml) | column_errors, column_errors_mismatch |
 | model (command, benches/model.py) | the model's parameters from block runs at the corner (leakage, periphery, offsets, the extracted column), the model's t_access_ns, leak_ua, ref_error_mv in Icarus, and a short transistor run of the far column with every load of the read path: transistor_t_access_ns, access_error_pct | model_agreement, model_access, model_standby |
