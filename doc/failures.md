@@ -782,3 +782,44 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   coupling, which moves V1 with V0, together with the re-centring of dv_gap on the new sense
   amplifier and ctrl. Two more R0 stacks (a scratch copy of repcol) moved V0 the other way, 5 mV
   lower at tt on a short deck.
+
+## Read energy: 10.49 pJ at tt after the two-speed reference, the smaller sense amplifier and the gated write pulse (read_energy)
+- Symptom: the CI run of commit 10c13c8 (macro, extracted column) gives e_read_pj = 10.49 at tt
+  against 10 and a design target of 9.0 (13.12 at ff, 8.22 to 8.60 at ss, sf and fs), from 15.80 at
+  tt and 20.0 at ff on the design before.
+- Cause: the cuts gave less than the review's plan. Block runs at tt on this design: the ladder
+  0.235 pJ (2.78 before), ctrl 3.05 (3.42), rowdec 0.91, wdrv 0.29 (schematic, with proxy columns),
+  and the 16 sense amplifiers 5.2 with every Q toggling (7.0 before; the extracted column, 142.6 fC
+  a decision with Q held, 194.1 with Q rising). The sense amplifier's charge is set by its six core
+  nets' full swing every read, whose extracted wiring fell by 44 %, not half (entry "Column layout:
+  the six core nets not halved"), and by a pair held at 5/0.5 by sigma(Vos). The SAE driver, the
+  timing replica, CLKI and the input latches, which follow every pin edge while CLK is low, were not
+  changed.
+- Fix: none yet. Next: the SAE driver and its chain sized to the smaller sense amplifiers' load
+  together with the re-centring of the timing replica (entry below), the core nets halved by moving
+  the output inverters into the core rows, and the input latches' activity.
+
+## Self-trim: c1 = 1 at ss and sf with the smaller sense amplifier (trim_code_c1)
+- Symptom: the CI run of commit 10c13c8 gives c1 = 1 at ss and sf (limit 2..13), TRIM = 8, where the
+  design before gave c1 = 2; c1 = 3 at tt, ff and fs. dv_gap_pct grew to 7.30 % at ss and 8.66 % at
+  sf (4.10 and 3.63 before), and ref_error to 22.4 mV at ss, 23.8 at sf and 25.4 at fs (limit 30).
+- Cause: the smaller input pair takes about 8 % of a column's RBL capacitance away (45.9 fF against
+  50.0 at tt, extracted), so the far column's dV at SAE grew (282.7 mV at ss, against 266.8), while
+  repcol's MIM (four columns' C) and the timing replica's MIM in ctrl (about 3.2 columns' C) still
+  carry the old column's. V1 at ss (1.3565 V) lies between taps 3 and 4 of the ladder, yet the SAR
+  found code 1, so the replica comparison is also biased by about 2 LSB in the macro, where the
+  replica-path bench, whose VREF wire is still the old column's 131 fF (85 fF on the redrawn column),
+  gives 0.23 LSB at ss.
+- Fix: none yet: repcol's and ctrl's MIMs re-centred on the new column's C, the replica-path bench
+  given the new column's VREF wire, and the replica comparison's bias measured there again.
+
+## VREF climbs over a train of reads on the slow string (vref_spread)
+- Symptom: the CI run of commit 10c13c8 gives VREF's spread at SAE over the 32 pattern reads as
+  0.62 LSB at sf, 0.58 fs, 0.55 tt, 0.43 ss and 0.42 ff (limit 0.5). In each block of 16 reads VREF
+  at SAE starts on its tap and rises read after read (tt: 1.6546 V at the first read, 1.6610 V at
+  the highest).
+- Cause: as in the handover entries above, each read leaves a small residue of the sense
+  amplifiers' kick on VREF, which the slow string, whose time constant is several cycles, removes
+  only between read trains; the 16 writes between the two trains bring VREF back to its tap.
+- Fix: none yet; the same as for the handover (both strings behind the hold switch, so that the
+  reset returns VREF to the level it left).
