@@ -806,10 +806,11 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Cause: the smaller input pair takes about 8 % of a column's RBL capacitance away (45.9 fF against
   50.0 at tt, extracted), so the far column's dV at SAE grew (282.7 mV at ss, against 266.8), while
   repcol's MIM (four columns' C) and the timing replica's MIM in ctrl (about 3.2 columns' C) still
-  carry the old column's. V1 at ss (1.3565 V) lies between taps 3 and 4 of the ladder, yet the SAR
-  found code 1, so the replica comparison is also biased by about 2 LSB in the macro, where the
-  replica-path bench, whose VREF wire is still the old column's 131 fF (85 fF on the redrawn column),
-  gives 0.23 LSB at ss.
+  carry the old column's. The replica comparison is biased too: at ss V1 (1.3565 V) lies between
+  taps 3 and 4 (1.3521 and 1.3734 V), yet at the trial of code 2 the replica SA read the replica RBL
+  as below VREF with VREF at 1.3416 V at its sense, 15 mV below V1, and the SAR ended at code 1 (the
+  same at sf). The replica-path bench, whose VREF wire is still the old column's 131 fF (85 fF on the
+  redrawn column), gives 0.23 LSB at ss. VREF at the trial of code 4 sat 17 mV above its tap.
 - Fix: none yet: repcol's and ctrl's MIMs re-centred on the new column's C, the replica-path bench
   given the new column's VREF wire, and the replica comparison's bias measured there again.
 
