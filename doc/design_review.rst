@@ -176,12 +176,12 @@ figure or a budget wrong without wrong data).
      - high
      - A two-speed reference (the fast string only while READY is low and one CLK fall after it, then a slow string of the same devices at 32 times the resistance); the column SA sized to its offset limit and redrawn with 44 % less wiring on its six core nets; the write pulse timed from WEN (write cycles only); the timing replica's dummy row cut at SAE_RAW
      - read_energy row (macro, CI); block runs at tt for the ladder, ctrl and the SAs
-     - @R28@
+     - open: read_energy 10.49 pJ at tt (13.12 at ff) against 10, from 15.80 (CI run of 10c13c8, extracted column); block runs at tt: ladder 0.235 pJ (2.78 before), ctrl 3.05 (3.42), 16 SAs 5.2 (7.0) (signoff/pending: read_energy; Design failures met, "Read energy: 10.49 pJ at tt")
    * - R32 TRIM moves 1.5 ns earlier in the macro than the routed logic allows
      - medium
      - The macro bench's d_cosim model of the cal logic moves its outputs 1.62 ns after CLK fall, the routed logic's slow clock-to-TRIM (flow run)
      - vref_settle_lsb at every macro point; the handover bench with TRIM and READY at 1.62 ns
-     - @R32@
+     - done; vref_settle_lsb 0.29 (ff) to 0.63 (fs) at the five corners (CI run of 10c13c8), against the review's 0.25 (signoff/pending: vref_settle)
    * - R33 CI is near its ceiling, and its floor is memory
      - medium
      - No new macro point in CI; the column's configuration runs beside the macro's on the three cores the macro points leave free; the macro bench restores the truncation tolerance that the bridges lower (xtrtol = 7); the handover bench runs 8 reads. The memory per transistor instance is the kit's: its transistor is a subcircuit carrying 48 binned .model cards, which ngspice keeps for every instance; signoff's header includes the kit's own model files as they are
@@ -196,12 +196,12 @@ figure or a budget wrong without wrong data).
      - high
      - rowdec raises the written row's RD inside its write (WEND), after the flip, so each new 0's read-stack node charges from the floating RBL, and precharge restores the RBL while CLK is low
      - zero_gap rows (the array's 0-RBL at SAE against V0, at every macro point); both margins on the reads right after a flip
-     - @R37@
+     - droop removed: the read right after a write of 0 sits within 2 mV of a settled 0 read at the five corners (short deck of the extracted column), and the array's 0-RBL at SAE now sits 20-30 mV above VDD; zero_gap open at 14.9 (fs) to 22.8 mV (ff) (CI run of 10c13c8), because PCHB's release lifts each column's RBL through its precharge and extracted wire more than the replica RBL (signoff/pending: zero_gap; Design failures met, "R0 replica below the array's 0 level")
    * - R38 Copying the 0-side droop into R0 costs the other side
      - medium
      - Not copied: the droop is removed in the array (R37)
      - margin_1_flip_mv and margin_0_flip_mv at every macro point
-     - @R38@
+     - margins on the reads right after a flip (1 side, 0 side): 141.8 and 159.3 mV at tt, 137.7 and 169.1 ss, 124.0 and 172.1 ff, 89.6 and 141.8 fs, 144.5 and 166.2 sf (CI run of 10c13c8, extracted column)
    * - R39 The settling target forgets the TRIM delay
      - medium
      - The fast string at 4.5 kohm with 20/0.25 mux pfets; the vref_tau row's limit set to 1.5 ns, (t_SAE - t_TRIM) / ln 32 with TRIM 1.62 ns after CLK fall
@@ -216,7 +216,7 @@ figure or a budget wrong without wrong data).
      - medium
      - Aim at 9.0 pJ; the SA's sigma(Vos) set from its offset row and the margins the macro shows
      - read_energy, sa_offset and both margins at every point
-     - @R41@
+     - read_energy 10.49 pJ at tt, not 9.0 (see R28); both margins at least 78.8 mV (1 side, fs) and 140.0 mV (0 side, fs) at the five corners (CI run of 10c13c8)
 
 Runs
 ----
@@ -230,6 +230,12 @@ All runs are on the schematic of every block but the read column, which is drawn
 
    * - Run
      - What was run
+   * - CI run of 10c13c8
+     - `.ci/run` on a clean clone of commit 10c13c8 with an empty HOME: `make test`, then `signoff run` on signoff/sram256.toml and signoff/rcol.toml side by side; the design of R28 to R41 (the later commits change documents and the open-items list only)
+   * - block runs at tt
+     - scratch decks on the same design: the ladder, ctrl, rowdec and wdrv each on its own supply with proxy columns (schematic), and one column sense amplifier on its own supply in the extracted column, three read cycles with every pin moving at the setup and hold edges
+   * - handover runs
+     - `signoff sim signoff/sram256.toml handover --corner X` at the five corners on the same design
    * - CI
      - `.ci/run` on a clean clone of commit ae6381c (this design) with an empty HOME: `make test`, then `signoff run` on
        signoff/sram256.toml and signoff/rcol.toml, every row at its corners (105.6 min wall time); SIGNOFF FAIL for sram256 only on the model rows at ff and fs and the model fault, through the model bench's own output check, mended in commit 986e399 (model runs)
