@@ -22,8 +22,9 @@ threshold. The inverters between OP, ON and the SR latch have a low threshold, s
 a clear decision, and they give the StrongARM the same load whatever Q holds.
 
 When the pair's channel forms at SAE, it draws its gate charge from the RBL and from VREF. The kick
-is common-mode only while both lose it at the same rate, and VREF recovers through the ladder during
-the decision while the RBL floats. Two compensation nfets, XK1 and XK2, have their gates on the inputs
+is common-mode only while both lose it at the same rate. The RBL floats during the decision; so does
+VREF once the slow string holds it (its hold switch opens with SAE), while in calibration the fast
+string restores VREF within the decision. Two compensation nfets, XK1 and XK2, have their gates on the inputs
 and their sources and drains on SAED, a locally buffered SAE. They are inverted during reset and give
 their channel charge back to the inputs as SAED rises, which cancels most of the pair's net kick in
 the decision window.
