@@ -116,16 +116,22 @@ The macro bench also prints, for the design review (macro runs, extracted column
 | ff, 1.62 V | 201.5 (0.124) | 90.5 | 76.2 | 4, 15, 10 | 0.51 | 13.06 |
 | tt, 1.4 V | 210.6 (0.150) | 96.7 | 78.6 | 2, 15, 9 | 0.51 | 9.28 |
 
-A 1 lies below VREF and a 0 above it at SAE at every point. The window spreads from 0.120 VDD at fs
-to 0.165 VDD at ss and sf, since the detector of the timing replica is sized to trip near VDD/2 at every
-corner (Design failures met, "Sense window: the detector's trip followed the pfet threshold"); c1
-sits at the bottom of its range at ss, sf and 1.4 V.
+A 1 lies below VREF and a 0 above it at SAE at every point. The window spreads from 0.130 VDD at fs
+to 0.179 VDD at sf (dV of the far column at SAE); with the smaller sense amplifier a column's RBL
+carries about 8 % less capacitance, so the window grew while the replicas still carry the old
+column's, and c1 fell to 1 at ss and sf (Design failures met, "Self-trim: c1 = 1 at ss and sf").
+With the read pulse inside each write, the array's 0-RBL at SAE sits 20-30 mV above VDD, lifted
+by PCHB's release, and the 0-side margin, the read right after a flip included, is at least 140 mV
+at the five corners.
 
 read_energy is the supply energy of the macro averaged over the 32 pattern read cycles of the macro
 bench (CLK rise to the next CLK rise). In those cycles every input pin moves at the setup and hold
 edges; the row decoder's latches follow A, WE and RE while CLK is low, but the write drivers hold
-their WBLs low (WEN is gated by CLKI), so the energy is the clock and control, the decoder, one RD
-row, the 16 RBLs and their precharge, the 16 column StrongARMs, the ladder's 161 uA for the cycle, and Q.
+their WBLs low (WEN is gated by CLKI) and the write pulse does not fire, so the energy is the clock and
+control, the decoder, one RD row, the 16 RBLs and their precharge, the 16 column StrongARMs, the slow
+string's 12.5 uA for the cycle, and Q. Block runs at tt on this design put the 16 sense amplifiers at
+about 5.2 pJ with every Q toggling, ctrl (clock, SAE, timing replica, pulses) at 3.05, the row
+decoder and the write drivers' latches at 1.2 and the ladder at 0.235.
 
 The real-number model (rtl/sram256_model.sv, doc/model.md) against its transistor run (the far
 column, extracted, with every load of the read path) and the macro (CI at tt, ss and sf; the model
