@@ -824,3 +824,16 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   only between read trains; the 16 writes between the two trains bring VREF back to its tap.
 - Fix: none yet; the same as for the handover (both strings behind the hold switch, so that the
   reset returns VREF to the level it left).
+
+## Macro run time: over 60 min a point with the new reference and row decoder (CI time)
+- Symptom: a macro point of this design at tt (`signoff sim` macro, on a loaded machine, before the
+  hold switch) ran past the bench's 60 min limit, where points took 40 to 48 min in CI before; with
+  eight points in two waves of five, CI would have passed its 120 min ceiling.
+- Cause: about 250 more transistors (the two-speed reference and its select, the row decoder's
+  write-end pulse), 230 more resistors, and the trtol of 1 that the cal logic's XSPICE bridges set
+  for the whole circuit, where ngspice's default is 7.
+- Fix: the macro bench sets xtrtol = 7, the default truncation tolerance at which every other bench
+  runs, and the bench's ceiling is 75 min. In the CI run of commit 10c13c8 a point took 33 to 37 min
+  and the eight points ended 71 min in. The effect of xtrtol on this design's figures was not
+  measured against a run without it; on a column proxy it moved VREF by a few mV (notes of the tool
+  facts), and the figures of this design in README all come from runs with it.
