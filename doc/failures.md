@@ -835,5 +835,5 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: the macro bench sets xtrtol = 7, the default truncation tolerance at which every other bench
   runs, and the bench's ceiling is 75 min. In the CI run of commit 10c13c8 a point took 33 to 37 min
   and the eight points ended 71 min in. The effect of xtrtol on this design's figures was not
-  measured against a run without it; on a column proxy it moved VREF by a few mV (notes of the tool
-  facts), and the figures of this design in README all come from runs with it.
+  measured against a run without it; on a column proxy it moved VREF by a few mV ("Tool facts for sram256",
+  ngspice), and the figures of this design in README all come from runs with it.
