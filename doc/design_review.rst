@@ -186,7 +186,7 @@ figure or a budget wrong without wrong data).
      - medium
      - No new macro point in CI; the column's configuration runs beside the macro's on the three cores the macro points leave free; the macro bench restores the truncation tolerance that the bridges lower (xtrtol = 7); the handover bench runs 8 reads. The memory per transistor instance is the kit's: its transistor is a subcircuit carrying 48 binned .model cards, which ngspice keeps for every instance; signoff's header includes the kit's own model files as they are
      - CI's wall time; the macro's memory
-     - @R33@
+     - open: a macro point took 33 to 37 min (4.0 GB) in the CI run of 10c13c8, and its eight points ended 71 min in; the whole run had not ended 94 min in (signoff/pending: ci_time)
    * - R36 The macro is larger than the flip-flops it replaces
      - high
      - The SA and precharge redrawn at 16.3 um of height (30.4 before): the column is 8.025 x 65.525 um = 525.84 um^2 (638.99 before); the cell and the periphery are later work
@@ -206,12 +206,12 @@ figure or a budget wrong without wrong data).
      - medium
      - The fast string at 4.5 kohm with 20/0.25 mux pfets; the vref_tau row's limit set to 1.5 ns, (t_SAE - t_TRIM) / ln 32 with TRIM 1.62 ns after CLK fall
      - vref_tau at every corner (ladder bench); vref_settle_lsb at every macro point
-     - @R39@
+     - met on the fast string: vref_tau 1.36 ns at ss, 0.81 to 1.31 ns at the other corners (ladder runs of this design); vref_settle_lsb 0.29 to 0.63 at the five corners (CI run of 10c13c8; see R32)
    * - R40 The first read after READY meets the largest step on the slow string
      - high
      - The fast string stays selected one CLK fall after READY (a negative-edge flip-flop on READY in refladder); the fast footer is held on while the fast TG turns off slowly; the slow path reaches VREF through a hold switch opened by SAE
      - vref_handover row: the handover bench at every corner
-     - @R40@
+     - open: the read right after READY sits within 0.17 LSB of its tap, but the first reads on the slow string 0.87 to 1.00 LSB above it (handover runs), because the last fast read's reset kick lands as the fast string turns off; a second attempt (the close delayed, the fast turn-off delayed) gave 0.74 to 1.64 LSB and was not kept (signoff/pending: vref_handover)
    * - R41 The energy cuts reach about 9.2-9.7 pJ, not 8.5
      - medium
      - Aim at 9.0 pJ; the SA's sigma(Vos) set from its offset row and the margins the macro shows

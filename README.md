@@ -44,8 +44,13 @@ instantiates it simulates its extracted netlist.
 ## Results
 
 The CI run: `.ci/run` on a clean clone of commit 10c13c8 with an empty HOME (`make test`, then
-`signoff run` on signoff/sram256.toml and signoff/rcol.toml side by side). It ended @VERDICT@
-The later commits change documents and the open-items list only. Every block is simulated from its
+`signoff run` on signoff/sram256.toml and signoff/rcol.toml side by side). signoff/rcol.toml ended SIGNOFF PASS. For signoff/sram256.toml the macro points, snm,
+wm, saoff, leak, model, calbench and flow benches had finished when this was written, 94 min in, and
+the replica-path, ladder, handover and noise benches and the planted faults had not; its open-items
+list was written before its figures, and every row that missed in it is on signoff/pending now. The
+later commits change documents and the open-items list only. Rows whose run says "runs of this
+design" come from `signoff sim signoff/sram256.toml BENCH` (reptrip, ladder and ladder_match,
+handover, noise) at their corners on the same design before the CI run. Every block is simulated from its
 schematic except the read column, which is drawn and extracted (C only) in every bench that
 instantiates it: the macro, leak, model and column benches read the extracted column ("extracted"
 below). Model figures come from the real-number model on the model bench's block runs at the corner.
@@ -61,13 +66,13 @@ Worst over the row's corners and samples.
 | read_energy | 10 pJ | 10.49 pJ | tt | extracted column | CI | open (13.12 at ff; 15.80 at tt before) |
 | hold_snm, read_snm | 250 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
 | write_margin | 250 mV | 521.4 mV | fs, 1.98 V, 30 samples | schematic | CI | met |
-| sa_offset | 40 mV | @SAOFF@ | @SAOFFAT@, 8 samples | schematic | CI | met (sigma 4.7 to 7.8 mV over the corners, saoff runs of this sense amplifier) |
-| leakage (array, standby) | 1 uA | @LEAK@ | ff, 1.98 V, 85 C | extracted column | CI | met |
-| model_agreement: model against transistors on read access | 15 % | @MA@ | @MAAT@ | model; transistor run with the extracted column | CI | met |
+| sa_offset | 40 mV | 34.0 mV | sf, 8 samples | schematic | CI | met (sigma 4.7 to 7.8 mV over the corners, saoff runs of this sense amplifier) |
+| leakage (array, standby) | 1 uA | 0.062 uA | ff, 1.98 V, 85 C | extracted column | CI | met (0.24 nA a cell; macro 0.54 uA) |
+| model_agreement: model against transistors on read access | 15 % | 0.23 % | tt | model; transistor run with the extracted column | CI | met |
 | cal_bench_failures, cal_reset_unknowns | 0 | 0 | - | model with the cal logic, Icarus | CI | met |
-| cal_cycles | 10 | @CC@ | - | model with the cal logic, Icarus | CI | met |
+| cal_cycles | 10 | 9.95 | - | model with the cal logic, Icarus | CI | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | CI | met |
-| flow_setup_slack, flow_hold_slack | 0 ns | @FS@ and @FH@ ns | slow and fast Liberty, 5 % derate | OpenROAD flow | CI | met |
+| flow_setup_slack, flow_hold_slack | 0 ns | 0.147 and 0.209 ns | slow and fast Liberty, 5 % derate | OpenROAD flow | CI | met |
 | pattern_1v4 (stretch) | 0 | 0 | tt, 1.4 V | extracted column | CI | met |
 | read_snm_320 (stretch) | 320 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
 | column_area (stretch) | - | 525.84 um^2 | - | drawn | CI | printed (rcol, 8.025 x 65.525 um) |
@@ -83,13 +88,14 @@ Rows of the project's own:
 | dv_gap_1v4 | 4 % | 1.58 % | tt, 1.4 V | extracted column | CI | met |
 | zero_gap, _1v62, _1v4: R0 against the array's lowest 0-RBL | 10 mV | 22.8 mV | ff | extracted column | CI | open at every point (13.7 to 22.8) |
 | vref_spread, _1v62, _1v4: VREF at SAE over the pattern reads | 0.5 LSB | 0.62 LSB | sf | extracted column | CI | open (0.58 fs, 0.56 tt at 1.4 V, 0.55 tt, 0.52 ff at 1.62 V; met at ss, ff and tt at 1.62 V) |
-| replica_trip | 0.25 LSB | @RT@ | @RTAT@ | schematic | CI | open |
-| vref_tau: the fast string | 1.5 ns | @VT@ | ss | schematic, with the columns' VREF wire | CI | met |
-| ref_tap_match: slow against fast taps | 0.1 LSB | @TM@ | @TMAT@ | schematic | CI | met |
-| vref_handover: VREF at the reads after READY | 0.25 LSB | @HO@ | @HOAT@ | schematic | CI | open |
-| leak_settled | 5 % | @LS@ | ff | extracted column | CI | met |
-| model_access, model_standby | 5 ns, 1 uA | @MAC@, @MST@ | ss, ff | model | CI | met |
-| sense_noise: 4 sigma of the sense noise | 9 mV | @SN@ | @SNAT@ | estimate from .noise | CI | met |
+| replica_trip | 0.25 LSB | 0.28 LSB | ff | schematic | reptrip runs of this design | open (0.23 ss, 0.21 sf, 0.19 fs, 0.16 tt) |
+| vref_tau: the fast string | 1.5 ns | 1.36 ns | ss | schematic, with the columns' VREF wire | ladder runs of this design | met (0.81 to 1.31 at the other corners) |
+| ref_tap_match: slow against fast taps | 0.1 LSB | 0.091 LSB | fs, 8 samples | schematic | ladder runs of this design | met |
+| vref_handover: VREF at the reads after READY | 0.25 LSB | 1.00 LSB | tt | schematic | handover runs of this design | open (0.87 to 0.96 at the other corners over 16 reads) |
+| leak_settled | 5 % | 0.41 % | ff | extracted column | CI | met |
+| model_access | 5 ns | 4.26 ns | ss | model | CI | met |
+| model_standby | 1 uA | 50.2 uA | ff | model | CI | open: the model bench's periphery run, where the leak bench's whole macro draws 0.54 uA (signoff/pending) |
+| sense_noise: 4 sigma of the sense noise | 9 mV | 1.79 mV | tt | estimate from .noise | noise run at tt on this design | met (the other corners in CI) |
 
 The macro bench also prints, for the design review (CI run, extracted column; margins in mV, the
 0-RBL gap in mV, the VREF spread in LSB):
@@ -165,7 +171,7 @@ Run time and memory: one macro point (the whole macro at transistor level, 925.5
 lower; a point of this design without that took over 60 min on a loaded machine). Because of the
 memory, `make signoff` runs 5 jobs at once (SIGNOFF_JOBS) on the 23 GB of the development machine,
 and the column's configuration beside it on the 3 other cores (COLUMN_JOBS). The eight macro points
-run in two waves, which ended about 38 and 71 min into the CI run of 10c13c8. @CITIME@ The memory per
+run in two waves, which ended about 38 and 71 min into the CI run of 10c13c8. The memory per
 transistor is the kit's: its transistor is a subcircuit carrying 48 binned .model cards, which
 ngspice keeps for every instance (0.8 MB; the same device with one shared card takes 0.01 MB), and
 signoff's header includes the kit's model files as they are. The design review's budget of 10 min a
