@@ -138,15 +138,15 @@ def strings():
 
 def select():
     out = ["* speed select: Q = READY taken at CLK fall, SLOW = READY & Q, FAST = not SLOW; a\n"
-           "* negative-edge flip-flop of two transmission-gate latches on CLKI\n"]
+           "* negative-edge flip-flop of two transmission-gate latches on CLKI, cleared while READY is low\n"]
     out.append(inv("ICK", "CKB", "CLKI", "local CLKB for the flip-flop: minimum"))
     out.append(tg("TM", "READY", "MM", "CLKI", "CKB", "master input switch, on while CLKI high: minimum"))
-    out.append(inv("IM1", "MMB", "MM", "master forward inverter: minimum"))
+    out.append(nand("GM1", "MMB", ["MM", "READY"], "master forward gate: low READY clears the flip-flop, so it never holds a midpoint"))
     out.append(inv("IM2", "MMF", "MMB", "master feedback inverter: minimum"))
     out.append(tg("TMF", "MMF", "MM", "CKB", "CLKI", "master feedback switch, on while CLKI low"))
     out.append(tg("TS", "MMB", "SM", "CKB", "CLKI", "slave input switch, on while CLKI low: minimum"))
     out.append(inv("IS1", "Q", "SM", "slave forward inverter, also Q: minimum"))
-    out.append(inv("IS2", "SMF", "Q", "slave feedback inverter: minimum"))
+    out.append(nand("GS2", "SMF", ["Q", "READY"], "slave feedback gate: low READY clears Q while CLKI is high too"))
     out.append(tg("TSF", "SMF", "SM", "CLKI", "CKB", "slave feedback switch, on while CLKI high"))
     out.append(nand("GF", "FAST", ["READY", "Q"], "FAST = not(READY & Q): low READY selects the fast string at once"))
     out.append(inv("IF", "SLOW", "FAST", "SLOW: minimum, 4 predecode gates"))
