@@ -837,3 +837,17 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   and the eight points ended 71 min in. The effect of xtrtol on this design's figures was not
   measured against a run without it; on a column proxy it moved VREF by a few mV ("Tool facts for sram256",
   ngspice), and the figures of this design in README all come from runs with it.
+
+## Model bench: standby current of the periphery 50.2 uA at ff (model_standby)
+- Symptom: the CI run of commit 10c13c8 gives the model's standby current as 50.2 uA at ff (limit
+  1 uA), where the same leakage deck run by ngspice without signoff's start-up file gives 0.40 uA and
+  the leak bench's whole macro 0.54 uA. The planted rowdec fault could then show nothing, and the
+  post-stop CI failed on it.
+- Cause: the reference's speed-select flip-flop had no reset. In the leakage deck READY is low and
+  CLKI low, so the master latch is closed, and the operating point that ngspice found under signoff's
+  start-up options was the latch's metastable point: MM, SM and Q at 0.80 V, about 50 uA of crowbar
+  current in four minimum inverters (the reference drew 49.7 uA of the periphery's 50.2, with a
+  separate supply on each block). The transient holds such a point, since nothing in it is noisy.
+- Fix: the master's forward inverter and the slave's feedback inverter are NAND2s with READY, so a
+  low READY clears the flip-flop (Q low) at either CLKI level, as the select needs anyway. The same
+  deck then draws 2.5 nA in the reference under both sets of options.
