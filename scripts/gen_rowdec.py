@@ -14,18 +14,19 @@ LATCHES = ["A3", "A2", "A1", "A0", "WE", "RE", "READY", "RDR1", "RDR0"]
 SIZE = {
     "ck":    (0.84, 1.68, "CLKB for 9 latches' switches (~18 fF)"),
     "l_sw":  (0.42, 0.42, None),   # latch switches: reasons in LATCH_WHY
-    "l_inv": (0.42, 0.84, None),   # latch inverters: reasons in LATCH_WHY
-    "rden":  (0.84, 0.84, "RDEN NAND3"),
-    "irden": (0.84, 1.68, "RDEN buffer: 4 predecode gates + ctrl's SAE gate + wire"),
+    "l_inv": (0.42, 0.42, None),   # latch inverters, minimum: six of the nine follow every pin edge; reasons in LATCH_WHY
+    "rden":  (0.42, 0.42, "RDEN NAND3: minimum, its inputs follow every WE and RE edge while CLK is low"),
+    "irden": (0.64, 1.26, "RDEN buffer: 4 minimum predecode gates + ctrl's SAE gate + wire, settled before CLK rises"),
     "wen":   (0.84, 0.84, "write-enable NAND3 with CLKI: WEN and the WBLs stay still while CLK is low and the inputs move"),
     "iwen":  (2, 4, "WEN buffer: 4 predecode gates + 16 wdrv (2 NAND2 gates each, ~2 fF) + ~100 um wire (~60 fF)"),
     "cal":   (0.42, 1.26, "RDCAL NOR2"),
     "ical":  (0.42, 0.84, "RDCAL out to ctrl's SAE_REP gate"),
-    "p32":   (0.84, 0.84, None),   # A[3:2] predecode NAND3s: reason names the code
-    "ip32":  (0.64, 1.26, "drives 4 row NAND3 inputs"),
+    "p32":   (0.42, 0.42, None),   # A[3:2] read predecode NAND3s: reason names the code
+    "p32w":  (0.84, 0.84, None),   # A[3:2] write predecode NAND3s, on the WEN-to-WR path
+    "ip32":  (0.42, 0.84, "drives 4 row NAND3 inputs; settles while CLK is low, so minimum"),
     "ipw":   (0.84, 1.68, "drives 4 WR row NAND3 inputs and 4 RD row write branches"),
-    "p10":   (0.64, 0.84, None),   # A[1:0] predecode NAND2s: reason names the code
-    "ip10":  (0.84, 1.68, "drives 8 row gates' feet (4 RD, 4 WR)"),
+    "p10":   (0.42, 0.42, None),   # A[1:0] predecode NAND2s: reason names the code
+    "ip10":  (0.64, 1.26, "drives 8 row gates' feet (4 RD, 4 WR), settled before CLK rises"),
     "rg":    (1, 0.84, "row NAND3: 1.0 um series nfets pull the driver input down in ~50 ps"),
     "rd":    (1, 3, "RD driver: 3 um pfet raises 16 TG nfet gates + 48 um wire (~35 fF) in ~0.1 ns at tt"),
     "rb":    (0.42, 0.84, "RDB pre-inverter: small, to keep the row NAND3 load light"),
@@ -164,12 +165,14 @@ def rowdec():
                + fet("gcalp0", "gcal_s", "RDR1_L", "VDD", "VDD", wp, "series pull-up 1 of 2: 1.5x for the stack")
                + fet("gcalp1", "RDCAL_N", "RDR0_L", "gcal_s", "VDD", wp, "series pull-up 2 of 2"))
     out.append(inv("ical", "RDCAL", "RDCAL_N", "ical"))
-    out.append("* predecode (A3,A2) with the read and write enables; (A1,A0) plain\n")
+    out.append("* predecode (A3,A2) with the read and write enables; (A1,A0) plain. The latches are open while CLK\n"
+               "* is low, so every pin edge reaches the read and A[1:0] predecoders: these are minimum gates, which\n"
+               "* settle well before RPULSE; the write predecoders keep their size for the WEN-to-WR path\n")
     for k in range(4):
         hi, lo = k >> 1, k & 1
         for p, en, kind, drv in (("r", "RDEN", "read", "ip32"), ("w", "WEN", "write", "ipw")):
-            out.append(nand(f"p{p}{k}", f"P{p.upper()}{k}_N", [bit("A3", hi), bit("A2", lo), en], "p32",
-                            f"{kind} predecode A[3:2]={k}"))
+            out.append(nand(f"p{p}{k}", f"P{p.upper()}{k}_N", [bit("A3", hi), bit("A2", lo), en],
+                            "p32" if p == "r" else "p32w", f"{kind} predecode A[3:2]={k}"))
             out.append(inv(f"ip{p}{k}", f"P{p.upper()}{k}", f"P{p.upper()}{k}_N", drv))
         out.append(nand(f"pb{k}", f"PB{k}_N", [bit("A1", hi), bit("A0", lo)], "p10", f"predecode A[1:0]={k}"))
         out.append(inv(f"ipb{k}", f"PB{k}", f"PB{k}_N", "ip10"))
