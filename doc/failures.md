@@ -851,3 +851,32 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: the master's forward inverter and the slave's feedback inverter are NAND2s with READY, so a
   low READY clears the flip-flop (Q low) at either CLKI level, as the select needs anyway. The same
   deck then draws 2.5 nA in the reference under both sets of options.
+
+## Input latches: edge-triggered capture decoded after RPULSE (read_energy)
+- Symptom: with A[3:0] taken through master-slave flip-flops (the master open while CLK is low, the
+  slave passing at CLK rise) and RDEN through its own slave, a block deck at tt (rowdec, 16 wdrv and
+  ctrl, schematic, the macro bench's pin activity) cut the three blocks' read-cycle energy by 0.41 pJ,
+  but CLK-to-RD grew from 0.74 to 0.84-0.96 ns at tt and from 1.11 to 1.28-1.48 ns at ss, and rows not
+  addressed rose to 174 mV (tt) and 245 mV (ss). Slaves and predecoders sized up for speed still gave
+  1.17-1.44 ns at ss.
+- Cause: the decode then starts at CLKI and takes five gates (slave switch, two slave inverters,
+  predecode NAND and its driver), about 0.35-0.45 ns at tt, while RPULSE reaches the row gates through
+  two gates, 0.25 ns after CLKI at tt and 0.37 at ss. The previous row's predecode lines are still high
+  when RPULSE rises. Delaying the rows to the decode would move the array's RD against the timing
+  replica's dummy row, which RPULSE fires directly, and shrink the sense window by the delay times the
+  RBL's slew (about 0.5 mV/ps at tt). With the bench's activity, every pin holds the complement of its
+  next value from the hold edge to the setup edge, so any latch open before the setup edge passes two
+  edges a cycle; only capture after the setup edge stops them.
+- Fix: the latches stay transparent while CLK is low, so decoding is done before CLK rises and RD is
+  timed by RPULSE as before. What the pin edges reach was made smaller: the read and A[1:0]
+  predecoders, the RDEN gate and the latch inverters are minimum gates (they settle 0.36 ns before
+  CLK rise at ff, 0.19 ns at tt and 0.16 ns after it at ss, against RPULSE at 0.59 ns after it), the
+  write predecoders keep their size for the WEN-to-WR path, and the write driver's latch holds M with
+  a clocked inverter from MB, off while the latch is open, so only MB follows the D pin (M, which the
+  pin drives, feeds the WBL gate). The block deck at tt then gives rowdec 0.947 pJ a read cycle (1.082
+  before), the 16 wdrv 0.231 (0.462) and ctrl 2.392 (2.461, CLKI lighter by the smaller wdrv clock
+  inverters): 0.434 pJ less, short of the 0.6 planned. CLK-to-RD is 0.726, 1.089 and 0.544 ns at tt, ss
+  and ff (0.739, 1.106, 0.551 before), CLK-to-WR 0.981, 1.448 and 0.752 ns (0.986, 1.455, 0.756),
+  with no write-data error, WBLs below 1 mV outside writes and rows not addressed below 0.5 mV. The rest
+  of the pin activity (the six latches' outputs into their predecoders, the complement PB line, RDEN)
+  needs capture after the setup edge together with a later RPULSE and dummy row in ctrl.
