@@ -879,4 +879,7 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   and ff (0.739, 1.106, 0.551 before), CLK-to-WR 0.981, 1.448 and 0.752 ns (0.986, 1.455, 0.756),
   with no write-data error, WBLs below 1 mV outside writes and rows not addressed below 0.5 mV. The rest
   of the pin activity (the six latches' outputs into their predecoders, the complement PB line, RDEN)
-  needs capture after the setup edge together with a later RPULSE and dummy row in ctrl.
+  needs capture after the setup edge together with a later RPULSE and dummy row in ctrl. The macro at tt,
+  1.8 V on this design (`signoff sim` macro, extracted column, run folder build/lat/macro_tt) gives
+  e_read_pj = 10.12 (10.49 in the CI run of commit 10c13c8), still above the 10 pJ limit, with errors 0
+  and t_access 2.725 ns.
