@@ -68,7 +68,7 @@ XMgrp2 RP_N SDLY_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.
 XMirn RPULSE RP_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; RPULSE driver: 18 row NAND3 inputs + replica row + 50 um wire (~55 fF)
 XMirp RPULSE RP_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up of the same gate
 * timing replica: dummy row, a copy of a rowdec RD row (NAND3, drivers, wires, 16 TG gate loads) fired by
-* RPULSE; SAE rises when a column RBL has fallen 0.15-0.18 VDD at every corner
+* RPULSE; SAE rises when a column RBL has fallen 0.11-0.15 VDD at every corner
 * The dummy row ends once SAE_RAW rises, so the replica RBL stops near 0.3 V (tt) instead of
 * falling to the rail for the rest of RPULSE; the detector's input is then well past its trip.
 XMsrn SAE_RAW_N SAE_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; SAE_RAW_N for the dummy row: minimum, a light load on SAE_RAW
@@ -92,9 +92,9 @@ XMdn0 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XMdp0 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
 XMdn1 VSS RDREP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; RD line load: the TG nfet gate of one more cell of the row
 XMdp1 VDD RDBREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; RDB line load: the TG pfet gate of one more cell of the row
-* 14 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD) on about 3.2 columns' C
-*   (XCREP): the replica RBL falls about 4.4x as fast as a column RBL reading 1, in current and in the charge
-*   its stacks' middle nodes share at RD rise; with the detector and SAE chain the window is 0.12-0.17 VDD
+* 14 replica read stacks (bitcell9t read port, stored 1 = read nfet gate at VDD) on about 2.8 columns' C
+*   (XCREP): the replica RBL falls about 5x as fast as a column RBL reading 1, in current and in the charge
+*   its stacks' middle nodes share at RD rise; with the detector and SAE chain the window is 0.11-0.15 VDD
 XMrr0 X0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica read nfet: as bitcell9t XMR, gate tied high
 XMrn0 RBLREP RDREP X0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; replica TG nfet: as bitcell9t XTN
 XMrp0 RBLREP RDBREP X0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica TG pfet: as bitcell9t XTP
@@ -147,7 +147,7 @@ XRPC2 RBLREP PCHB VDD precharge ; second and third precharge: the RBL carries ab
 XRPC3 RBLREP PCHB VDD precharge
 XRSA RBLREP VDD VSS RSA_Q VDD VSS sa ; RBL load: a column SA input, held in reset as a column SA is until SAE
 Cw_rblrep RBLREP VSS 8f ; replica RBL wire: 16 cells x 2.6 um pitch = 42 um met1 at ~0.2 fF/um
-XCREP RBLREP VSS sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 ; 70 fF: sets the window at 0.12-0.17 VDD, so the R1 level lies 2 LSB inside the ladder at ss, sf and 1.4 V
+XCREP RBLREP VSS sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36 ; 38 fF: sets the window at 0.11-0.15 VDD on the 5/0.5 column, so the R1 level lies 4 codes up the ladder at ss and sf
 * detector: a ratioed inverter sized to trip near VDD/2, then two inverters that square its edge; the
 *   skewed one it replaces tripped at VDD - |Vtp|, a fraction of VDD that moved with the corner
 *   (Design failures met, "Sense window: the detector's trip followed the pfet threshold")
@@ -180,8 +180,8 @@ XMgcp1 SAEREP_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 
 XMgcp2 SAEREP_N RDCAL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up 3, the width of the SAE gate's series pair
 XMicn SAE_REP SAEREP_N VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; SAE_REP driver: as the SAE driver, into a load matched to SAE's
 XMicp SAE_REP SAEREP_N VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; pull-up of the same gate
-XMsln VSS SAE_REP VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; load match: the tails of 14 more sa (sarep's tail counts 2), as gate area
-XMslp VDD SAE_REP VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98 ; load match: the 60 more reset pfet gates (0.42/0.15) of 15 sa, as gate area
+XMsln VSS SAE_REP VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=0.3 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; load match: SAE's nfet gates (16 x 0.51 um2 of tail and buffer) less sarep's and the kick replicas', as gate area
+XMslp VDD SAE_REP VDD VDD sky130_fd_pr__pfet_01v8 w=24.5 l=0.15 ad=7.105 as=7.105 pd=49.58 ps=49.58 ; load match: SAE's pfet gates (16 x 0.327 um2 of reset and buffer) less sarep's and the kick replicas'
 Cw_saerep SAE_REP VSS 10f ; as cw_sae: the same run of wire, so the edge matches SAE's
-XCSR SAE_REP VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 ; 155 fF: SAE's wire in 16 extracted columns (10.4 fF each), less cw_saerep, so SAE_REP rises with SAE
+XCSR SAE_REP VSS sky130_fd_pr__cap_mim_m3_1 w=8.03 l=8.03 ; 129 fF: SAE's wire in 16 extracted columns (8.07 fF each), so SAE_REP rises with SAE
 .ends ctrl

@@ -26,7 +26,8 @@ XR0TP RBL RRB0 X0  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218
 XR0BMR X0B VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second R0 read driver (off): the load of the second column
 XR0BTN RBL RR0  X0B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; TG nfet of the second R0
 XR0BTP RBL RRB0 X0B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TG pfet of the second R0
-* 28 load cells: the read port of a cell with RD off, the only devices of it that touch RBL (stacks at VSS: a stored 1)
+* 58 load cells: the read port of a cell with RD off, the only devices of it that touch RBL (stacks at VSS: a stored 1);
+* with the 6 replica cells, the 64 read ports of four columns, whose junctions shape dV(t) as a column's do
 XL0N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
 XL0P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
 XL1N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
@@ -83,6 +84,66 @@ XL26N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XL26P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
 XL27N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
 XL27P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL28N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL28P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL29N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL29P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL30N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL30P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL31N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL31P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL32N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL32P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL33N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL33P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL34N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL34P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL35N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL35P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL36N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL36P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL37N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL37P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL38N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL38P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL39N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL39P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL40N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL40P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL41N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL41P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL42N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL42P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL43N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL43P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL44N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL44P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL45N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL45P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL46N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL46P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL47N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL47P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL48N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL48P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL49N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL49P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL50N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL50P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL51N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL51P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL52N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL52P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL53N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL53P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL54N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL54P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL55N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL55P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL56N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL56P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
+XL57N RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load cell TG nfet, as bitcell9t XTN, off
+XL57P RBL VDD VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load cell TG pfet, as bitcell9t XTP, off
 * replica row loads: the TG gates of the rest of a 16-cell row (devices as bitcell9t XTN, XTP)
 XGRR1_0 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; row load: TG nfet gate of an off cell
 XGRR1_1 VSS RR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -136,11 +197,16 @@ XGRRB0_10 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.
 XGRRB0_11 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGRRB0_12 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGRRB0_13 VDD RRB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPC RBL PCHB VDD precharge ; first precharge: the first column's share, as rcol's
-XPC2 RBL PCHB VDD precharge ; second precharge: the second column's share
+* precharge: one a column, as rcol's, with its PCHB-to-RBL wire, so the replica RBL rises at PCHB's release as the array's
+XPC RBL PCHB VDD precharge ; first column's precharge
+XPC2 RBL PCHB VDD precharge ; second column's
+XPC3 RBL PCHB VDD precharge ; third column's
+XPC4 RBL PCHB VDD precharge ; fourth column's
+Cc_pchb RBL PCHB 0.51f ; four columns' extracted PCHB-to-RBL wire, 0.128 fF each
 XSA RBL VREF SAE_REP SA_REP VDD VSS sarep ; replica SA: 2x sa on 2x the RBL, so its kick per fF is a column's
 cw_rbl RBL VSS 16f ; wire: two columns' RBL, each 16 cells x 2.6 um = 42 um of met1 at ~0.2 fF/um
-XCR RBL VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; 85 fF: four extracted columns' C (22.8 fF of wire each and the 6/0.5 pair); with RD stepped ideally its RBL falls as a column's within 4 % at ss, sf, tt and ff
+XCR RBL VSS sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 ; 42 fF: the rest of four extracted columns' C (19.9 fF of wire each, the 5/0.5 pair), so R1's dV at SAE_REP is the far column's at SAE
+Cc_sae RBL SAE_REP 0.73f ; half of four columns' extracted SAE-to-RBL wire (0.364 fF each): the column SA's SAEB and T wires pull its RBL the other way
 * replica row wires as an array row's, from the extracted column (16 x 1.55 fF to ground, 0.94 fF RD to RDB, 1.14 fF RDB to ground), so RR rises with RD
 Cw_rr1 RR1 VSS 24.8f ; RR1 wire to ground
 Cc_rr1 RR1 RRB1 15f ; RR1 to RRB1 coupling
