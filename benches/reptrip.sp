@@ -52,7 +52,8 @@ Cwp wpulse 0 45f ; the row decoder's WPULSE load
 Cck clki 0 60f ; 16 wdrv and the row decoder's latches on CLKI
 Cen enl 0 30f ; 16 wdrv on ENL
 Csae sae 0 129f ; SAE's wire in 16 extracted columns (8.07 fF each), as in the macro: SAE_REP carries its match
-Cw_vref vref 0 85f ; VREF's wire in 16 extracted columns (5.34 fF each)
+Cw_vref vref 0 79.4f ; VREF's wire in 16 extracted columns: 4.96 fF each to the rails and the column's nets
+Cc_vref vref sae 6.05f ; and 0.378 fF each to SAE, which lifts VREF as SAE rises, as in the macro
 
 * stimulus: code 3 for cycles 0-36, code 12 for cycles 37-73, moved on a CLK fall as cal does; in
 * each block two cycles at 0.8 LSB above the tap, then the level falls 0.1 LSB a cycle to 0.8 LSB

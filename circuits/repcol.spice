@@ -205,8 +205,8 @@ XPC4 RBL PCHB VDD precharge ; fourth column's
 Cc_pchb RBL PCHB 0.51f ; four columns' extracted PCHB-to-RBL wire, 0.128 fF each
 XSA RBL VREF SAE_REP SA_REP VDD VSS sarep ; replica SA: 2x sa on 2x the RBL, so its kick per fF is a column's
 cw_rbl RBL VSS 16f ; wire: two columns' RBL, each 16 cells x 2.6 um = 42 um of met1 at ~0.2 fF/um
-XCR RBL VSS sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 ; 42 fF: the rest of four extracted columns' C (19.9 fF of wire each, the 5/0.5 pair), so R1's dV at SAE_REP is the far column's at SAE
-Cc_sae RBL SAE_REP 0.73f ; half of four columns' extracted SAE-to-RBL wire (0.364 fF each): the column SA's SAEB and T wires pull its RBL the other way
+XCR RBL VSS sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36 ; 38 fF: the rest of four extracted columns' C (19.9 fF of wire each, the 5/0.5 pair), so R1's dV at SAE_REP is the far column's at SAE
+Cc_sae RBL SAE_REP 1.46f ; four columns' extracted SAE-to-RBL wire, 0.364 fF each: SAE lifts a column's RBL as it rises
 * replica row wires as an array row's, from the extracted column (16 x 1.55 fF to ground, 0.94 fF RD to RDB, 1.14 fF RDB to ground), so RR rises with RD
 Cw_rr1 RR1 VSS 24.8f ; RR1 wire to ground
 Cc_rr1 RR1 RRB1 15f ; RR1 to RRB1 coupling

@@ -851,3 +851,57 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: the master's forward inverter and the slave's feedback inverter are NAND2s with READY, so a
   low READY clears the flip-flop (Q low) at either CLKI level, as the select needs anyway. The same
   deck then draws 2.5 nA in the reference under both sets of options.
+
+## Replicas on the old column's C after the smaller sense amplifier (dv_gap, trim_code_c1, zero_gap)
+- Symptom: the CI run of commit 10c13c8 (macro, extracted column) gives dv_gap_pct 8.66 at sf, 7.30
+  at ss and 4.36 at tt, c1 = 1 at ss, sf and tt at 1.4 V, and zero_gap_mv 13.7 to 22.8 at every point.
+- Cause: four, read on a short deck of the read path (ctrl, rowdec, repcol, the extracted column as the
+  far column, 15 column sense amplifiers and 15 columns' row and SAE loads; two cal reads of R1, two
+  of R0, then a read of a 1 and of a 0; ideal VREF; `signoff sim` on a scratch configuration, not kept).
+  Before the fix it gives dv_gap 7.51 % at ss, 6.18 at sf and -0.72 at ff against the CI run's 7.30,
+  8.66 and -1.66, and the far column's dV within 3 % of the CI run's.
+  - The 5/0.5 column's RBL carries 45.9 fF (its extracted RBL wire 19.9 fF, 22.8 before), against the
+    50.0 fF that repcol's 85 fF MIM and the timing replica's 70 fF MIM were sized to.
+  - repcol's RBL carried 34 read ports and 2 precharges, where four columns carry 64 and 4, and the
+    rest as a linear MIM. Its dV(t) then ran ahead of the column's in the first 0.2 ns and behind it
+    later (at ss 2.7 % ahead at 0.2 ns, 6.7 % behind at 1.0 ns), so the gap moved with SAE's time:
+    the replica led at ff, where SAE comes 0.35 ns after RD, and lagged at ss and sf.
+  - PCHB's release lifts each column's RBL through its precharge and its 0.128 fF PCHB-to-RBL wire,
+    and SAE lifts it through 0.364 fF of SAE wire; R0, with half the precharges per C and neither
+    wire, stood 20 to 27 mV below the array's 0 level at SAE on the deck.
+  - The new column's extracted SAE wire is 8.07 fF (10.4 before) and its SA's SAE gates are smaller,
+    while SAE_REP's load match still carried the old figures.
+  The second and later cal reads of R1 give 10 to 12 mV less dV than the first (the CI waveform at
+  ss: 271.2 mV at the first R1 sense, 263.4 at the other three), so the deck reads the second.
+- Fix: repcol takes 30 more load cells (64 read ports), four precharges, four columns' PCHB-to-RBL
+  wire (0.51 fF) and SAE-to-RBL wire (1.46 fF), and a 38 fF MIM in place of 85 fF. ctrl's timing
+  replica takes a 38 fF MIM in place of 70 fF, so the window is 0.117 to 0.141 VDD, and SAE_REP's
+  load match is sized on the new sense amplifier (nfet 19/0.3, pfet 24.5/0.15, MIM 129 fF). The short
+  deck then gives:
+
+  | corner | dv_gap_pct (before) | dV far / VDD (before) | R1 code at SAE_REP | R0 - array 0 level, mV (before) | CLK to SAE, ns (before) | ctrl energy a read, pJ (before) |
+  |---|---|---|---|---|---|---|
+  | tt | 0.40 | 0.125 | 6.3 | -9.9 | 1.30 | 2.78 |
+  | ss | 1.34 (7.51) | 0.141 (0.173) | 5.2 (3.6) | -8.1 (-24.2) | 2.08 (2.36) | 2.22 (2.29) |
+  | ff | -2.58 (-0.72) | 0.117 (0.139) | 6.6 (5.2) | -5.9 (-27.2) | 0.96 (1.07) | 3.46 (3.53) |
+  | fs | 0.95 | 0.108 | 7.6 | -4.3 | 1.57 | 2.27 |
+  | sf | 1.02 (6.18) | 0.139 (0.174) | 5.3 (3.4) | -8.2 (-26.1) | 1.76 (1.96) | 2.20 (2.25) |
+
+  The R1 code is 15.5 - dV/LSB of the replica at SAE_REP, before the decision's own offset (next
+  entry). The smaller timing replica saves 0.05 to 0.07 pJ a read in ctrl (its MIM and the SAE driver
+  charge the same; SAE only comes earlier), and less on the RBLs. A smaller MIM still (24 fF) put c1
+  at 6.3 at ss but the replica 4.4 % ahead at ff, where SAE comes earliest; not kept. The macro was
+  not run on this design.
+
+## Replica comparison at ss: the replica RBL falls on during the decision (trim_code_c1)
+- Symptom: in the CI run at ss the replica SA read the replica RBL as below VREF at the trial of code 2,
+  with the RBL 15 mV above VREF at SAE_REP, and c1 ended at 1.
+- Cause: not the replica SA or the kick replicas. On the short deck of the entry above at ss, with
+  VREF an ideal source, the replica reads its RBL as below VREF down to VREF = V1 - 35 mV and as above
+  it at V1 - 50 mV (V1 its level at SAE_REP); the far column reads a 1 even with VREF 77 mV below its
+  RBL at SAE. RR1, like RD, stays on until one SA decision after SAE, so both RBLs go on falling at
+  about 0.19 V/ns while the slow sense amplifiers decide: the replica's effective level lies about
+  2 LSB below V1 at ss, and c1 as far below the code of V1. The column's lies lower still, so the
+  trim errs to the 1 side's favour. The static replica-path bench at ss gives 0.23 LSB.
+- Fix: none in repcol or ctrl. Ending the replica rows at SAE_RAW, as ctrl ends its dummy row, would
+  make c1 the code of V1 at SAE_REP; the replica rows' drivers are in rowdec.
