@@ -868,7 +868,7 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
     the replica led at ff, where SAE comes 0.35 ns after RD, and lagged at ss and sf.
   - PCHB's release lifts each column's RBL through its precharge and its 0.128 fF PCHB-to-RBL wire,
     and SAE lifts it through 0.364 fF of SAE wire; R0, with half the precharges per C and neither
-    wire, stood 20 to 27 mV below the array's 0 level at SAE on the deck.
+    wire, stood 24 to 27 mV below the array's 0 level at SAE on the deck.
   - The new column's extracted SAE wire is 8.07 fF (10.4 before) and its SA's SAE gates are smaller,
     while SAE_REP's load match still carried the old figures.
   The second and later cal reads of R1 give 10 to 12 mV less dV than the first (the CI waveform at
