@@ -905,3 +905,19 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   trim errs to the 1 side's favour. The static replica-path bench at ss gives 0.23 LSB.
 - Fix: none in repcol or ctrl. Ending the replica rows at SAE_RAW, as ctrl ends its dummy row, would
   make c1 the code of V1 at SAE_REP; the replica rows' drivers are in rowdec.
+
+## Replica trip low at the hot corners with the columns' VREF wire (replica_trip, attempt 4)
+- Symptom: benches/reptrip.sp on the design of the entry "Replicas on the old column's C after the
+  smaller sense amplifier" (`signoff sim` reptrip at each corner, schematic), with the bench's VREF
+  given 16 extracted columns' wire (79.4 fF to the rails, 6.05 fF to SAE), gives trip_error_lsb 0.24
+  at ss, 0.24 at sf, 0.28 at tt and 0.66 at ff, and at fs a trip of -0.56 LSB at code 3 and about
+  -0.5 at code 12, the second at the sweep's last step (the bench reports no figure). Every trip at
+  tt, ff and fs is negative: the replica reads its RBL as above VREF until it lies 0.3 to 0.7 LSB
+  below it. The CI design gave 0.28 at ff and 0.16 at tt on the bench without a VREF wire.
+- Cause: not settled. With half the SAE-to-RBL wire on the replica and the VREF wire without its
+  coupling to SAE, ss gave 0.16 and ff -0.77 LSB: the SAE couplings move the cold corners, not the hot
+  ones. The bench's VREF now carries 85 fF more, so the column SAs' net kick per fF of VREF fell by
+  about a quarter, while the replica RBL, 8 % lighter, takes its three kick replicas' net kick on
+  less C; the kick replicas' count was set on the bench without the wire.
+- Fix: none yet. Next: two kick replicas in place of three, so that the replica RBL's kick per fF
+  follows VREF's with the wire, rerun at the five corners.
