@@ -919,5 +919,6 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   ones. The bench's VREF now carries 85 fF more, so the column SAs' net kick per fF of VREF fell by
   about a quarter, while the replica RBL, 8 % lighter, takes its three kick replicas' net kick on
   less C; the kick replicas' count was set on the bench without the wire.
-- Fix: none yet. Next: two kick replicas in place of three, so that the replica RBL's kick per fF
-  follows VREF's with the wire, rerun at the five corners.
+- Fix: none yet. A scratch copy of repcol with two kick replicas in place of three (`signoff sim`
+  reptrip, schematic) gave 0.37 LSB at ff and 0.13 at tt, both still negative; it has not been run
+  at ss, sf and fs, where the trips sit near +0.24 LSB at code 12 and would move up.
