@@ -8,21 +8,23 @@ TAPS = 16
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 LSB = 0.0135                  # of VDD
 BOTTOM = 1 - 15.5 * LSB       # share of the string below tap 0 (RB and footer)
-R_FAST = 4500                 # fast string, ohm at tt
-N_PAR = 4                     # fast segment: N_PAR devices in parallel
+R_FAST = 3600                 # fast string, ohm at tt
+N_PAR = 5                     # fast segment: N_PAR devices in parallel
 N_SER = 8                     # slow segment: N_SER of the same devices in series
 SCALE = N_PAR * N_SER
 UNIT_W, RB_W = 2.85, 1.41     # res_high_po widths of the unit and the bottom device
 RB_PIECES = 4                 # the bottom device as pieces in series, for its length
 W_MIN, L_MIN = 0.42, 0.15     # static logic: minimum devices
 L_LEAK = 0.25                 # static-logic pfets: L = 0.25 for standby leakage
-W_FOOT = 32                   # fast footer; the slow footer is W_FOOT / SCALE
+W_FOOT = 40                   # fast footer; the slow footer is W_FOOT / SCALE
 R_FOOT = 60 * 8 / W_FOOT      # fast footer on-resistance, ohm (60 ohm at w = 8)
 W_TGP, L_TGP, W_TGN = 20, 0.25, 0.42
 W_TGP_SLOW = W_TGP / SCALE
 L_DELAY = 2                   # footer hold-on delay inverters
 L_OFF = 1                     # fast decode pull-ups: a slow turn-off of the fast TG
-W_HOLD, L_HOLD = W_MIN, L_MIN # slow hold switch: least channel charge against C_VREF
+W_HOLD, L_HOLD = 24, L_MIN    # fast hold switch: tau(VREF) within its bound at ss
+W_HOLD_SLOW = W_MIN           # slow hold switch: least channel charge
+L_HOLD_DELAY = 1              # hold-switch close delay inverters
 MIM = "w=11.2 l=11.2"
 C_WIRE = "9f"
 
@@ -61,8 +63,10 @@ WHY_TGP = (f"fast TG pfet: carries the tap (Vsg 1.3-1.8 V); L={L_TGP:g} so that 
            "little into VREF while the slow string holds it")
 WHY_TGN = "fast TG nfet: minimum; near VDD it barely conducts, it completes the TG at low supply"
 WHY_TGS = f"slow switch: the fast pfet / {SCALE}; pfet alone, the taps sit near VDD"
-WHY_HOLD = ("slow hold switch, off while SAE is high: minimum, its channel charge ~0.3 fC "
-            "against C_VREF, and it reverses at the close")
+WHY_HOLD = ("fast hold switch, off while HOLD is high: adds ~0.1 ns to tau(VREF) at ss; on the slow "
+            "string its far side floats, so its channel charge returns at the close")
+WHY_HOLD_SLOW = ("slow hold switch, off while HOLD is high: minimum, so that little of its channel "
+                 "charge leaves through the slow string")
 WHY_MIM = ("decoupling: 2 fF/um^2 x 11.35^2 = 258 fF; with the TG junctions and the columns' wire, "
            "C_VREF is about 16 C(RBL), so the 16 SAs kick VREF as each SA kicks its RBL")
 WHY_WIRE = "wire: VREF along the 16-column sense row, ~45 um of met2 at ~0.2 fF/um (est.)"
@@ -72,8 +76,9 @@ HEAD = f"""\
 * Two strings of the same ratios: the fast one holds VREF while READY is low and for one CLK fall
 * after READY rises, so that TRIM settles quickly in calibration; then the slow one, at {SCALE}x its
 * resistance, in its place. With ENL low both footers are off and VREF parks at VDD.
-* The slow mux reaches VREF through a pfet that SAE opens: the 16 sense amplifiers' kick on VREF
-* reverses when they reset, and a string far slower than the cycle would otherwise average it in.
+* Each mux reaches VREF through a pfet, open from SAE's rise until after the sense amplifiers
+* have reset: their kick on VREF then reverses onto VREF alone, which returns to the level it left
+* whichever string holds it, and a string far slower than the cycle would otherwise average it in.
 """
 
 
@@ -158,7 +163,7 @@ def select():
         out.append(inv(f"ISD{k}", chain[k + 1], chain[k], f"hold-on delay: L = {L_DELAY:g} um", l=L_DELAY))
     out.append(nand("GKEEP", "KEEP", ["SLOW", "SLOWD"], "KEEP = FAST | FAST delayed: minimum"))
     out.append(nand("GFF", "FFN", ["ENL", "KEEP"], "fast footer enable NAND2: minimum"))
-    out.append(inv("IFF", "FOOTF", "FFN", "fast footer gate driver: 32 um of gate", wn=1, wp=2))
+    out.append(inv("IFF", "FOOTF", "FFN", f"fast footer gate driver: {W_FOOT:g} um of gate", wn=1, wp=2))
     return out
 
 
@@ -189,19 +194,34 @@ def mux():
     out = ["* two 16:1 muxes onto VREF: TRIM = k selects VDD - (15.5 - k) * LSB, LSB = 0.0135 VDD;\n"
            "* tau(VREF) is set by the fast string, worst at code 0\n"]
     for k in range(TAPS):
-        out.append(fet(f"TFP{k}", "VREF", f"SELBF{k}", f"T{k}", "VDD", W_TGP, L_TGP, WHY_TGP))
-        out.append(fet(f"TFN{k}", "VREF", f"SELF{k}", f"T{k}", "VSS", W_TGN, L_MIN, WHY_TGN))
+        out.append(fet(f"TFP{k}", "FVREF", f"SELBF{k}", f"T{k}", "VDD", W_TGP, L_TGP, WHY_TGP))
+        out.append(fet(f"TFN{k}", "FVREF", f"SELF{k}", f"T{k}", "VSS", W_TGN, L_MIN, WHY_TGN))
         out.append(fet(f"TSP{k}", "SVREF", f"SELBS{k}", f"ST{k}", "VDD", W_TGP_SLOW, L_TGP, WHY_TGS))
-    out.append("* slow hold switch: the slow mux's output reaches VREF only while SAE is low\n")
-    out.append(fet("THS", "VREF", "SAE", "SVREF", "VDD", W_HOLD, L_HOLD, WHY_HOLD))
+    out.append("* hold switches: each mux's output reaches VREF only while HOLD is low\n")
+    out.append(fet("THF", "VREF", "HOLD", "FVREF", "VDD", W_HOLD, L_HOLD, WHY_HOLD))
+    out.append(fet("THS", "VREF", "HOLD", "SVREF", "VDD", W_HOLD_SLOW, L_HOLD, WHY_HOLD_SLOW))
     out.append(f"XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 {MIM} ; {WHY_MIM}\n")
     out.append(f"cw_vref VREF VSS {C_WIRE} ; {WHY_WIRE}\n")
     return out
 
 
+def hold():
+    out = ["* hold: HOLD = SAE | SAE delayed, high from SAE's rise until the sense amplifiers have reset\n"]
+    chain = ["SAE", "HD1", "SAEDL"]
+    for k in range(2):
+        out.append(inv(f"IHD{k}", chain[k + 1], chain[k], f"close delay: L = {L_HOLD_DELAY:g} um", l=L_HOLD_DELAY))
+    out.append(fet("GHP0", "GHS", "SAE", "VDD", "VDD", 2, L_MIN, "NOR2 series pull-up: 2x for the stack"))
+    out.append(fet("GHP1", "HOLDB", "SAEDL", "GHS", "VDD", 2, L_MIN, "series pull-up on the delayed SAE"))
+    out.append(fet("GHN0", "HOLDB", "SAE", "VSS", "VSS", 1, L_MIN, "NOR2 nfet on SAE: HOLDB falls at once with SAE"))
+    out.append(fet("GHN1", "HOLDB", "SAEDL", "VSS", "VSS", W_MIN, L_MIN, "nfet on the delayed SAE: minimum"))
+    out.append(inv("IHOLD", "HOLD", "HOLDB", "hold switch gate driver: opens the switch ~0.1 ns after SAE",
+                   wn=1, wp=3))
+    return out
+
+
 def refladder():
     out = [HEAD, ".subckt refladder TRIM3 TRIM2 TRIM1 TRIM0 ENL READY CLKI SAE VREF VDD VSS\n"]
-    out += strings() + select() + decode() + mux()
+    out += strings() + select() + decode() + hold() + mux()
     out.append(".ends refladder\n")
     return "".join(out)
 
