@@ -851,3 +851,23 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: the master's forward inverter and the slave's feedback inverter are NAND2s with READY, so a
   low READY clears the flip-flop (Q low) at either CLKI level, as the select needs anyway. The same
   deck then draws 2.5 nA in the reference under both sets of options.
+
+## Reference handover: VREF 0.42-0.50 LSB above its tap after the handover, with both strings behind hold switches (vref_handover)
+- Symptom: with each mux reaching VREF through a pfet held open from SAE's rise until about 1.1 ns
+  after SAE falls (fast mux 24/0.15, slow mux 0.42/0.15) and the fast string at 3.6 kohm of five
+  units a segment, the handover bench (`signoff sim` handover, schematic) gives 0.46 LSB at tt, 0.45
+  ss, 0.42 ff, 0.50 fs, 0.42 sf, against 0.87-1.00 before. The read at once stays within 0.20 LSB.
+  The worst is the first slow read; VREF then decays toward its tap, about 13 % a read at tt over 16
+  slow reads (scratch deck), and no longer climbs or falls read after read.
+- Cause: after the handover's CLK fall the fast TG's gate, pulled up through L = 1 um, keeps rising
+  after the TG has cut off, and couples about 20 fC into VREF at tt (VREF 1.619 to 1.632 V in 3 ns
+  with the fast tap at 1.620 V), which only the slow string can remove. A single hold switch for both
+  muxes lost charge every read instead: its far side, on the slow string, took half its channel
+  charge at each opening and gave it back at the close from VREF, so VREF settled 0.53 LSB below its
+  tap at tt.
+- Fix: none yet for the coupling. Tried and not kept: an 11 fF MIM from a node of the footer delay
+  that falls once after the handover (too late at 1.62 V, so the first slow read kept the error and
+  the second went 0.28 LSB low at sf; 0.21 LSB low at ff), and the fast TG turned off at the SAE of
+  the read before the handover with L = 1 or 0.25 um pull-ups (0.50 and 0.55 LSB at ss). The hold
+  logic costs about 0.15 pJ a read at tt (ladder bench: 0.38 against 0.23 pJ), most of it the fast
+  switch's gate and its driver.
