@@ -871,3 +871,8 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   the read before the handover with L = 1 or 0.25 um pull-ups (0.50 and 0.55 LSB at ss). The hold
   logic costs about 0.15 pJ a read at tt (ladder bench: 0.38 against 0.23 pJ), most of it the fast
   switch's gate and its driver.
+- Over a train of 17 reads on the slow string from a settled tap at code 8 (scratch deck of the
+  handover bench, schematic), VREF at SAE now converges on its tap (-0.021 LSB at the 17th read at
+  tt, -0.061 at sf, still approaching from below the start-up offset that both designs show),
+  where the design before crossed it and climbed (+0.199 LSB at tt, +0.239 at sf, still rising).
+  The macro's vref_spread was not measured on this design.
