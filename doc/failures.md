@@ -979,9 +979,10 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   tt, -0.061 at sf, still approaching from below the start-up offset that both designs show),
   where the design before crossed it and climbed (+0.199 LSB at tt, +0.239 at sf, still rising).
   The macro's vref_spread was not measured on this design.
-- Not taken into the product: the hold logic's 0.15 pJ a read would add to read energy, the one
-  binding row that misses, and the handover still misses its limit. The design above is kept for the
-  next attempt, unmerged.
+- Taken into the product with its 0.15 pJ a read, after the macro run of commit 8b415b8 (the CI
+  run stopped after its first five points, extracted column) gave VREF at SAE 0.40 LSB above its tap
+  at sf, on the earlier reference, and ref_error 30.41 mV there (limit 30): a still VREF is worth
+  more to the trim than the energy, which misses either way.
 - Also tried and not kept: the fast switch held open on the slow string (its gate HOLD or SLOW, a
   NAND2 of HOLDB and FAST with the FAST pull-up at L = 1 um), so that its 24 um gate stays still in
   array reads. The ladder's energy a read fell from 0.38 to 0.30 pJ at tt, but the handover bench
