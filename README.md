@@ -209,7 +209,7 @@ of each cell now holding 0 charges from the floating RBL, which precharge restor
 (a first read after a write then sees the same 0 level as any other). Read (RDEN = RE and not WE and READY):
 RD[A] rises and RDB[A] falls; a cell holding 1 discharges its RBL, a 0 leaves it at VDD. The timing
 replica in ctrl (a dummy RD row wired as an array row of the drawn column, and 14 read stacks onto a
-replica RBL with a 70 fF MIM) falls about 4.4 times as fast as a column RBL reading 1; a ratioed
+replica RBL with a 38 fF MIM) falls about 5 times as fast as a column RBL reading 1; a ratioed
 inverter sized to trip near VDD/2, squared by two more, raises SAE_raw, and SAE follows when a column
 RBL reading 1 has fallen 0.12-0.17 VDD (see Results); SAE reaches the column SAs
 in read and cal cycles (RDEN or RDCAL), SAE_REP the replica SA and the kick replicas in cal cycles
@@ -229,13 +229,14 @@ replicas, column SAs in the same state with the replica RBL in VREF's place, so 
 kick at every code.
 
 The reference has two speeds. While READY is low, and for one more CLK fall after READY rises (so that
-the handover happens on a static code), VREF is held by a fast string of 4.5 kohm (400 uA at tt)
-whose time constant at the deepest tap is at most 1.5 ns. After that a slow string of the same
-devices, each segment's four parallel units put as eight in series (32 times the resistance, 12.5 uA
-at tt), holds it through its own mux, and its path to VREF passes a pfet opened while SAE is high: the
-16 SAs pull VREF down by about 0.35 V while SAE is high and return that charge at their reset, and a
-string much slower than the cycle would otherwise hold VREF's average, not its level before SAE, on
-the tap. A negative-edge flip-flop on CLKI delays READY by one fall for the select. With EN low both
+the handover happens on a static code), VREF is held by a fast string of 3.6 kohm (about 500 uA at
+tt) whose time constant at the deepest tap is at most 1.5 ns. After that a slow string of the same
+devices, each segment's five parallel units put as eight in series (40 times the resistance, 12.5 uA
+at tt), holds it through its own mux. Each mux reaches VREF through a pfet that is open from SAE's
+rise until about 1.1 ns after SAE falls, once the sense amplifiers have reset: the 16 SAs pull VREF
+down by 0.2 to 0.35 V while SAE is high and return that charge at their reset, onto VREF alone, so
+VREF comes back to the level it left whichever string holds it, where a string much slower than the
+cycle would otherwise hold VREF's average, not its level before SAE, on the tap. A negative-edge flip-flop on CLKI delays READY by one fall for the select. With EN low both
 footers are off and VREF parks at VDD.
 
 ## Blocks (circuits/, one subcircuit a file)
@@ -249,9 +250,9 @@ footers are off and VREF parks at VDD.
 | rcol | WR[15:0] RD[15:0] RDB[15:0] WBL WBLB PCHB SAE VREF Q VDD VSS | 16 cells + precharge + sa: the drawn column (layout/rcol.py, netlist generated) |
 | wdrv | D CLKI WEN WBL WBLB VDD VSS | input latch, inverter drivers; both outputs low with WEN low |
 | rowdec | A[3:0] WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE WR[15:0] RD[15:0] RDB[15:0] RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS | input latches, 2:4 predecode, drivers; RDEN = RE and not WE and READY; RDCAL = RDR1 or RDR0; WEN = WE and READY, gated by CLKI; replica-row drivers; WEND, a read pulse on the written row inside each write; the row wires are the drawn column's (generated) |
-| ctrl | CLK EN RDEN RDCAL WEN CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS | clock buffer, EN latch (ENL), precharge, the write pulse timed from WEN (write cycles only), the read pulse, timing replica (14 stacks, 70 fF MIM, a detector tripping near VDD/2, its dummy row cut at SAE_RAW); SAE gated by RDEN or RDCAL |
-| repcol | RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS | replica RBL: 4 R1 and 2 R0 stacks, 28 cell loads, 2 precharges, 3 kick replicas (sa), sarep, and an 85 fF MIM, so that it carries four drawn columns' C; replica rows wired as an array row of the drawn column |
-| refladder | TRIM[3:0] ENL READY CLKI SAE VREF VDD VSS | two res_high_po strings of the same ratios (LSB 0.0135 VDD, top tap VDD - LSB/2): fast, 400 uA at tt, while READY is low and one CLK fall after, with a 16:1 TG mux of 20/0.25 pfets; slow, 12.5 uA at tt, with a pfet mux and a hold switch opened by SAE; NMOS footers, 4:16 decode, speed-select flip-flop, 258 fF MIM (generated) |
+| ctrl | CLK EN RDEN RDCAL WEN CLKI ENL PCHB WPULSE RPULSE SAE SAE_REP VDD VSS | clock buffer, EN latch (ENL), precharge, the write pulse timed from WEN (write cycles only), the read pulse, timing replica (14 stacks, 38 fF MIM, a detector tripping near VDD/2, its dummy row cut at SAE_RAW); SAE gated by RDEN or RDCAL |
+| repcol | RR1 RR0 RRB1 RRB0 PCHB SAE_REP VREF SA_REP RBL VDD VSS | replica RBL: 4 R1 and 2 R0 stacks, 58 cell loads (with the stacks, the 64 read ports of four columns), 4 precharges, the PCHB-to-RBL and SAE-to-RBL coupling of four extracted columns, 3 kick replicas (sa), sarep, and a 38 fF MIM, so that it carries four drawn columns' C; replica rows wired as an array row of the drawn column |
+| refladder | TRIM[3:0] ENL READY CLKI SAE VREF VDD VSS | two res_high_po strings of the same ratios (LSB 0.0135 VDD, top tap VDD - LSB/2): fast, about 500 uA at tt, while READY is low and one CLK fall after, with a 16:1 TG mux of 20/0.25 pfets; slow, 12.5 uA at tt, with a pfet mux; each mux behind a hold switch open from SAE's rise until the SAs have reset; NMOS footers, 4:16 decode, speed-select flip-flop, 258 fF MIM (generated) |
 | dbuf | IN OUT VDD VSS | two inverters from a cal output into the analog |
 | sram256 | VDD VSS CLK EN A[3:0] WE RE D[15:0] Q[15:0] READY SA_REP CAL_RDR1 CAL_RDR0 CAL_TRIM[3:0] CAL_READY | top; array typed out by scripts/gen_array.py |
 
