@@ -922,8 +922,22 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   The R1 code is 15.5 - dV/LSB of the replica at SAE_REP, before the decision's own offset (next
   entry). The smaller timing replica saves 0.05 to 0.07 pJ a read in ctrl (its MIM and the SAE driver
   charge the same; SAE only comes earlier), and less on the RBLs. A smaller MIM still (24 fF) put c1
-  at 6.3 at ss but the replica 4.4 % ahead at ff, where SAE comes earliest; not kept. The macro was
-  not run on this design.
+  at 6.3 at ss but the replica 4.4 % ahead at ff, where SAE comes earliest; not kept. In the macro
+  (commit 8b415b8, with the input latches' smaller loads and the earlier reference; its CI run was
+  stopped after the first five points, extracted column) errors were 0 at tt, ss, ff, fs and sf, with:
+
+  | corner | c1 | c0 | dv_gap_pct | zero_gap_mv | ref_error_mv | vref_spread_lsb | e_read_pj |
+  |---|---|---|---|---|---|---|---|
+  | tt | 5 | 15 | 1.99 | 1.89 | 19.98 | 0.69 | 10.05 |
+  | ss | 3 | 15 | 2.82 | 3.90 | 25.03 | 0.68 | 7.99 |
+  | ff | 6 | 15 | 2.54 | 1.12 | 1.86 | 0.48 | 12.63 |
+  | fs | 5 | 15 | 0.32 | 0.23 | 28.06 | 0.64 | 8.26 |
+  | sf | 3 | 15 | 4.93 | 0.90 | 30.41 | 0.62 | 7.86 |
+
+  R0 now sits 18 to 22 mV above VDD with the array's 0 level, above the ladder's top tap (VDD - 0.5
+  LSB), so c0 = 15 is a saturated code and the midpoint falls short of the replicas' by up to about
+  one LSB; with c1 two codes under V1's (entry below) and VREF 0.40 LSB above its tap at sf on the
+  earlier reference, ref_error reached 30.41 mV at sf (limit 30).
 
 ## Replica comparison at ss: the replica RBL falls on during the decision (trim_code_c1)
 - Symptom: in the CI run at ss the replica SA read the replica RBL as below VREF at the trial of code 2,
