@@ -1002,3 +1002,19 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   array reads. The ladder's energy a read fell from 0.38 to 0.30 pJ at tt, but the handover bench
   gave 1.41 LSB at tt, 1.41 ss, 1.30 ff, 1.49 fs and 1.40 sf: the switch's channel charge lands on
   VREF when it opens at the handover.
+
+## Trim: ref_error 31.1 mV at sf with R0 on the array's 0 level (ref_error)
+- Symptom: the CI run of commit 826c796 (macro, extracted column) gives ref_error_mv 31.1 at sf
+  (limit 30), 26.8 at fs, 25.0 at ff, 24.8 at ss and 19.8 at tt, where the CI run of 10c13c8 gave
+  23.8, 25.4, 17.4, 22.4 and 9.1. Errors are 0 at every point.
+- Cause: two, both of which pull the trim one code or more under the replicas' midpoint.
+  - R0 now follows the array's 0 level, 18 to 22 mV above VDD (v0_mv), which lies about 0.9 codes
+    above the ladder's top tap (VDD - 0.5 LSB): V0 sits at code 16.3 to 16.4, c0 ends at 15, and the
+    midpoint (c0 + c1 + 1) >> 1 falls short by about half of that. Before, R0 sat at VDD, 20 to 30 mV
+    under the array's 0 level, so ref_error was taken against a midpoint lower than the array's.
+  - c1 ends 2 to 2.4 codes under V1's code at SAE_REP (V1 at code 4.9 to 6.6, c1 3 to 5): the replica
+    RBL goes on falling while the sense amplifier decides (entry "Replica comparison at ss").
+  VREF at SAE sits 0.38 to 0.62 LSB above its tap at every corner, which takes back part of it.
+- Fix: none yet. Next: the cal logic to read a c0 of 15 whose every trial said "above" as the top of
+  the ladder's range and round the midpoint up by it, or the replica rows ended at SAE_RAW as ctrl's
+  dummy row is (rowdec), so that c1 is V1's code; the 1-side margin is at least 66.2 mV (fs).
