@@ -798,6 +798,17 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: none yet. Next: the SAE driver and its chain sized to the smaller sense amplifiers' load
   together with the re-centring of the timing replica (entry below), the core nets halved by moving
   the output inverters into the core rows, and the input latches' activity.
+- Second attempt: the input latches' loads made smaller (entry "Input latches: edge-triggered
+  capture decoded after RPULSE"), the replicas' MIMs re-centred on the new column, and both of the
+  reference's strings behind hold switches. The CI run of commit 826c796 (macro, extracted column)
+  gives 10.22 pJ at tt and 12.76 at ff. The macro at tt with the latches alone gave 10.12 (run
+  folder build/lat/macro_tt) and with the replicas too 10.05 (the stopped CI run of commit 8b415b8);
+  the reference's hold logic adds about 0.15 pJ a read (ladder runs, schematic). Still open. Next,
+  in the order of their size: the sense amplifier's enable buffer and kick compensation (SAED swings
+  about 14 fF a column every read, about 0.7 pJ for 16, whose systematic offset the self-trim shares
+  with sarep), the write drivers' latch clock made a write-only clock (up to about 0.3 pJ), capture
+  after the setup edge with RPULSE and the dummy row later (about 0.3 pJ, 0.2-0.3 ns of access), and
+  the fast hold switch's 24 um gate.
 
 ## Self-trim: c1 = 1 at ss and sf with the smaller sense amplifier (trim_code_c1)
 - Symptom: the CI run of commit 10c13c8 gives c1 = 1 at ss and sf (limit 2..13), TRIM = 8, where the
