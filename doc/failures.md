@@ -1029,3 +1029,20 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: none yet. Next: the cal logic to read a c0 of 15 whose every trial said "above" as the top of
   the ladder's range and round the midpoint up by it, or the replica rows ended at SAE_RAW as ctrl's
   dummy row is (rowdec), so that c1 is V1's code; the 1-side margin is at least 66.2 mV (fs).
+
+## Write driver's latch: the data after the hold edge written at 1.4 V (pattern_1v4)
+- Symptom: the CI run of commit 826c796 (macro, extracted column) reads 51 bit errors at tt, 1.4 V
+  and none at the seven other points. Every wrong row holds the value that the D pins take after the
+  hold edge of its write (the complement of the next cycle's D): row 15 of both pattern trains (the
+  next cycle is a read, D = 0), row 5 written to 0 before the read after a flip, row 3 in the cycle
+  with WE = RE = 1 and row 9 before standby. The counts agree bit for bit (8, 8, 16, 11 and 8).
+- Cause: the write driver's latch of the input-latch energy change (entry "Input latches:
+  edge-triggered capture decoded after RPULSE") holds M with a clocked inverter of two minimum
+  devices in series, off while the latch is open, and drives the WBL gate from M. At 1.4 V its input
+  switch is still passing when the pins move 0.3 ns after CLK rise, and the clocked inverter does not
+  restore M; the earlier latch, whose feedback is a static inverter through a switch, read 0 errors
+  at every point in the CI run of 10c13c8. The mechanism was read from the error pattern, not from
+  the latch's own waveforms, which the macro bench does not save.
+- Fix: the write driver as before. The 16 write drivers' read-cycle energy goes back from 0.231 to
+  0.462 pJ at tt (block deck of that entry). The macro at tt, 1.4 V and 1.8 V was rerun on it (see
+  README, Results).
