@@ -3,7 +3,7 @@
 .subckt wdrv D CLKI WEN WBL WBLB VDD VSS
 * local inverted clock
 XMckn CKB CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; CLKB for the latch switches: minimum
-XMckp CKB CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pull-up of the same gate
+XMckp CKB CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up of the same gate: minimum, a light load on CLKI; CKB rises as the latch opens, where speed does not matter
 * data latch, transparent while CLKI low, closed at CLK rise: D -> input switch -> M -> DLB -> DL -> feedback switch -> M
 XMtin D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input switch, on while CLKI low: minimum
 XMtip D CLKI M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pfet half of the input switch

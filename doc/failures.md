@@ -1046,3 +1046,18 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
 - Fix: the write driver as before. The 16 write drivers' read-cycle energy goes back from 0.231 to
   0.462 pJ at tt (block deck of that entry). The macro at tt, 1.4 V and 1.8 V was rerun on it (see
   README, Results).
+
+## Sense offset: VREF floating during SAE in the offset bench (sa_offset)
+- Symptom: the CI run of commit 826c796 (saoff, schematic, 8 samples a corner) gives sa_offset 50.9 mV
+  at ff (sample 6), 46.2 tt, 43.3 fs, 40.7 sf and 40.0 ss (limit 40), where the same sense amplifier
+  gave 34.0 mV worst in the CI run of 10c13c8.
+- Cause: the offset bench's reference is refladder at a fixed code with READY low, the fast string.
+  With both strings behind hold switches (entry "Reference handover: VREF 0.42-0.50 LSB above its
+  tap ..."), the fast path too is cut while SAE is high, so the bench's VREF now floats on its MIM
+  while the 16 sense amplifiers kick it, as VREF does in every array read on the slow string. The
+  bisection then measures each SA against a VREF moved by all sixteen, and the figure carries the
+  difference between an RBL's kick (22 fF behind 100 kohm in the bench) and VREF's share.
+- Fix: none yet. Not yet separated: how much of the 50.9 mV is common to the 16 SAs and to sarep,
+  which the self-trim takes out, and how much is per column. Next: saoff's printout split into its
+  mean and sigma on this reference, the bench's RBL load checked against the extracted column's 45.9
+  fF, and the kick compensation re-centred on a floating VREF.
