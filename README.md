@@ -43,18 +43,17 @@ instantiates it simulates its extracted netlist.
 
 ## Results
 
-The CI run: `.ci/run` on a clean clone of commit 10c13c8 with an empty HOME (`make test`, then
-`signoff run` on signoff/sram256.toml and signoff/rcol.toml side by side). signoff/rcol.toml ended SIGNOFF PASS. For signoff/sram256.toml the macro points, snm,
-wm, saoff, leak, model, calbench and flow benches had finished when this was written, 94 min in, and
-the replica-path, ladder, handover and noise benches and the planted faults had not; its open-items
-list was written before its figures, and every row that missed in it is on signoff/pending now. The
-later commits change documents and the open-items list only. Rows whose run says "runs of this
-design" come from `signoff sim signoff/sram256.toml BENCH` (reptrip, ladder and ladder_match,
-handover, noise) at their corners on the same design before the CI run. Every block is simulated from its
-schematic except the read column, which is drawn and extracted (C only) in every bench that
-instantiates it: the macro, leak, model and column benches read the extracted column ("extracted"
-below). Model figures come from the real-number model on the model bench's block runs at the corner.
-Worst over the row's corners and samples.
+The CI run: `.ci/run` on a clean clone of commit 826c796 with an empty HOME (`make test`, then
+`signoff run` on signoff/sram256.toml and signoff/rcol.toml side by side). The committed design
+differs from it in one block: the write driver's latch is the earlier one again, because the latch
+of commit 826c796 wrote the D pins' value after the hold edge at tt, 1.4 V (Design failures met,
+"Write driver's latch"). The macro reruns are `signoff sim signoff/sram256.toml macro --corner tt
+--at vdd=1.8` and `--at vdd=1.4` on the committed design; the other macro points are the CI run's,
+whose reads the write driver reaches only through its load on CLKI. Apart from that block, the later
+commits change documents and the open-items list only. Every block is simulated from its schematic except the read column, which is
+drawn and extracted (C only) in every bench that instantiates it: the macro, leak, model and column
+benches read the extracted column ("extracted" below). Model figures come from the real-number model
+on the model bench's block runs at the corner. Worst over the row's corners and samples.
 
 | row | limit | worst | at | source | run | state |
 |---|---|---|---|---|---|---|

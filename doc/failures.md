@@ -1043,9 +1043,14 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   restore M; the earlier latch, whose feedback is a static inverter through a switch, read 0 errors
   at every point in the CI run of 10c13c8. The mechanism was read from the error pattern, not from
   the latch's own waveforms, which the macro bench does not save.
-- Fix: the write driver as before. The 16 write drivers' read-cycle energy goes back from 0.231 to
-  0.462 pJ at tt (block deck of that entry). The macro at tt, 1.4 V and 1.8 V was rerun on it (see
-  README, Results).
+- Fix: the write driver's latch as before. With its clock inverter's pfet at 0.84 as before, the
+  macro (`signoff sim` macro at tt, --at vdd=1.4 and 1.8, extracted column) read 0 errors at 1.4 V
+  (zero_gap 5.4 mV, vref_spread 0.36 LSB, c1 3) and at 1.8 V, but at 1.8 V gave e_read_pj 10.46 and
+  dv_gap 4.86 % against the CI run's 10.22 and 2.65: the heavier CLKI (about 10 fF more on the 16
+  clock inverters) moved the far column's dV at SAE by 5.4 mV. The pfet is therefore 0.42 as in the
+  CI run, so that CLKI carries the CI run's load; that pfet only raises CKB as the latch opens. The
+  macro at tt, 1.4 V and 1.8 V on this last form was started at the end of the session and had not
+  ended when this was written.
 
 ## Sense offset: VREF floating during SAE in the offset bench (sa_offset)
 - Symptom: the CI run of commit 826c796 (saoff, schematic, 8 samples a corner) gives sa_offset 50.9 mV
