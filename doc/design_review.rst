@@ -176,7 +176,7 @@ figure or a budget wrong without wrong data).
      - high
      - A two-speed reference (the fast string only while READY is low and one CLK fall after it, then a slow string of the same devices at 32 times the resistance); the column SA sized to its offset limit and redrawn with 44 % less wiring on its six core nets; the write pulse timed from WEN (write cycles only); the timing replica's dummy row cut at SAE_RAW
      - read_energy row (macro, CI); block runs at tt for the ladder, ctrl and the SAs
-     - open: read_energy 10.49 pJ at tt (13.12 at ff) against 10, from 15.80 (CI run of 10c13c8, extracted column); block runs at tt: ladder 0.235 pJ (2.78 before), ctrl 3.05 (3.42), 16 SAs 5.2 (7.0) (signoff/pending: read_energy; Design failures met, "Read energy: 10.49 pJ at tt")
+     - open: read_energy 10.22 pJ at tt (12.76 at ff) against 10 (CI run of 826c796, extracted column), 10.49 on the design before and 15.80 before that; the input latches' smaller loads and the replicas' smaller MIMs took about 0.44 pJ, the reference's hold logic added about 0.15, and the committed write-driver latch, the earlier one, adds about 0.2 by the block deck (signoff/pending: read_energy; Design failures met, "Read energy: 10.49 pJ at tt", second attempt)
    * - R32 TRIM moves 1.5 ns earlier in the macro than the routed logic allows
      - medium
      - The macro bench's d_cosim model of the cal logic moves its outputs 1.62 ns after CLK fall, the routed logic's slow clock-to-TRIM (flow run)
@@ -186,7 +186,7 @@ figure or a budget wrong without wrong data).
      - medium
      - No new macro point in CI; the column's configuration runs beside the macro's on the three cores the macro points leave free; the macro bench restores the truncation tolerance that the bridges lower (xtrtol = 7); the handover bench runs 8 reads. The memory per transistor instance is the kit's: its transistor is a subcircuit carrying 48 binned .model cards, which ngspice keeps for every instance; signoff's header includes the kit's own model files as they are
      - CI's wall time; the macro's memory
-     - open: a macro point took 33 to 37 min (4.0 GB) in the CI run of 10c13c8, and its eight points ended 71 min in; the whole run had not ended 94 min in (signoff/pending: ci_time)
+     - open: a macro point takes 33 to 37 min (4.0 GB); the CI run of 826c796 took 109.2 min, with its eight macro points ended about 70 min in; the CI run of 2d2e3b6 took 110.5 min (signoff/pending: ci_time)
    * - R36 The macro is larger than the flip-flops it replaces
      - high
      - The SA and precharge redrawn at 16.3 um of height (30.4 before): the column is 8.025 x 65.525 um = 525.84 um^2 (638.99 before); the cell and the periphery are later work
@@ -196,12 +196,12 @@ figure or a budget wrong without wrong data).
      - high
      - rowdec raises the written row's RD inside its write (WEND), after the flip, so each new 0's read-stack node charges from the floating RBL, and precharge restores the RBL while CLK is low
      - zero_gap rows (the array's 0-RBL at SAE against V0, at every macro point); both margins on the reads right after a flip
-     - droop removed: the read right after a write of 0 sits within 2 mV of a settled 0 read at the five corners (short deck of the extracted column), and the array's 0-RBL at SAE now sits 20-30 mV above VDD; zero_gap open at 14.9 (fs) to 22.8 mV (ff) (CI run of 10c13c8), because PCHB's release lifts each column's RBL through its precharge and extracted wire more than the replica RBL (signoff/pending: zero_gap; Design failures met, "R0 replica below the array's 0 level")
+     - met: zero_gap 0.1 to 8.5 mV at the seven points of the CI run of 826c796 and 5.4 at tt, 1.4 V (macro rerun), with repcol on four columns' read ports, precharges and PCHB and SAE coupling; c0 = 15 is now a saturated code, since the array's 0 level sits 18 to 22 mV above VDD, above the ladder's top tap, which costs ref_error (signoff/pending: ref_error)
    * - R38 Copying the 0-side droop into R0 costs the other side
      - medium
      - Not copied: the droop is removed in the array (R37)
      - margin_1_flip_mv and margin_0_flip_mv at every macro point
-     - margins on the reads right after a flip (1 side, 0 side): 141.8 and 159.3 mV at tt, 137.7 and 169.1 ss, 124.0 and 172.1 ff, 89.6 and 141.8 fs, 144.5 and 166.2 sf (CI run of 10c13c8, extracted column)
+     - margins on the reads right after a flip (1 side, 0 side): 113.3 and 140.4 mV at tt, 107.0 and 150.6 ss, 101.6 and 151.0 ff, 76.0 and 123.3 fs, 102.4 and 150.5 sf (CI run of 826c796, extracted column)
    * - R39 The settling target forgets the TRIM delay
      - medium
      - The fast string at 4.5 kohm with 20/0.25 mux pfets; the vref_tau row's limit set to 1.5 ns, (t_SAE - t_TRIM) / ln 32 with TRIM 1.62 ns after CLK fall
@@ -211,12 +211,12 @@ figure or a budget wrong without wrong data).
      - high
      - The fast string stays selected one CLK fall after READY (a negative-edge flip-flop on READY in refladder); the fast footer is held on while the fast TG turns off slowly; the slow path reaches VREF through a hold switch opened by SAE
      - vref_handover row: the handover bench at every corner
-     - open: the read right after READY sits within 0.17 LSB of its tap, but the first reads on the slow string 0.87 to 1.00 LSB above it (handover runs), because the last fast read's reset kick lands as the fast string turns off; a second attempt (the close delayed, the fast turn-off delayed) gave 0.74 to 1.64 LSB and was not kept (signoff/pending: vref_handover)
+     - open: with both strings behind hold switches the first reads on the slow string sit 0.43 to 0.51 LSB above the tap (CI run of 826c796, handover bench), 0.87 to 1.00 before; VREF at SAE over the pattern reads now spreads 0.28 to 0.47 LSB (vref_spread met); the hold logic costs about 0.15 pJ a read, and the offset bench's VREF now floats during SAE (signoff/pending: vref_handover, sa_offset)
    * - R41 The energy cuts reach about 9.2-9.7 pJ, not 8.5
      - medium
      - Aim at 9.0 pJ; the SA's sigma(Vos) set from its offset row and the margins the macro shows
      - read_energy, sa_offset and both margins at every point
-     - read_energy 10.49 pJ at tt, not 9.0 (see R28); both margins at least 78.8 mV (1 side, fs) and 140.0 mV (0 side, fs) at the five corners (CI run of 10c13c8)
+     - read_energy 10.22 pJ at tt, not 9.0 (see R28); both margins at least 66.2 mV (1 side, fs) and 120.0 mV (0 side, fs) at the five corners; sa_offset 50.9 mV at ff on the bench with VREF floating (CI run of 826c796)
 
 Runs
 ----
@@ -230,6 +230,8 @@ All runs are on the schematic of every block but the read column, which is drawn
 
    * - Run
      - What was run
+   * - CI run of 826c796
+     - `.ci/run` on a clean clone of commit 826c796 with an empty HOME: `make test`, then `signoff run` on signoff/sram256.toml and signoff/rcol.toml side by side (109.2 min); the committed design differs in the write driver's latch (README, Results)
    * - CI run of 10c13c8
      - `.ci/run` on a clean clone of commit 10c13c8 with an empty HOME: `make test`, then `signoff run` on signoff/sram256.toml and signoff/rcol.toml side by side; the design of R28 to R41 (the later commits change documents and the open-items list only)
    * - block runs at tt
