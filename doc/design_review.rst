@@ -181,7 +181,7 @@ figure or a budget wrong without wrong data).
      - medium
      - The macro bench's d_cosim model of the cal logic moves its outputs 1.62 ns after CLK fall, the routed logic's slow clock-to-TRIM (flow run)
      - vref_settle_lsb at every macro point; the handover bench with TRIM and READY at 1.62 ns
-     - done; vref_settle_lsb 0.29 (ff) to 0.63 (fs) at the five corners (CI run of 10c13c8), against the review's 0.25 (signoff/pending: vref_settle)
+     - done; vref_settle_lsb 0.61 (tt) to 0.74 (sf) at the five corners (CI run of 826c796), against the review's 0.25 (signoff/pending: vref_settle)
    * - R33 CI is near its ceiling, and its floor is memory
      - medium
      - No new macro point in CI; the column's configuration runs beside the macro's on the three cores the macro points leave free; the macro bench restores the truncation tolerance that the bridges lower (xtrtol = 7); the handover bench runs 8 reads. The memory per transistor instance is the kit's: its transistor is a subcircuit carrying 48 binned .model cards, which ngspice keeps for every instance; signoff's header includes the kit's own model files as they are
@@ -206,7 +206,7 @@ figure or a budget wrong without wrong data).
      - medium
      - The fast string at 4.5 kohm with 20/0.25 mux pfets; the vref_tau row's limit set to 1.5 ns, (t_SAE - t_TRIM) / ln 32 with TRIM 1.62 ns after CLK fall
      - vref_tau at every corner (ladder bench); vref_settle_lsb at every macro point
-     - met on the fast string: vref_tau 1.36 ns at ss, 0.81 to 1.31 ns at the other corners (ladder runs of this design); vref_settle_lsb 0.29 to 0.63 at the five corners (CI run of 10c13c8; see R32)
+     - met on the fast string, now 3.6 kohm: vref_tau 1.43 ns at ss, 0.80 to 1.39 ns at the other corners; vref_settle_lsb 0.61 to 0.74 at the five corners (CI run of 826c796; see R32)
    * - R40 The first read after READY meets the largest step on the slow string
      - high
      - The fast string stays selected one CLK fall after READY (a negative-edge flip-flop on READY in refladder); the fast footer is held on while the fast TG turns off slowly; the slow path reaches VREF through a hold switch opened by SAE
