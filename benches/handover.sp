@@ -87,8 +87,9 @@ Crp rpulse 0 45f ; the row decoder's RPULSE load: 18 row NAND3 inputs and the wi
 Cwp wpulse 0 45f ; the row decoder's WPULSE load
 Cck clki 0 60f ; 16 wdrv and the row decoder's latches on CLKI
 Cen enl 0 30f ; 16 wdrv on ENL
-Csae sae 0 156f ; SAE's wire in 16 extracted columns (10.4 fF each) less ctrl's cw_sae
-Cw_vref vref 0 131f ; VREF's wire in 16 drawn columns: 8.2 fF each in the extracted column
+Csae sae 0 93.4f ; SAE's wire in 16 extracted columns (6.46 fF each) less ctrl's cw_sae
+Cw_vref vref 0 71.5f ; VREF's wire in 16 extracted columns: 4.47 fF each to the rails and the column's nets
+Cc_vref vref sae 5.95f ; and 0.372 fF each to SAE, as in the macro
 
 * stimulus: cal reads at codes 14 and 15 (TRIM moved 1.62 ns after the CLK falls at 0 and 10 ns,
 * the routed cal logic's delay); at the fall at 20 ns the midpoint, code 8, and READY arrive together

@@ -19,7 +19,7 @@ XS13 VDD VREF VSS Q13 VDD VSS sa
 XS14 VDD VREF VSS Q14 VDD VSS sa
 XS15 VDD VREF VSS Q15 VDD VSS sa
 XSR VDD VREF VSS QR VDD VSS sarep
-Cw_vref VREF VSS 131f ; VREF's wire in 16 drawn columns: 8.2 fF each in the extracted column
+Cw_vref VREF VSS 77.5f ; VREF's wire in 16 extracted columns: 4.84 fF each (0.37 of it to SAE, taken here to ground)
 .ends senseloads
 
 * drivers and loads

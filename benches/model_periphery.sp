@@ -156,7 +156,9 @@ meas tran t_rd_10 when v(rd15)=lo rise=1
 meas tran t_rd_90 when v(rd15)=hi rise=1
 meas tran t_sae_10 when v(sae)=lo rise=3
 meas tran t_sae_90 when v(sae)=hi rise=3
-meas tran v15 find v(vref) at=29.9n
+* v15 is VREF settled on code 15 before the array read: from SAE's rise until its fall on the 30 ns
+* edge the 16 sense amplifiers hold VREF below its tap (0.47 V at ff without kick compensation)
+meas tran v15 find v(vref) at=24.9n
 meas tran v0 find v(vref) at=45n
 let vhalf = v0 + (v15 - v0) * 0.5
 let vtenth = v0 + (v15 - v0) * 0.1

@@ -51,13 +51,16 @@ Crp rpulse 0 45f ; the row decoder's RPULSE load: 18 row NAND3 inputs and the wi
 Cwp wpulse 0 45f ; the row decoder's WPULSE load
 Cck clki 0 60f ; 16 wdrv and the row decoder's latches on CLKI
 Cen enl 0 30f ; 16 wdrv on ENL
-Csae sae 0 129f ; SAE's wire in 16 extracted columns (8.07 fF each), as in the macro: SAE_REP carries its match
-Cw_vref vref 0 79.4f ; VREF's wire in 16 extracted columns: 4.96 fF each to the rails and the column's nets
-Cc_vref vref sae 6.05f ; and 0.378 fF each to SAE, which lifts VREF as SAE rises, as in the macro
+Csae sae 0 103.4f ; SAE's wire in 16 extracted columns (6.46 fF each), as in the macro: SAE_REP carries its match
+Cw_vref vref 0 71.5f ; VREF's wire in 16 extracted columns: 4.47 fF each to the rails and the column's nets
+Cc_vref vref sae 5.95f ; and 0.372 fF each to SAE, which lifts VREF as SAE rises, as in the macro
 
 * stimulus: code 3 for cycles 0-36, code 12 for cycles 37-73, moved on a CLK fall as cal does; in
-* each block two cycles at 0.8 LSB above the tap, then the level falls 0.1 LSB a cycle to 0.8 LSB
-* below it and rises again, so a trip that hangs on the last decision shows
+* each block two cycles at 0.5 LSB above the tap, then the level falls 0.1 LSB a cycle to 1.1 LSB
+* below it and rises again, so a trip that hangs on the last decision shows. The sweep is centred
+* 0.3 LSB under the tap: at the sense the replica RBL sits about 0.3 LSB higher against VREF than it
+* is set against the tap (ss, code 3), and with the column SA without compensation the trip at ss,
+* code 3 lay at the sweep's lowest level of +-0.8 LSB about the tap
 .param lsb={0.0135*vdd}
 .param tapa={vdd*(1-(15.5-3)*0.0135)}
 .param tapb={vdd*(1-(15.5-12)*0.0135)}
@@ -65,7 +68,7 @@ Vt3 s_t3 0 pwl(0 0 369.95n 0 370.05n {vdd})
 Vt2 s_t2 0 pwl(0 0 369.95n 0 370.05n {vdd})
 Vt1 s_t1 0 pwl(0 {vdd} 369.95n {vdd} 370.05n 0)
 Vt0 s_t0 0 pwl(0 {vdd} 369.95n {vdd} 370.05n 0)
-.func stair(k) {k < 17 ? 0.8 - 0.1*k : -0.8 + 0.1*(k - 17)}
+.func stair(k) {k < 17 ? 0.5 - 0.1*k : -1.1 + 0.1*(k - 17)}
 Bx vx 0 v = time < 370n ? tapa + lsb*stair(max(0, floor((time - 10n)/10n) - 1)) : tapb + lsb*stair(max(0, floor((time - 370n)/10n) - 1))
 .tran 10p 736n 0 50p
 

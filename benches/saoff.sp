@@ -115,6 +115,8 @@ Cq15 q15 0 20f
 .control
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd inn
 * the search's vectors live in the const plot, so each step's transient can be destroyed
+* Each step's transient caps the time step at 20 ps (the bare 5 ps step capped it at 5 ps): on tt
+* sample 3 every bracket stayed within 0.16 mV of the 5 ps run's, in a third of the time.
 op
 let vn0 = v(inn)
 let hv0 = v(vdd)/2
@@ -144,7 +146,7 @@ while step lt 13
     alter vp$&i dc = $&vp
     let i = i + 1
   end
-  tran 5p 2.5n
+  tran 5p 2.5n 0 20p
   let i = 0
   while i lt 16
     let qend = v(q$&i)[length(v(q$&i)) - 1]

@@ -180,8 +180,8 @@ XMgcp1 SAEREP_N CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 
 XMgcp2 SAEREP_N RDCAL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-up 3, the width of the SAE gate's series pair
 XMicn SAE_REP SAEREP_N VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; SAE_REP driver: as the SAE driver, into a load matched to SAE's
 XMicp SAE_REP SAEREP_N VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; pull-up of the same gate
-XMsln VSS SAE_REP VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=0.3 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; load match: SAE's nfet gates (16 x 0.51 um2 of tail and buffer) less sarep's and the kick replicas', as gate area
-XMslp VDD SAE_REP VDD VDD sky130_fd_pr__pfet_01v8 w=24.5 l=0.15 ad=7.105 as=7.105 pd=49.58 ps=49.58 ; load match: SAE's pfet gates (16 x 0.327 um2 of reset and buffer) less sarep's and the kick replicas'
+XMsln VSS SAE_REP VSS VSS sky130_fd_pr__nfet_01v8 w=15.1 l=0.3 ad=4.379 as=4.379 pd=30.78 ps=30.78 ; load match: SAE's nfet gates (16 x 0.42 um2 of tail) less sarep's and the kick replicas', as gate area
+XMslp VDD SAE_REP VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; load match: SAE's pfet gates (16 x 0.252 um2 of reset) less sarep's and the kick replicas'
 Cw_saerep SAE_REP VSS 10f ; as cw_sae: the same run of wire, so the edge matches SAE's
-XCSR SAE_REP VSS sky130_fd_pr__cap_mim_m3_1 w=8.03 l=8.03 ; 129 fF: SAE's wire in 16 extracted columns (8.07 fF each), so SAE_REP rises with SAE
+XCSR SAE_REP VSS sky130_fd_pr__cap_mim_m3_1 w=7.19 l=7.19 ; 103 fF: SAE's wire in 16 extracted columns (6.46 fF each), so SAE_REP rises with SAE
 .ends ctrl

@@ -1,13 +1,12 @@
-* column sense amplifier: strongarm with kick compensation, buffered sr latch
+* column sense amplifier: strongarm, buffered sr latch
+* No kick compensation and no local enable buffer: switched, they drew 0.09 pJ a decision at tt, 1.5 pJ of
+* the macro's read (Design failures met, "Read energy: 10.42 pJ at tt"). In the macro the RBL and VREF's
+* share (about 51 fF a column) take about the same kick.
 .subckt sa INP INN SAE Q VDD VSS
-* local enable buffer
-XE1P SAEB SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one small gate on the sae wire
-XE1N SAEB SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; fast fall of saeb, so saed rises early
-XE2P SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; saed follows sae into 1.3 um2 of compensation gate; l = 0.25 for standby leakage
-XE2N SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-down of the buffer, done within reset
-* kick compensation: channels that vanish as the pair's form
-XK1  SAED INP  SAED VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; gate charge released at sae, centres the systematic offset over the corners
-XK2  SAED INN  SAED VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; twin of XK1
+* input loads: the former compensation devices with their channels tied to VSS, so each input keeps the
+* load on which the replicas (repcol, ctrl) are centred
+XK1  VSS  INP  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; 0.65 um2 of inverted gate on the RBL, as the replicas assume
+XK2  VSS  INN  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; twin of XK1 on VREF
 * strongarm core
 XM0  T    SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; current-limited tail: slow common-source fall, long integration
 XM1  DP   INP  T    VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; input pair: 2.5 um2 a device, half of sigma(vos)

@@ -1,4 +1,5 @@
-* replica sense amplifier: sa with its input stage doubled, for the replica rbl of two columns
+* replica sense amplifier: the earlier column sa (local enable buffer, kick compensation) with its input stage doubled,
+* for the replica rbl of two columns
 .subckt sarep INP INN SAE Q VDD VSS
 * local enable buffer
 XE1P SAEB SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one small gate on the sae wire

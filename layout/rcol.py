@@ -29,12 +29,11 @@ AXIS = 2.5
 LANE = {"WBL": 0.145, "WBLB": 2.075, "VSS": 3.73, "VDD": 4.53, "RBL": 7.405,
         "DP": AXIS - 0.8, "ON": AXIS - 0.4, "SAE": AXIS, "OP": AXIS + 0.4, "DN": AXIS + 0.8,
         "T": 0.545, "VREF": 4.13, "PCHB": 4.93, "SS": 0.145, "RR": 0.545,
-        "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53, "SAEB": 6.13, "SAED": 4.93}
+        "QI": 5.33, "QB": 5.73, "QN": 6.13, "Q": 6.53}
 SUPPLY = ("VDD", "VSS")
 
 # sense amplifier and precharge devices as in circuits/sa.spice: total width, length, fingers
 SIZE = {
-    "E1P": (0.5, 0.15, 1), "E1N": (0.6, 0.15, 1), "E2P": (1.3, 0.25, 2), "E2N": (0.42, 0.15, 1),
     "K1": (1.3, 0.5, 2), "K2": (1.3, 0.5, 2),
     "M0": (0.84, 0.5, 2), "M1": (5.0, 0.5, 4), "M2": (5.0, 0.5, 4),
     "M3": (2.5, 0.35, 2), "M4": (2.5, 0.35, 2), "M5": (0.6, 0.15, 1), "M6": (0.6, 0.15, 1),
@@ -67,25 +66,20 @@ ROWS_SA = [
      [(0.18, ["SS", ("ON", "I1N"), "VSS", ("OP", "I2N"), "RR"]),
       (2.10, ["VSS", ("RR", "L1N"), "QI", ("QB", "L2N"), "VSS", ("QI", "L4N"), "QB", ("SS", "L3N"), "VSS"]),
       (5.38, ["VSS", ("QN", "B2N"), "Q", ("QN", "B2N"), "VSS", ("QI", "B1N"), "QN"])]),
-    # latch nfets about the axis, enable buffer nfets
-    ("n", -1, "OP,SAED DP,DN,SAEB SAE ON",
+    # latch nfets about the axis
+    ("n", -1, "OP DP,DN SAE ON",
      [(AXIS - 1.785, ["OP", ("ON", "M3"), "DP", ("ON", "M3"), "OP"]),
-      (AXIS + 0.135, ["ON", ("OP", "M4"), "DN", ("OP", "M4"), "ON"]),
-      (4.6, ["VSS", ("SAE", "E1N"), "SAEB"]),
-      (6.52, ["SAED", ("SAEB", "E2N"), "VSS"])]),
-    # input pair and kick compensation as cross-coupled quads: this row A B, the next B A; a
-    # finger of the tail at the end of each, so T stays within the two rows
-    ("n", +1, "RBL DP,SAED DN VREF SAE T",
+      (AXIS + 0.135, ["ON", ("OP", "M4"), "DN", ("OP", "M4"), "ON"])]),
+    # input pair as cross-coupled quads: this row A B, the next B A; a finger of the tail at the
+    # end of each, so T stays within the two rows; the input load devices beside them
+    ("n", +1, "RBL DP DN VREF SAE T",
      [(AXIS - 1.705, ["T", ("INP", "M1"), "DP", ("INP", "M1"), "T", ("INN", "M2"), "DN",
                       ("INN", "M2"), "T", ("SAE", "M0"), "VSS"], "dummies"),
-      (AXIS + 3.35, ["SAED", ("INP", "K1"), "SAED", ("INN", "K2"), "SAED"])]),
-    ("n", -1, "VREF DN,SAED DP RBL SAE T",
+      (AXIS + 3.35, ["VSS", ("INP", "K1"), "VSS", ("INN", "K2"), "VSS"])]),
+    ("n", -1, "VREF DN DP RBL SAE T",
      [(AXIS - 1.705, ["T", ("INN", "M2"), "DN", ("INN", "M2"), "T", ("INP", "M1"), "DP",
                       ("INP", "M1"), "T", ("SAE", "M0"), "VSS"], "dummies"),
-      (AXIS + 3.35, ["SAED", ("INN", "K2"), "SAED", ("INP", "K1"), "SAED"])]),
-    # enable buffer pfets
-    ("p", +1, "SAEB SAE,SAED",
-     [(3.7, ["SAEB", ("SAE", "E1P"), "VDD", ("SAEB", "E2P"), "SAED", ("SAEB", "E2P"), "VDD"])]),
+      (AXIS + 3.35, ["VSS", ("INN", "K2"), "VSS", ("INP", "K1"), "VSS"])]),
 ]
 INPUTS = {"INP": "RBL", "INN": "VREF"}
 

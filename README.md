@@ -246,8 +246,8 @@ footers are off and VREF parks at VDD.
 |---|---|---|
 | bitcell9t | WBL WBLB RBL WR RD RDB VDD VSS | every PMOS at L = 0.25 um for leakage; access 0.42/0.15 against pull-up 0.42/0.25; read nfet 0.42/4 sets the RBL's slew |
 | precharge | RBL PCHB VDD | PMOS precharge, on in standby |
-| sa | INP INN SAE Q VDD VSS | StrongARM, NMOS pair 5/0.5 (inputs near VDD), latch nfets 2.5/0.35, current-limited tail 0.84/0.5, kick compensation 1.3/0.5 on a buffered SAE, equal inverters into a NOR SR latch, Q buffer (doc/sense_amplifier.md) |
-| sarep | INP INN SAE Q VDD VSS | the replica SA: sa with its enable buffer, compensation and core doubled |
+| sa | INP INN SAE Q VDD VSS | StrongARM, NMOS pair 5/0.5 (inputs near VDD), latch nfets 2.5/0.35, current-limited tail 0.84/0.5, 1.3/0.5 loads on each input (no kick compensation, no local SAE buffer), equal inverters into a NOR SR latch, Q buffer (doc/sense_amplifier.md) |
+| sarep | INP INN SAE Q VDD VSS | the replica SA: the earlier column SA (local SAE buffer, kick compensation) with its buffer's second stage, compensation and core doubled |
 | rcol | WR[15:0] RD[15:0] RDB[15:0] WBL WBLB PCHB SAE VREF Q VDD VSS | 16 cells + precharge + sa: the drawn column (layout/rcol.py, netlist generated) |
 | wdrv | D CLKI WEN WBL WBLB VDD VSS | input latch, inverter drivers; both outputs low with WEN low |
 | rowdec | A[3:0] WE RE CLKI READY RDR1 RDR0 WPULSE RPULSE WR[15:0] RD[15:0] RDB[15:0] RR1 RR0 RRB1 RRB0 RDEN RDCAL WEN VDD VSS | input latches, 2:4 predecode, drivers; RDEN = RE and not WE and READY; RDCAL = RDR1 or RDR0; WEN = WE and READY, gated by CLKI; replica-row drivers; WEND, a read pulse on the written row inside each write; the row wires are the drawn column's (generated) |

@@ -58,7 +58,7 @@ bench.
 |---|---|
 | bitcell9t | 6T latch written through WBL, WBLB by WR; read port: nfet on Q in series with a TG on RD, RDB, onto RBL |
 | precharge | pfet precharge of one RBL, on while CLK is low and in standby |
-| sa | StrongARM latch with kick compensation, NOR SR latch and Q buffer; Q = 1 when RBL < VREF |
+| sa | StrongARM latch, NOR SR latch and Q buffer; Q = 1 when RBL < VREF |
 | rcol | the drawn read column: 16 bitcell9t, precharge, sa |
 | wdrv | D input latch and the write drivers of one column; both WBLs low unless a write is enabled |
 | rowdec | A, WE, RE input latches, 2:4 predecode, WR, RD and RDB drivers, replica-row drivers |

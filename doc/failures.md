@@ -1066,3 +1066,80 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   which the self-trim takes out, and how much is per column. Next: saoff's printout split into its
   mean and sigma on this reference, the bench's RBL load checked against the extracted column's 45.9
   fF, and the kick compensation re-centred on a floating VREF.
+
+## Read energy: 10.42 pJ at tt with the write drivers' earlier latch (read_energy, third attempt)
+- Symptom: `signoff sim` macro at tt, 1.8 V on commit 96df21f (extracted column, run folder
+  build/sim_tt) gives e_read_pj = 10.42 against 10 and a design target of 9.0; the CI run of 826c796
+  gave 10.22 with the write drivers' clocked-feedback latch.
+- Cause: a truncated macro run at tt (the macro deck to 405.5 ns, the first nine pattern reads, each
+  block on its own supply through a 0 V source; the 16 columns split into sense amplifier, precharge
+  and cells; not kept) puts a read at 10.46 pJ: the 16 columns 5.85 (sense amplifier and Q buffer
+  0.34 to 0.36 a column, precharge 0.02, cells 0), ctrl 2.88 (SAE and its 16 loads, CLKI, PCHB,
+  RPULSE, the timing replica), the row decoder 0.89, the write drivers 0.44, the reference 0.39. The
+  same run with each column SA's enable buffer and kick compensation removed gives 8.90 pJ: the
+  columns 4.38 (0.26 a sense amplifier) and ctrl 2.80, one less gate on SAE. SAED swung the
+  compensation's inverted channels (0.65 um2 on each input) and the buffer's nodes every read,
+  about 50 fC a column.
+- Fix: the column SA has neither the buffer nor the compensation. The compensation devices stay as
+  loads on RBL and VREF with their channels tied to VSS, so the column's RBL and VREF loads, on which
+  repcol's and ctrl's replicas are centred, are as before; the kick replicas in repcol, which are
+  column SAs, follow. SAE_REP's load match in ctrl and the benches' SAE and VREF wires take the
+  redrawn column's extraction (SAE 6.46 fF a column, 8.07 before; VREF 4.84 fF, 5.34 before). The
+  drawn column is 509.51 um^2 (525.84 before), one row of pfets shorter. sarep keeps its
+  compensation.
+- Result: the macro with the column SA so changed (`signoff sim` macro on the working tree of this
+  fix, extracted column, run folders build/m_tt, build/m_ss, build/m_ff, build/m_fs, build/m_sf)
+  reads 0 errors at the five corners and gives e_read_pj = 8.78 at tt (11.00 ff, 7.23 fs, 6.99 ss,
+  6.89 sf), under the design target of 9.0. The cost is on the replica side, which sarep's
+  compensation and the kick replicas had balanced: c1 falls from 4 to 3 at tt and from 3 to 2 at sf,
+  and ref_error rises to 50.3 mV at tt (entry "Trim: ref_error 50.3 mV at tt with the column SA
+  without compensation").
+
+## CI: the post-stop CI of commit 96df21f ran past its time limit
+- Symptom: the CI that ran after the stop on commit 96df21f timed out; the CI run of 826c796 here
+  had taken 109.2 min against a ceiling of 120.
+- Cause: signoff runs the rows' points in the order of the rows on five workers (memory allows five
+  macro points at once), so the eight macro points take two waves of about 38 min, and every other
+  point waits for a worker: three workers run them during the second wave and five after it. The
+  offset bench alone took about 120 core-minutes (8 samples at 5 corners, each 13 transients of
+  2.5 ns whose time step the bare `tran 5p 2.5n` capped at 5 ps), the replica-path bench about 80
+  (16 min a corner) and the handover bench about 26.
+- Tried and not kept: for the macro bench, reltol = 2e-3 with a 200 ps step cap ran a point 1.5x
+  faster, but moved c1 at tt from 4 to 3 and ref_error from 21.1 to 31.5 mV; the 200 ps cap alone
+  changed the figures by a few mV and saved no time on a full point (38.5 min against 38.7 on the
+  same loaded machine); vntol = 1e-5 with abstol = 1e-10 saved 12 % on a 405 ns run. KLU in the
+  replica-path bench moved its trip at tt from 0.29 to 0.35 LSB, and in the handover bench the
+  spread of VREF over the reads from 0.29 to 0.13 LSB. None of these is kept; the figures of the
+  macro and of those benches come from the solver settings they had.
+- Fix: the offset bench caps each transient's step at 20 ps: on tt sample 3 every bracket stayed
+  within 0.16 mV of the 5 ps run's, in a third of the time. CI's wall time is in README.
+
+## Trim: ref_error 50.3 mV at tt with the column SA without compensation (ref_error)
+- Symptom: with the column SA's enable buffer and kick compensation removed (entry "Read energy:
+  10.42 pJ at tt with the write drivers' earlier latch"), the macro at tt (`signoff sim` macro,
+  extracted column, build/m_tt) gives ref_error_mv 50.3 (limit 30), c1 = 3, c0 = 15, TRIM 9, where
+  the same bench on commit 96df21f gave 21.1 with c1 = 4 and TRIM 10. At the other corners it is
+  26.2 to 29.4 mV. Errors are 0; the margins at tt are 80.2 mV on the 1 side and 160.8 on the 0 side.
+- Cause: the trim is (c1 + c0 + 1) >> 1, so c1 = 3 against 4 at a saturated c0 = 15 moves TRIM a whole
+  code (24 mV at 1.8 V). At tt c1 sits at a tie: on commit 96df21f, ngspice with reltol = 2e-3
+  alone gave c1 = 3 and ref_error 31.5 mV (entry "CI: the post-stop CI of commit 96df21f ran past its
+  time limit"). The midpoint itself moved up 4 mV (V1 1.5795 V, V0 1.8219 V), and VREF lies under it
+  at every corner (26 to 50 mV): c0 = 15 stands for a V0 about 1.5 codes above the top tap (entry
+  "Trim: ref_error 31.1 mV at sf"), and without the compensation the 16 column SAs kick VREF harder
+  during the replica comparison, which sarep's compensation, sized with compensated kick replicas,
+  no longer balances (replica_trip).
+- Fix: none yet. The read margins hold (at least 63.6 mV on the 1 side, fs). Next: sarep's
+  compensation re-sized, or removed as in the column SA, on the replica-path bench; then the 0 side
+  at its source (R0 at VDD with c0 = 15 true) or the cal logic reading a saturated c0 as the top of
+  the range.
+
+## replica_trip, attempt 5: the trip at ss outside the sweep with the column SA without compensation
+- Symptom: the replica-path bench at ss (`signoff sim` reptrip, schematic) ends in "flip at the end
+  of the sweep": at code 3 the replica SA flipped at the sweep's lowest level, 0.47 LSB under VREF.
+- Cause: the kick replicas in repcol are column SAs; without compensation they kick the replica RBL,
+  and the column SAs kick VREF, harder, and the levels at the sense (0.1 ns before SAE_REP) sit
+  about 0.3 LSB higher against VREF than the stimulus sets them against the tap.
+- Fix: the bench's sweep runs from 0.5 LSB above the tap to 1.1 LSB below it, in the same 0.1 LSB
+  steps and cycles, so the trip lies inside it: 0.44 LSB at ss (code 3; code 12 at 0.07) and 0.34 at
+  ff (`signoff sim` reptrip, build/s2_rt_ss and build/s2_rt_ff), against 0.54 and 0.29 to 0.50 on
+  the compensated SA. The trip itself is not mended (entry above).

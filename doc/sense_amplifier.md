@@ -24,10 +24,14 @@ a clear decision, and they give the StrongARM the same load whatever Q holds.
 When the pair's channel forms at SAE, it draws its gate charge from the RBL and from VREF. The kick
 is common-mode only while both lose it at the same rate. The RBL floats during the decision; so does
 VREF once the slow string holds it (its hold switch opens with SAE), while in calibration the fast
-string restores VREF within the decision. Two compensation nfets, XK1 and XK2, have their gates on the inputs
-and their sources and drains on SAED, a locally buffered SAE. They are inverted during reset and give
-their channel charge back to the inputs as SAED rises, which cancels most of the pair's net kick in
-the decision window.
+string restores VREF within the decision. In the macro each RBL carries about 46 fF and VREF about
+51 fF a column, so both inputs take about the same kick. The column SA has no kick compensation: two
+nfets, XK1 and XK2, once had their sources and drains on SAED, a locally buffered SAE, and gave their
+channel charge back to the inputs as SAED rises. Switched every read, they and the buffer drew about
+0.09 pJ a decision, 1.5 pJ of the macro's 10.4 pJ read at tt (Design failures met, "Read energy:
+10.42 pJ at tt with the write drivers' earlier latch"). XK1 and XK2 stay, with their channels tied to
+VSS, as loads of 0.65 um2 of inverted gate on each input: the replicas in repcol and ctrl are centred
+on the column's RBL and VREF loads with them. `sarep` keeps its compensation.
 
 ## Devices
 
@@ -37,9 +41,7 @@ the decision window.
 | XM3, XM4 | 2.5/0.35 | latch nfets, 0.875 um2: their offset is referred in with a gain of 0.46 |
 | XM5, XM6 | 0.6/0.15 | latch pfets: act after the decision, 0.01 of their offset is referred in |
 | XM0 | 0.84/0.5 | current-limited tail: slow common-source fall, long integration; drawn as two fingers beside the pair |
-| XK1, XK2 | 1.3/0.5 | kick compensation, 0.65 um2 a device against the pair's 2.5: sized to centre the systematic offset over the five corners |
-| XE1 | 0.5/0.15 p, 0.6/0.15 n | local SAE buffer, first stage: one small gate on the SAE wire |
-| XE2 | 1.3/0.25 p, 0.42/0.15 n | second stage: SAED follows SAE into the compensation gates; the pfet at L = 0.25 because it is off across the full supply in standby |
+| XK1, XK2 | 1.3/0.5 | input loads, channels tied to VSS: the column's RBL and VREF loads on which the replicas are centred |
 | XS1-XS4 | 0.42/0.15 | reset pfets of OP, ON, DP, DN |
 | XI1, XI2 | 0.42/0.2 p, 0.84/0.15 n | low-threshold inverters between OP, ON and the latch |
 | XL1-XL4 | 0.84/0.2 p, 0.42/0.15 n | NOR SR latch, pfets at L = 0.2 for standby leakage |
@@ -51,9 +53,10 @@ is drawn again from VDD when T is reset, which makes the pair the largest single
 deck at tt (schematic, with the earlier layout's wiring halved on each internal net) 0.5 um2 more
 a pair device costs about 12 fC a decision, and 0.2 um2 more a latch nfet about 3 fC.
 
-`sarep` doubles the enable buffer's second stage, the compensation and the StrongARM core, so that it
-has twice the gate charge on an RBL of twice the capacitance and the same speed. The first buffer
-stage, the SR latch and the Q buffer are those of `sa`. Its INP-side compensation XK1 is 4.2/0.5
+`sarep` doubles the enable buffer's second stage, the compensation and the StrongARM core of the
+earlier column SA (with a local SAE buffer and kick compensation), so that it has twice the gate
+charge on an RBL of twice the capacitance and the same speed. The first buffer stage, the SR latch
+and the Q buffer are as in `sa`. Its INP-side compensation XK1 is 4.2/0.5
 against 2.6/0.5 for XK2, the ratio of the earlier design. In a calibration read the 16 column SAs
 fire with their RBLs at VDD and kick VREF by an amount that depends on the code, and repcol gives the
 replica RBL three kick replicas (column SAs with the replica RBL on INN) so that it takes the same
@@ -136,36 +139,40 @@ The 51 fC between a held and a rising Q is mostly the Q pin's load. With every Q
 of the two Q edges is 181 fC, 5.2 pJ a read for 16 columns at 1.8 V, against 241.6 fC and 7.0 pJ
 with the earlier design.
 
+The table is that of the SA with the enable buffer and kick compensation. A truncated macro run at tt
+(the macro deck to 405.5 ns, nine pattern reads, each block and each column's SA devices on their own
+0 V source; not kept) put that SA at 0.34 to 0.36 pJ a read cycle (about 194 fC), and the same run with
+the buffer and the compensation's switching removed at 0.26 pJ (about 144 fC); SAE, which ctrl drives,
+lost 0.08 pJ with the buffer's gates.
+
 ## Layout
 
-The sense amplifier and precharge take 16.3 um of the column's height below the array (30.4 um in
-the earlier layout), in seven rows: the reset and latch pfets with the precharge, the output
-inverter, NOR latch and Q buffer pfets and then nfets, the latch nfets with the enable buffer's
-nfets, the two rows of the input pair as cross-coupled quads with a dummy gate at one end and a tail
-finger at the other, and the enable buffer's pfets. The met1 tracks of a row run over its devices
-where the contacts allow, signal wires are at minimum width with pads only at contacts and vias, and
-the tail lies in the pair's rows, so that T stays within them. The drawn column is 8.025 x 65.525 um
-(525.84 um2). The wiring capacitance of the sense amplifier's nets, from `signoff extract
-signoff/rcol.toml rcol` (each net's sum of extracted capacitances):
+The sense amplifier and precharge take 14.3 um of the column's height below the array (30.4 um in
+the first layout, 16.3 um with the enable buffer), in six rows: the reset and latch pfets with the
+precharge, the output inverter, NOR latch and Q buffer pfets and then nfets, the latch nfets, and the
+two rows of the input pair as cross-coupled quads with a dummy gate at one end and a tail finger at
+the other, each with one finger of XK1 and of XK2 beside it. The met1 tracks of a row run over its
+devices where the contacts allow, signal wires are at minimum width with pads only at contacts and
+vias, and the tail lies in the pair's rows, so that T stays within them. The drawn column is 8.025 x
+63.49 um (509.51 um2; `signoff run signoff/rcol.toml`). The wiring capacitance of the sense
+amplifier's nets (each net's sum of extracted capacitances in the column's extraction, C only):
 
-| net | earlier layout (fF) | this layout (fF) |
-|---|---|---|
-| DP | 8.74 | 4.04 |
-| DN | 8.89 | 4.27 |
-| OP | 9.71 | 5.82 |
-| ON | 9.00 | 5.99 |
-| T | 6.53 | 4.08 |
-| SAED | 7.19 | 3.96 |
-| the six | 50.07 | 28.15 |
-| SAEB | 5.58 | 2.75 |
-| SS, RR, QI, QB, QN | 18.78 | 14.28 |
-| RBL | 22.79 | 19.86 |
-| VREF | 8.22 | 5.34 |
-| SAE | 10.38 | 8.07 |
+| net | first layout (fF) | with the enable buffer (fF) | this layout (fF) |
+|---|---|---|---|
+| DP | 8.74 | 4.04 | 4.04 |
+| DN | 8.89 | 4.27 | 4.22 |
+| OP | 9.71 | 5.82 | 5.76 |
+| ON | 9.00 | 5.99 | 5.86 |
+| T | 6.53 | 4.08 | 3.89 |
+| SAED | 7.19 | 3.96 | - |
+| SAEB | 5.58 | 2.75 | - |
+| SS, RR, QI, QB, QN | 18.78 | 14.28 | 14.02 |
+| RBL | 22.79 | 19.86 | 19.31 |
+| VREF | 8.22 | 5.34 | 4.84 |
+| SAE | 10.38 | 8.07 | 6.46 |
 
-The six nets of the core are 44 % below the earlier layout, short of half. DN carries 0.23 fF more
-than DP: DN couples 0.57 fF to its input VREF and 0.96 fF to OP, where DP couples 0.41 fF to RBL
-and 0.83 fF to ON. ON carries 0.17 fF more than OP, most of it from SAE (1.28 fF against 1.06).
+The five core nets DP, DN, OP, ON and T carry 23.8 fF, against 42.9 fF in the first layout; SAED, the
+sixth, is gone with the buffer.
 
 ## Kickback
 
