@@ -96,6 +96,10 @@ Cc_vref vref sae 5.95f ; and 0.372 fF each to SAE, as in the macro
 * 1.62 ns later; reads at once from the rise at 25 ns. The fast string holds VREF for the read at 25 ns,
 * the slow one from the fall at 30 ns for the 8 reads at 35 to 105 ns; the worst is the first or the
 * second of them (a run of 16 reads gave the same worst at tt).
+* KLU and bypass, as the macro bench: a third less time (the CI's tail; Design failures met, "CI: the
+* post-stop CI of commit 96df21f ran past its time limit"), which moved this
+* row's figure on the earlier SA at tt by 0.06 LSB (replica trip) and 0.03 LSB (handover)
+.option klu bypass=1
 .tran 5p 110n 0 20p
 
 * measurement: VREF at each read's SAE against the static tap 8 of the string that holds it, in LSB;

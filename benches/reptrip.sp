@@ -70,6 +70,10 @@ Vt1 s_t1 0 pwl(0 {vdd} 369.95n {vdd} 370.05n 0)
 Vt0 s_t0 0 pwl(0 {vdd} 369.95n {vdd} 370.05n 0)
 .func stair(k) {k < 17 ? 0.5 - 0.1*k : -1.1 + 0.1*(k - 17)}
 Bx vx 0 v = time < 370n ? tapa + lsb*stair(max(0, floor((time - 10n)/10n) - 1)) : tapb + lsb*stair(max(0, floor((time - 370n)/10n) - 1))
+* KLU and bypass, as the macro bench: a third less time (the CI's tail; Design failures met, "CI: the
+* post-stop CI of commit 96df21f ran past its time limit"), which moved this
+* row's figure on the earlier SA at tt by 0.06 LSB (replica trip) and 0.03 LSB (handover)
+.option klu bypass=1
 .tran 10p 736n 0 50p
 
 * measurement: benches/reptrip.py on the waveforms in reptrip.dat

@@ -174,49 +174,49 @@ figure or a budget wrong without wrong data).
      - over (see R19); the model bench took about 2.5 min a corner in CI, its transistor run about 2 GB
    * - R28 Read energy misses, and most of it is the column SAs
      - high
-     - A two-speed reference (the fast string only while READY is low and one CLK fall after it, then a slow string of the same devices at 32 times the resistance); the column SA sized to its offset limit and redrawn with 44 % less wiring on its six core nets; the write pulse timed from WEN (write cycles only); the timing replica's dummy row cut at SAE_RAW
+     - A two-speed reference (the fast string only while READY is low and one CLK fall after it, then a slow string of the same devices at 32 times the resistance); the column SA sized to its offset limit and redrawn with 44 % less wiring on its core nets, then without its enable buffer and kick compensation (the compensation devices kept as input loads with their channels on VSS); the write pulse timed from WEN (write cycles only); the timing replica's dummy row cut at SAE_RAW
      - read_energy row (macro, CI); block runs at tt for the ladder, ctrl and the SAs
-     - open: read_energy 10.22 pJ at tt (12.76 at ff) against 10 (CI run of 826c796, extracted column), 10.49 on the design before and 15.80 before that; the input latches' smaller loads and the replicas' smaller MIMs took about 0.44 pJ, the reference's hold logic added about 0.15, and the committed write-driver latch, the earlier one, adds about 0.2 by the block deck (signoff/pending: read_energy; Design failures met, "Read energy: 10.49 pJ at tt", second attempt)
+     - met: read_energy 8.78 pJ at tt (11.00 at ff; CI run of aa540f9, extracted column), from 10.42 with the SA's enable buffer and compensation, 10.22 in the CI run of 826c796 and 15.80 before; a truncated macro run at tt put the buffer and the compensation's switching at 1.56 pJ a read (Design failures met, "Read energy: 10.42 pJ at tt with the write drivers' earlier latch"); the cost is ref_error, 50.3 mV at tt (signoff/pending: ref_error)
    * - R32 TRIM moves 1.5 ns earlier in the macro than the routed logic allows
      - medium
      - The macro bench's d_cosim model of the cal logic moves its outputs 1.62 ns after CLK fall, the routed logic's slow clock-to-TRIM (flow run)
      - vref_settle_lsb at every macro point; the handover bench with TRIM and READY at 1.62 ns
-     - done; vref_settle_lsb 0.61 (tt) to 0.74 (sf) at the five corners (CI run of 826c796), against the review's 0.25 (signoff/pending: vref_settle)
+     - done; vref_settle_lsb 0.56 (ff) to 0.67 (sf) at the five corners and 0.93 at tt, 1.4 V (CI run of aa540f9), against the review's 0.25 (signoff/pending: vref_settle)
    * - R33 CI is near its ceiling, and its floor is memory
      - medium
      - No new macro point in CI; the column's configuration runs beside the macro's on the three cores the macro points leave free; the macro bench restores the truncation tolerance that the bridges lower (xtrtol = 7); the handover bench runs 8 reads. The memory per transistor instance is the kit's: its transistor is a subcircuit carrying 48 binned .model cards, which ngspice keeps for every instance; signoff's header includes the kit's own model files as they are
      - CI's wall time; the macro's memory
-     - open: a macro point takes 33 to 37 min (4.0 GB); the CI run of 826c796 took 109.2 min, with its eight macro points ended about 70 min in; the CI run of 2d2e3b6 took 110.5 min (signoff/pending: ci_time)
+     - open: a macro point takes about 40 min (4.1 GB); the offset bench's step is capped at 20 ps (a third of its time, brackets within 0.16 mV); solver settings that sped the macro moved its figures and were not kept; the CI run of aa540f9 had not ended when this was written (the first macro wave ended about 43 min in, the second was due about 85 min in; about two hours by its queue); the post-stop CI of 96df21f timed out (signoff/pending: ci_time; Design failures met, "CI: the post-stop CI of commit 96df21f ran past its time limit")
    * - R36 The macro is larger than the flip-flops it replaces
      - high
-     - The SA and precharge redrawn at 16.3 um of height (30.4 before): the column is 8.025 x 65.525 um = 525.84 um^2 (638.99 before); the cell and the periphery are later work
+     - The SA and precharge redrawn at 14.3 um of height (30.4 in the first layout, 16.3 with the enable buffer): the column is 8.025 x 63.49 um = 509.51 um^2 (525.84 with the enable buffer, 638.99 before); the cell and the periphery are later work
      - column_area (signoff/rcol.toml, CI)
-     - met for the SA (16.3 um against 18); open for the macro (signoff/pending: area)
+     - met for the SA (14.3 um against 18); open for the macro (signoff/pending: area)
    * - R37 The R0 replica does not see the array's 0 level
      - high
      - rowdec raises the written row's RD inside its write (WEND), after the flip, so each new 0's read-stack node charges from the floating RBL, and precharge restores the RBL while CLK is low
      - zero_gap rows (the array's 0-RBL at SAE against V0, at every macro point); both margins on the reads right after a flip
-     - met: zero_gap 0.1 to 8.5 mV at the seven points of the CI run of 826c796 and 5.4 at tt, 1.4 V (macro rerun), with repcol on four columns' read ports, precharges and PCHB and SAE coupling; c0 = 15 is now a saturated code, since the array's 0 level sits 18 to 22 mV above VDD, above the ladder's top tap, which costs ref_error (signoff/pending: ref_error)
+     - met: zero_gap 2.3 to 8.7 mV at the eight macro points of the CI run of aa540f9, with repcol on four columns' read ports, precharges and PCHB and SAE coupling; c0 = 15 is a saturated code, since the array's 0 level sits 14 to 22 mV above VDD, above the ladder's top tap, which costs ref_error (signoff/pending: ref_error)
    * - R38 Copying the 0-side droop into R0 costs the other side
      - medium
      - Not copied: the droop is removed in the array (R37)
      - margin_1_flip_mv and margin_0_flip_mv at every macro point
-     - margins on the reads right after a flip (1 side, 0 side): 113.3 and 140.4 mV at tt, 107.0 and 150.6 ss, 101.6 and 151.0 ff, 76.0 and 123.3 fs, 102.4 and 150.5 sf (CI run of 826c796, extracted column)
+     - margins on the reads right after a flip (1 side, 0 side): 83.5 and 163.6 mV at tt, 103.5 and 149.3 ss, 95.4 and 150.3 ff, 73.3 and 123.3 fs, 97.5 and 150.0 sf (CI run of aa540f9, extracted column)
    * - R39 The settling target forgets the TRIM delay
      - medium
      - The fast string at 4.5 kohm with 20/0.25 mux pfets; the vref_tau row's limit set to 1.5 ns, (t_SAE - t_TRIM) / ln 32 with TRIM 1.62 ns after CLK fall
      - vref_tau at every corner (ladder bench); vref_settle_lsb at every macro point
-     - met on the fast string, now 3.6 kohm: vref_tau 1.43 ns at ss, 0.80 to 1.39 ns at the other corners; vref_settle_lsb 0.61 to 0.74 at the five corners (CI run of 826c796; see R32)
+     - met on the fast string, 3.6 kohm: vref_tau 1.34 ns at ss (`signoff sim` ladder, the redrawn column's VREF wire); vref_settle_lsb 0.56 to 0.67 at the five corners (CI run of aa540f9; see R32)
    * - R40 The first read after READY meets the largest step on the slow string
      - high
      - The fast string stays selected one CLK fall after READY (a negative-edge flip-flop on READY in refladder); the fast footer is held on while the fast TG turns off slowly; the slow path reaches VREF through a hold switch opened by SAE
      - vref_handover row: the handover bench at every corner
-     - open: with both strings behind hold switches the first reads on the slow string sit 0.43 to 0.51 LSB above the tap (CI run of 826c796, handover bench), 0.87 to 1.00 before; VREF at SAE over the pattern reads now spreads 0.28 to 0.47 LSB (vref_spread met); the hold logic costs about 0.15 pJ a read, and the offset bench's VREF now floats during SAE (signoff/pending: vref_handover, sa_offset)
+     - open: the first reads on the slow string sit 0.93 LSB above the tap at fs (`signoff sim` handover, with the redrawn column's VREF and SAE wires), 0.43 to 0.51 LSB with the compensated SA; VREF at SAE over the pattern reads spreads 0.27 to 0.43 LSB (vref_spread met) (signoff/pending: vref_handover)
    * - R41 The energy cuts reach about 9.2-9.7 pJ, not 8.5
      - medium
      - Aim at 9.0 pJ; the SA's sigma(Vos) set from its offset row and the margins the macro shows
      - read_energy, sa_offset and both margins at every point
-     - read_energy 10.22 pJ at tt, not 9.0 (see R28); both margins at least 66.2 mV (1 side, fs) and 120.0 mV (0 side, fs) at the five corners; sa_offset 50.9 mV at ff on the bench with VREF floating (CI run of 826c796)
+     - read_energy 8.78 pJ at tt, under 9.0 (see R28); both margins at least 63.6 mV (1 side, fs) and 120.0 mV (0 side, fs) at the five corners; sa_offset 51.4 mV at ff on the bench with VREF floating (CI run of aa540f9)
 
 Runs
 ----

@@ -43,94 +43,92 @@ instantiates it simulates its extracted netlist.
 
 ## Results
 
-The CI run: `.ci/run` on a clean clone of commit 826c796 with an empty HOME (`make test`, then
-`signoff run` on signoff/sram256.toml and signoff/rcol.toml side by side). The committed design
-differs from it in one block: the write driver's latch is the earlier one again, because the latch
-of commit 826c796 wrote the D pins' value after the hold edge at tt, 1.4 V (Design failures met,
-"Write driver's latch"). The macro reruns are `signoff sim signoff/sram256.toml macro --corner tt
---at vdd=1.8` and `--at vdd=1.4` with the earlier latch and its clock inverter's pfet at 0.84; the
-committed design has that pfet at 0.42, so that CLKI carries the CI run's load, and its own reruns
-had not ended when this was written; the other macro points are the CI run's,
-whose reads the write driver reaches only through its load on CLKI. Apart from that block, the later
-commits change documents and the open-items list only. Every block is simulated from its schematic except the read column, which is
-drawn and extracted (C only) in every bench that instantiates it: the macro, leak, model and column
-benches read the extracted column ("extracted" below). Model figures come from the real-number model
-on the model bench's block runs at the corner. Worst over the row's corners and samples.
+The CI run: `.ci/run` on a clean clone of commit aa540f9 with an empty HOME (`make test`, then
+`signoff run` on signoff/sram256.toml and signoff/rcol.toml side by side). The later commits change
+documents, and run the replica-path and handover benches with KLU and bypass, which cuts their time
+by a third (their rows are open; at fs the handover figure moved from 0.93 to 0.89 LSB, `signoff sim`
+handover on the committed design). Every block is simulated from its schematic except the read column, which is drawn
+and extracted (C only) in every bench that instantiates it: the macro, leak, model and column benches
+read the extracted column ("extracted" below). Model figures come from the real-number model on the
+model bench's block runs at the corner. Worst over the row's corners and samples.
 
 | row | limit | worst | at | source | run | state |
 |---|---|---|---|---|---|---|
 | function_tt: bit errors at typical | 0 | 0 | tt | extracted column | CI | met |
 | pattern_errors: checkerboard and inverse, every corner | 0 | 0 | all five | extracted column | CI | met |
 | pattern_errors_1v62 | 0 | 0 | tt, ff at 1.62 V | extracted column | CI | met |
-| read_access | 5 ns | 4.04 ns | ss | extracted column | CI | met (3.40 sf, 3.22 fs, 2.58 tt, 1.88 ff) |
-| ref_error | 30 mV | 31.1 mV | sf | extracted column | CI | open (26.8 fs, 25.0 ff, 24.8 ss, 19.8 tt; signoff/pending) |
-| read_energy | 10 pJ | 10.22 pJ | tt | extracted column | CI | open (12.76 at ff; 10.49 and 15.80 at tt on the two designs before; the committed write-driver latch adds about 0.2 by the block deck) |
+| read_access | 5 ns | 3.95 ns | ss | extracted column | CI | met (3.34 sf, 3.16 fs, 2.53 tt, 1.83 ff) |
+| ref_error | 30 mV | 50.3 mV | tt | extracted column | CI | open (29.4 fs, 29.2 sf, 26.6 ff, 26.2 ss; signoff/pending) |
+| read_energy | 10 pJ | 8.78 pJ | tt | extracted column | CI | met (11.00 at ff; 10.42 at tt with the column SA's enable buffer and kick compensation) |
 | hold_snm, read_snm | 250 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
 | write_margin | 250 mV | 521.4 mV | fs, 1.98 V, 30 samples | schematic | CI | met |
-| sa_offset | 40 mV | 50.9 mV | ff, 8 samples | schematic | CI | open (46.2 tt, 43.3 fs, 40.7 sf, 40.0 ss): the bench's VREF now floats during SAE behind the fast hold switch (signoff/pending) |
-| leakage (array, standby) | 1 uA | 0.062 uA | ff, 1.98 V, 85 C | extracted column | CI | met (0.24 nA a cell; macro 0.54 uA) |
-| model_agreement: model against transistors on read access | 15 % | 0.25 % | tt | model; transistor run with the extracted column | CI | met |
+| sa_offset | 40 mV | 51.4 mV | ff, 8 samples | schematic | CI | open (42.9 fs, 42.3 tt, 34.2 ss, 25.9 sf): a mean of 13 to 42 mV common to a sample's 16 SAs, and a sigma of 3.9 to 4.1 mV (root mean square over the samples) (signoff/pending) |
+| leakage (array, standby) | 1 uA | not yet read | ff, 1.98 V, 85 C | extracted column | CI run of aa540f9, not ended at this writing | 0.062 uA in the CI run of 826c796 (compensated SA); this SA has four fewer devices a column |
+| model_agreement: model against transistors on read access | 15 % | 0.78 % | ff | model; transistor run with the extracted column | `signoff sim` model at tt and ff (build/s_model_tt, build/s_model_ff) | met (0.22 % tt); ss, fs and sf from the CI run, not ended at this writing |
 | cal_bench_failures, cal_reset_unknowns | 0 | 0 | - | model with the cal logic, Icarus | CI | met |
 | cal_cycles | 10 | 9.95 | - | model with the cal logic, Icarus | CI | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | CI | met |
 | flow_setup_slack, flow_hold_slack | 0 ns | 0.147 and 0.209 ns | slow and fast Liberty, 5 % derate | OpenROAD flow | CI | met |
-| pattern_1v4 (stretch) | 0 | 51 in the CI run; 0 in the macro rerun | tt, 1.4 V | extracted column | CI; macro rerun | the CI run's write-driver latch wrote the data after the hold edge; the earlier latch read 0 errors (Design failures met, "Write driver's latch") |
+| pattern_1v4 (stretch) | 0 | 0 | tt, 1.4 V | extracted column | CI | met |
 | read_snm_320 (stretch) | 320 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
-| column_area (stretch) | - | 525.84 um^2 | - | drawn | CI | printed (rcol, 8.025 x 65.525 um) |
+| column_area (stretch) | - | 509.51 um^2 | - | drawn | CI | printed (rcol, 8.025 x 63.49 um) |
 | column_errors, column_errors_mismatch (signoff/rcol.toml) | 0 | 0 | all five; ss and fs with 8 samples | extracted column | CI | met (SIGNOFF PASS) |
 
 Rows of the project's own:
 
 | row | limit | worst | at | source | run | state |
 |---|---|---|---|---|---|---|
-| trim_code_c1, _1v62, _1v4: c1 in 2..13 | 2..13 | 3 | ss, sf, tt and tt at 1.62 V, tt at 1.4 V | extracted column | CI; macro rerun at 1.4 V | met (4 tt and fs, 5 ff and ff at 1.62 V) |
-| dv_gap: replica against far column at SAE | 4 % | 5.11 % | sf | extracted column | CI | open (2.85 ss, 2.65 tt, 2.43 ff, 0.44 fs) |
-| dv_gap_1v62, dv_gap_1v4 | 4 % | 3.54 % | ff at 1.62 V | extracted column | CI; macro rerun at 1.4 V | met (1.04 tt at 1.62 V; 3.50 tt at 1.4 V) |
-| zero_gap, _1v62, _1v4: R0 against the array's lowest 0-RBL | 10 mV | 8.5 mV | tt at 1.62 V | extracted column | CI; macro rerun at 1.4 V | met (0.1 to 4.2 at the five corners, 1.1 ff at 1.62 V, 5.4 tt at 1.4 V) |
-| vref_spread, _1v62, _1v4: VREF at SAE over the pattern reads | 0.5 LSB | 0.47 LSB | ff at 1.62 V | extracted column | CI; macro rerun at 1.4 V | met (0.28 to 0.41 at the five corners, 0.36 tt at 1.62 V and at 1.4 V) |
-| replica_trip | 0.25 LSB | 0.54 LSB | ss | schematic | CI | open (0.29 to 0.50 at the other corners) |
-| vref_tau: the fast string | 1.5 ns | 1.43 ns | ss | schematic, with the columns' VREF wire | CI | met (0.80 to 1.39 at the other corners) |
-| ref_tap_match: slow against fast taps | 0.1 LSB | 0.077 LSB | fs, 8 samples | schematic | CI | met |
-| vref_handover: VREF at the reads after READY | 0.25 LSB | 0.51 LSB | fs | schematic | CI | open (0.43 to 0.50 at the other corners over 8 reads) |
-| leak_settled | 5 % | 0.41 % | ff | extracted column | CI | met |
-| model_access | 5 ns | 3.98 ns | ss | model | CI | met |
-| model_standby | 1 uA | 0.48 uA | ff | model | CI | met |
-| sense_noise: 4 sigma of the sense noise | 9 mV | 2.38 mV | fs | estimate from .noise | CI | met |
+| trim_code_c1, _1v62, _1v4: c1 in 2..13 | 2..13 | 2 | sf | extracted column | CI | met (3 at tt, ss and at tt at 1.62 and 1.4 V; 4 ff and ff at 1.62 V; 5 fs) |
+| dv_gap: replica against far column at SAE | 4 % | 4.66 % | tt | extracted column | CI | open (3.89 sf, 3.44 ss, 2.34 ff, 1.32 fs) |
+| dv_gap_1v62, dv_gap_1v4 | 4 % | 1.71 % | ff at 1.62 V | extracted column | CI | met (0.72 tt at 1.62 V; 0.00 tt at 1.4 V) |
+| zero_gap, _1v62, _1v4: R0 against the array's lowest 0-RBL | 10 mV | 8.7 mV | sf | extracted column | CI | met (2.3 to 6.4 at the other corners, 8.0 tt and 3.5 ff at 1.62 V, 4.2 tt at 1.4 V) |
+| vref_spread, _1v62, _1v4: VREF at SAE over the pattern reads | 0.5 LSB | 0.43 LSB | ff at 1.62 V | extracted column | CI | met (0.27 to 0.41 at the five corners, 0.32 tt at 1.62 V, 0.39 tt at 1.4 V) |
+| replica_trip | 0.25 LSB | 0.44 LSB | ss | schematic | `signoff sim` reptrip at ss and ff (build/s2_rt_ss, build/s2_rt_ff) | open (0.34 ff; 0.40 at ss with KLU, as the committed bench runs; tt, fs and sf from the CI run) |
+| vref_tau: the fast string | 1.5 ns | 1.34 ns | ss | schematic, with the redrawn column's VREF wire | `signoff sim` ladder at ss (build/s_la_ss) | met at ss; the other corners, faster, from the CI run |
+| ref_tap_match: slow against fast taps | 0.1 LSB | 0.077 LSB | fs, 8 samples | schematic | CI run of 826c796 (compensated SA) | met there; this design's from the CI run of aa540f9, not ended at this writing |
+| vref_handover: VREF at the reads after READY | 0.25 LSB | 0.93 LSB | fs | schematic | `signoff sim` handover at fs (build/s_ho_fs) | open (0.89 with KLU, as the committed bench runs; the other corners from the CI run) |
+| leak_settled | 5 % | 0.41 % | ff | extracted column | CI run of 826c796 (compensated SA) | met there; this design's from the CI run of aa540f9, not ended at this writing |
+| model_access | 5 ns | 2.47 ns | tt | model | `signoff sim` model at tt and ff | met (1.82 ff); ss, the slowest, from the CI run |
+| model_standby | 1 uA | 0.51 uA | ff | model | `signoff sim` model at ff | met |
+| sense_noise: 4 sigma of the sense noise | 9 mV | 2.37 mV | fs | estimate from .noise | CI | met (1.85 to 2.14 at the other corners) |
 
-The macro bench also prints, for the design review (CI run, extracted column; margins in mV, the
-0-RBL gap in mV, the VREF spread in LSB; tt at 1.4 V from the macro rerun on the committed design):
+The macro bench also prints, for the design review (extracted column; margins in mV, the 0-RBL gap
+in mV, the VREF spread in LSB). The five corners are the CI run's, equal to the `signoff sim` runs of
+the same decks (build/m_tt and so on); the three points at 1.62 and 1.4 V are those `signoff sim`
+runs (build/m_tt162, build/m_ff162, build/m_tt14), whose CI runs had not ended at this writing. The
+rows above that name these points take their figures from the same runs:
 
 | point | dv_far_mv (VDD) | margin_1 | margin_0 | c1, c0, TRIM | vref_settle_lsb | zero_gap | vref_spread | dv_gap_pct | e_read_pj |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 233.0 (0.129) | 108.0 | 136.8 | 4, 15, 10 | 0.61 | 1.3 | 0.40 | 2.65 | 10.22 |
-| ss | 237.5 (0.147) | 99.6 | 148.5 | 3, 15, 9 | 0.71 | 4.2 | 0.35 | 2.85 | 8.12 |
-| ff | 232.5 (0.117) | 92.9 | 145.1 | 5, 15, 10 | 0.64 | 0.9 | 0.30 | 2.43 | 12.76 |
-| fs | 180.3 (0.111) | 66.2 | 120.0 | 4, 15, 10 | 0.70 | 0.6 | 0.41 | 0.44 | 8.41 |
-| sf | 236.3 (0.146) | 97.4 | 149.6 | 3, 15, 9 | 0.74 | 0.1 | 0.28 | 5.11 | 7.98 |
-| tt, 1.62 V | 208.7 (0.129) | 76.8 | 147.2 | 3, 15, 9 | 0.60 | 8.5 | 0.36 | 1.04 | 8.14 |
-| ff, 1.62 V | 183.7 (0.113) | 74.1 | 121.7 | 5, 15, 10 | 0.62 | 1.1 | 0.47 | 3.54 | 8.30 |
-| tt, 1.4 V (rerun) | 181.9 (0.130) | 68.3 | 130.3 | 3, 15, 9 | 0.95 | 5.4 | 0.36 | 3.50 | 6.11 |
+| tt | 230.8 (0.128) | 80.2 | 160.8 | 3, 15, 9 | 0.62 | 4.4 | 0.34 | 4.66 | 8.78 |
+| ss | 235.1 (0.145) | 97.6 | 149.1 | 3, 15, 9 | 0.63 | 6.4 | 0.31 | 3.44 | 6.99 |
+| ff | 228.2 (0.115) | 88.0 | 146.3 | 4, 15, 10 | 0.56 | 2.8 | 0.33 | 2.34 | 11.00 |
+| fs | 177.0 (0.109) | 63.6 | 120.0 | 5, 15, 10 | 0.57 | 2.3 | 0.41 | 1.32 | 7.23 |
+| sf | 229.1 (0.141) | 91.6 | 150.0 | 2, 15, 9 | 0.67 | 8.7 | 0.27 | 3.89 | 6.89 |
+| tt, 1.62 V | 208.0 (0.128) | 73.9 | 147.5 | 3, 15, 9 | 0.58 | 8.0 | 0.32 | 0.72 | 7.02 |
+| ff, 1.62 V | 183.1 (0.113) | 70.7 | 122.3 | 4, 15, 10 | 0.59 | 3.5 | 0.43 | 1.71 | 7.14 |
+| tt, 1.4 V | 181.2 (0.129) | 64.1 | 129.6 | 3, 15, 9 | 0.93 | 4.2 | 0.39 | 0.00 | 5.15 |
 
 The margins on the reads right after a flip equal or exceed these at every point. At tt, 1.4 V (a
-stretch point, outside the supply range) read access is 4.83 ns (macro rerun).
+stretch point, outside the supply range) read access is 4.72 ns.
 
-A 1 lies below VREF and a 0 above it at SAE at every point. The window spreads from 0.111 VDD at fs
-to 0.147 VDD at ss (dV of the far column at SAE), narrower than before since the timing replica's
-MIM went from 70 to 38 fF with the re-centring on the new column. R0 now carries four columns' read
-ports, precharges and PCHB and SAE coupling, so V0 follows the array's 0 level, 18 to 22 mV above
-VDD; that lies above the ladder's top tap, c0 = 15 is a saturated code, and with c1 two codes under
-V1's the trim sits one code or more under the midpoint (ref_error; Design failures met, "Trim:
-ref_error 31.1 mV at sf").
+A 1 lies below VREF and a 0 above it at SAE at every point. The window spreads from 0.109 VDD at fs
+to 0.145 VDD at ss (dV of the far column at SAE). R0 carries four columns' read ports, precharges
+and PCHB and SAE coupling, so V0 follows the array's 0 level, 14 to 22 mV above VDD; that lies above
+the ladder's top tap, so c0 = 15 is a saturated code, and VREF at the first read lies 23 to 50 mV under
+the replicas' midpoint at every point (ref_error; Design failures met, "Trim: ref_error 50.3 mV at tt
+with the column SA without compensation").
 
 read_energy is the supply energy of the macro averaged over the 32 pattern read cycles of the macro
 bench (CLK rise to the next CLK rise). In those cycles every input pin moves at the setup and hold
 edges; the row decoder's latches follow A, WE and RE while CLK is low, but the write drivers hold
 their WBLs low (WEN is gated by CLKI) and the write pulse does not fire, so the energy is the clock and
 control, the decoder, one RD row, the 16 RBLs and their precharge, the 16 column StrongARMs, the slow
-string's 12.5 uA for the cycle, the reference's hold logic, and Q. Block runs at tt put the 16 sense
-amplifiers at about 5.2 pJ with every Q toggling, ctrl (clock, SAE, timing replica, pulses) at about
-2.4, the row decoder at 0.95, the write drivers' latches at 0.46 with the committed latch and the
-ladder with its hold logic at 0.38.
+string's 12.5 uA for the cycle, the reference's hold logic, and Q. A truncated macro run at tt (nine
+pattern reads, each block on its own 0 V source; not kept) put the read of the design with the column
+SA's enable buffer and kick compensation at 10.46 pJ: the 16 columns 5.85 (0.34 to 0.36 a sense
+amplifier with its Q buffer), ctrl 2.88, the row decoder 0.89, the write drivers 0.44, the reference
+0.39; without the buffer and the compensation's switching, 8.90 pJ (the columns 4.38, ctrl 2.80).
 
 The real-number model (rtl/sram256_model.sv, doc/model.md) against its transistor run (the far
 column, extracted, with every load of the read path) and the macro (CI at tt, ss and sf; the model
@@ -167,16 +165,18 @@ PNGs from a run folder (by default build/signoff/sram256, what `make signoff` le
 matplotlib from PyPI in build/plotenv.
 
 Run time and memory: one macro point (the whole macro at transistor level, 925.5 ns of it) holds about
-4.0 GB in ngspice and took 33 to 37 min on one thread in the CI run of 10c13c8, five at a time (40 to
-48 min before the macro bench restored ngspice's truncation tolerance, which the cal logic's bridges
-lower; a point of this design without that took over 60 min on a loaded machine). Because of the
-memory, `make signoff` runs 5 jobs at once (SIGNOFF_JOBS) on the 23 GB of the development machine,
-and the column's configuration beside it on the 3 other cores (COLUMN_JOBS). The eight macro points
-run in two waves, which ended about 38 and 71 min into the CI run of 10c13c8. The memory per
-transistor is the kit's: its transistor is a subcircuit carrying 48 binned .model cards, which
-ngspice keeps for every instance (0.8 MB; the same device with one shared card takes 0.01 MB), and
-signoff's header includes the kit's model files as they are. The design review's budget of 10 min a
-point is not met (signoff/pending: ci_time).
+4.1 GB in ngspice and takes about 38 to 40 min on one thread with five at a time (a tt point took 38.7
+min in `signoff sim` on a loaded machine). Because of the memory, `make signoff` runs 5 jobs at once
+(SIGNOFF_JOBS) on the 23 GB of the development machine, and the column's configuration beside it on
+the 3 other cores (COLUMN_JOBS); the eight macro points run in two waves, and the other points wait
+for a worker. The largest process is a macro point (4.1 GB). The CI run of aa540f9 had not ended when this was written: its
+first wave of macro points ended about 43 min in, the second was due about 85 min in, and the queue
+of small benches after it takes it to about two hours, while the column's configuration, done in 5
+min, leaves three cores idle (aim 30, ceiling 120; the CI run of 826c796 took 109.2, and the post-stop CI of 96df21f timed out).
+The memory per transistor is the kit's: its transistor is a subcircuit carrying 48 binned .model
+cards, which ngspice keeps for every instance (0.8 MB; the same device with one shared card takes 0.01
+MB), and signoff's header includes the kit's model files as they are. The design review's budget of
+10 min a point is not met (signoff/pending: ci_time).
 
 ## Ports
 
@@ -301,7 +301,7 @@ extracted column where a bench has it):
 |---|---|---|---|---|
 | snm: hold_snm, read_snm (1.62 V, 30 samples) | ff_hot_low | 546.1 mV | 250 mV | as built |
 | wm: write_margin (1.98 V, 30 samples) | ss_cold_high | 621.3 mV | 250 mV | as built |
-| saoff: sa_offset (8 samples) | ss_cold_high | 17.2 mV | 40 mV | as built |
+| saoff: sa_offset (8 samples) | ss_cold_high | 17.2 mV | 40 mV | an earlier sense amplifier (6/0.5 pair, with kick compensation) |
 | ladder: vref_tau | ss_cold_high, ff_rc_high | 1.68 ns | 1.75 ns | before the SAE buffer's L = 0.25 (the bench holds its sense amplifiers in reset) |
 | leak: leakage | ff_rc_high | 3.40 uA | 1 uA | before the SAE buffer's L = 0.25: the finding that led to it (Design failures met, "Standby leakage: the sense amplifier's enable buffer"); not rerun |
 | reptrip: replica_trip | ss_rc_low | 0.85 LSB (0.32 at ss_cold_high, 0.37 at ff_hot_low, trip outside the +-0.8 LSB sweep at ff_rc_high) | 0.25 LSB | before the replicas' loads from the extracted column |

@@ -13,7 +13,7 @@ on that die. The analog part is transistor-level SPICE on nfet_01v8, pfet_01v8, 
 cap_mim_m3_1, and the calibration logic is synthesisable SystemVerilog (rtl/sram256_cal.sv).
 
 The figures below describe the design of commit ae6381c. Since then the sense amplifier was resized
-and redrawn, the reference became a two-speed ladder with a hold switch, the row decoder gained a
+and redrawn and then lost its local enable buffer and kick compensation, the reference became a two-speed ladder with a hold switch, the row decoder gained a
 read pulse inside each write, and the control block's write pulse fires in write cycles only; the
 figures of the current design, with their runs, are in the README's results section, and this
 datasheet has not yet been brought to them.

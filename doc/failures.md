@@ -1108,11 +1108,17 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   faster, but moved c1 at tt from 4 to 3 and ref_error from 21.1 to 31.5 mV; the 200 ps cap alone
   changed the figures by a few mV and saved no time on a full point (38.5 min against 38.7 on the
   same loaded machine); vntol = 1e-5 with abstol = 1e-10 saved 12 % on a 405 ns run. KLU in the
-  replica-path bench moved its trip at tt from 0.29 to 0.35 LSB, and in the handover bench the
-  spread of VREF over the reads from 0.29 to 0.13 LSB. None of these is kept; the figures of the
-  macro and of those benches come from the solver settings they had.
+  replica-path bench moved its trip at tt from 0.29 to 0.35 LSB, and in the handover bench its
+  figure from 0.46 to 0.43 LSB and the spread of VREF over the reads from 0.29 to 0.13 LSB (the
+  earlier SA). The macro's solver settings are kept, so its figures stay those of the runs named.
 - Fix: the offset bench caps each transient's step at 20 ps: on tt sample 3 every bracket stayed
-  within 0.16 mV of the 5 ps run's, in a third of the time. CI's wall time is in README.
+  within 0.16 mV of the 5 ps run's, in a third of the time. The CI run of aa540f9 still took about
+  two hours (README), because the rcol configuration ends within minutes and leaves three cores idle
+  while the sram256 points queue behind the macro's two waves on five workers. The replica-path and
+  handover benches, whose rows are open and whose points form most of the queue after the second
+  wave, then run with KLU and bypass (a third less time each); their figures in README are the CI
+  run's, before that change. Not yet mended: the queue itself. Memory, not cores, bounds the macro
+  points, so the remedy lies in the macro's device count or run time, or in using the idle cores.
 
 ## Trim: ref_error 50.3 mV at tt with the column SA without compensation (ref_error)
 - Symptom: with the column SA's enable buffer and kick compensation removed (entry "Read energy:
@@ -1143,3 +1149,14 @@ runs on the schematic unless an entry says otherwise; their folders are under bu
   steps and cycles, so the trip lies inside it: 0.44 LSB at ss (code 3; code 12 at 0.07) and 0.34 at
   ff (`signoff sim` reptrip, build/s2_rt_ss and build/s2_rt_ff), against 0.54 and 0.29 to 0.50 on
   the compensated SA. The trip itself is not mended (entry above).
+
+## Model bench: the periphery deck's code step lost at ff with the column SA without compensation (model_agreement)
+- Symptom: `signoff sim` model at ff on the column SA without kick compensation ended in "measure
+  thalf ... out of interval": VREF at 29.9 ns, the deck's level of code 15 before the 15-to-0 code
+  step on the 30 ns fall, read 1.499 V, under tap 0 (1.572 V).
+- Cause: the array read at 25 ns fires the 16 sense amplifiers, which hold VREF 0.47 V below its tap
+  at ff from the decision until SAE falls on the 30 ns edge; the compensation had held most of that
+  back. The deck took the step's starting level inside that window.
+- Fix: the deck takes VREF's code-15 level at 24.9 ns, before the array read; at ff tau_vref is then
+  0.77 ns and the model rows are met at ff and tt (`signoff sim` model, build/s_model_ff and
+  build/s_model_tt).

@@ -67,30 +67,24 @@ been run with these sizes.
 ## Offset
 
 The `saoff` bench fires the 16 column SAs together against the ladder's VREF at trim code 4, each
-RBL floating on 22 fF behind 100 kohm, and bisects each SA's trip point to 0.08 mV. The rows below
-come from `signoff sim signoff/sram256.toml saoff --corner C` on this design, one corner a run, 8
-mismatch samples of 16 SAs at each corner (schematic). The mean is that of the 128 SAs; sigma is the
-root mean square of the eight samples' sigmas.
+RBL floating on 22 fF behind 100 kohm, and bisects each SA's trip point to 0.08 mV. VREF floats on
+its MIM during SAE behind the fast string's hold switch, as in every array read. The rows below come
+from the CI run of aa540f9 (8 mismatch samples of 16 SAs at each corner, schematic). The mean is the
+range of the samples' means; sigma is the root mean square of the eight samples' sigmas.
 
-| corner | worst (mV) | mean (mV) | sigma (mV) | earlier design: worst, mean, sigma (mV) |
-|---|---|---|---|---|
-| tt | 15.90 | 2.66 | 6.22 | 15.74, 6.33, 4.73 |
-| ss | 18.40 | 4.79 | 6.37 | 20.27, 10.49, 4.66 |
-| ff | 14.57 | -1.66 | 6.03 | 12.30, 2.40, 5.04 |
-| sf | 22.62 | 5.84 | 7.84 | 18.32, 7.63, 5.19 |
-| fs | 12.38 | 2.68 | 4.66 | 17.54, 8.79, 4.33 |
+| corner | worst (mV) | mean (mV) | sigma (mV) |
+|---|---|---|---|
+| tt | 42.3 | 29.7 to 32.5 | 3.98 |
+| ss | 34.2 | 20.9 to 23.9 | 3.88 |
+| ff | 51.4 | 38.9 to 41.5 | 4.13 |
+| fs | 42.9 | 29.5 to 32.9 | 3.89 |
+| sf | 25.9 | 12.7 to 15.8 | 3.99 |
 
-The earlier design's figures are those of the CI run of commit 7f4b198 with the 6/0.5 pair.
-
-The limit is 40 mV worst at every corner, and the design target is sigma(Vos) <= 6 mV.
-
-The worst offset lies within the limit at every corner, and the mean is 6.1 mV or less in magnitude
-at every corner, where the earlier design had up to 10.5 mV. Sigma misses its target at tt, ss, ff
-and sf, most at sf (7.84 mV), where the slow pfet of the enable buffer raises SAED late. A scratch
-copy with XE2's pfet at 2.6/0.25 gave 6.51 mV and a mean of 0.07 mV at sf against 7.65 mV and
-3.99 mV for this design with the same seeds (saoff deck at sf, 8 samples, schematic); it has not
-been run at the other corners (Design failures met, "Sense offset: the smaller sense amplifier over
-its sigma target").
+The limit is 40 mV worst at every corner, and the design target is sigma(Vos) <= 6 mV. Sigma meets
+its target at every corner; the worst misses the limit at ff, fs and tt because of the mean, an offset
+common to the 16 SAs of a sample, which grows with the corner's speed. The SA with kick compensation
+gave 40.0 to 50.9 mV worst on the same bench (CI run of 826c796). The split below was measured on an
+earlier sizing.
 
 ### Split of sigma(Vos)
 
