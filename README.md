@@ -64,7 +64,7 @@ model bench's block runs at the corner. Worst over the row's corners and samples
 | write_margin | 250 mV | 521.4 mV | fs, 1.98 V, 30 samples | schematic | CI | met |
 | sa_offset | 40 mV | 51.4 mV | ff, 8 samples | schematic | CI | open (42.9 fs, 42.3 tt, 34.2 ss, 25.9 sf): a mean of 13 to 42 mV common to a sample's 16 SAs, and a sigma of 3.9 to 4.1 mV (root mean square over the samples) (signoff/pending) |
 | leakage (array, standby) | 1 uA | not yet read | ff, 1.98 V, 85 C | extracted column | CI run of aa540f9, not ended at this writing | 0.062 uA in the CI run of 826c796 (compensated SA); this SA has four fewer devices a column |
-| model_agreement: model against transistors on read access | 15 % | 0.78 % | ff | model; transistor run with the extracted column | `signoff sim` model at tt and ff (build/s_model_tt, build/s_model_ff) | met (0.22 % tt); ss, fs and sf from the CI run, not ended at this writing |
+| model_agreement: model against transistors on read access | 15 % | 0.78 % | ff | model; transistor run with the extracted column | CI; `signoff sim` model at ff (build/s_model_ff) | met (0.60 % ss, 0.22 % tt; fs and sf not yet read at this writing) |
 | cal_bench_failures, cal_reset_unknowns | 0 | 0 | - | model with the cal logic, Icarus | CI | met |
 | cal_cycles | 10 | 9.95 | - | model with the cal logic, Icarus | CI | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | CI | met |
@@ -88,7 +88,7 @@ Rows of the project's own:
 | ref_tap_match: slow against fast taps | 0.1 LSB | 0.077 LSB | fs, 8 samples | schematic | CI run of 826c796 (compensated SA) | met there; this design's from the CI run of aa540f9, not ended at this writing |
 | vref_handover: VREF at the reads after READY | 0.25 LSB | 0.93 LSB | fs | schematic | `signoff sim` handover at fs (build/s_ho_fs) | open (0.89 with KLU, as the committed bench runs; the other corners from the CI run) |
 | leak_settled | 5 % | 0.41 % | ff | extracted column | CI run of 826c796 (compensated SA) | met there; this design's from the CI run of aa540f9, not ended at this writing |
-| model_access | 5 ns | 2.47 ns | tt | model | `signoff sim` model at tt and ff | met (1.82 ff); ss, the slowest, from the CI run |
+| model_access | 5 ns | 3.90 ns | ss | model | CI | met (2.47 tt, 1.82 ff; fs and sf not yet read at this writing) |
 | model_standby | 1 uA | 0.51 uA | ff | model | `signoff sim` model at ff | met |
 | sense_noise: 4 sigma of the sense noise | 9 mV | 2.37 mV | fs | estimate from .noise | CI | met (1.85 to 2.14 at the other corners) |
 
@@ -131,16 +131,15 @@ amplifier with its Q buffer), ctrl 2.88, the row decoder 0.89, the write drivers
 0.39; without the buffer and the compensation's switching, 8.90 pJ (the columns 4.38, ctrl 2.80).
 
 The real-number model (rtl/sram256_model.sv, doc/model.md) against its transistor run (the far
-column, extracted, with every load of the read path) and the macro (CI at tt, ss and sf; the model
-runs, `signoff sim` model on commit 986e399, at ff and fs):
+column, extracted, with every load of the read path) and the macro (the CI run of aa540f9 at tt and
+ss; `signoff sim` model at ff on the committed design, build/s_model_ff; fs and sf had not been read
+from the CI run at this writing):
 
 | corner | model t_access_ns | transistor run | access_error_pct | macro read_access | model ref_error_mv | model leak_ua |
 |---|---|---|---|---|---|---|
-| tt | 2.755 | 2.784 | 1.06 | 2.751 | 8.0 | 0.0073 |
-| ss | 4.353 | 4.382 | 0.65 | 4.370 | 7.5 | 0.0042 |
-| ff | 2.028 | 2.045 | 0.85 | 2.017 | 0.6 | 0.52 |
-| fs | 3.423 | 3.465 | 1.22 | 3.434 | 15.3 | 0.26 |
-| sf | 3.705 | 3.732 | 0.73 | 3.708 | 4.4 | 0.0043 |
+| tt | 2.472 | 2.477 | 0.22 | 2.525 | 1.0 | 0.0076 |
+| ss | 3.900 | 3.924 | 0.60 | 3.948 | 8.7 | 0.0045 |
+| ff | 1.815 | 1.829 | 0.78 | 1.825 | 10.8 | 0.51 |
 
 The model's ref_error is static (no kickback or settling) and is not held to the macro's.
 
