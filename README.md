@@ -63,8 +63,8 @@ model bench's block runs at the corner. Worst over the row's corners and samples
 | hold_snm, read_snm | 250 mV | 485.0 mV | sf, 1.62 V, 30 samples | schematic | CI | met |
 | write_margin | 250 mV | 521.4 mV | fs, 1.98 V, 30 samples | schematic | CI | met |
 | sa_offset | 40 mV | 51.4 mV | ff, 8 samples | schematic | CI | open (42.9 fs, 42.3 tt, 34.2 ss, 25.9 sf): a mean of 13 to 42 mV common to a sample's 16 SAs, and a sigma of 3.9 to 4.1 mV (root mean square over the samples) (signoff/pending) |
-| leakage (array, standby) | 1 uA | not yet read | ff, 1.98 V, 85 C | extracted column | CI run of aa540f9, not ended at this writing | 0.062 uA in the CI run of 826c796 (compensated SA); this SA has four fewer devices a column |
-| model_agreement: model against transistors on read access | 15 % | 0.78 % | ff | model; transistor run with the extracted column | CI; `signoff sim` model at ff (build/s_model_ff) | met (0.60 % ss, 0.22 % tt; fs and sf not yet read at this writing) |
+| leakage (array, standby) | 1 uA | 0.059 uA | ff, 1.98 V, 85 C | extracted column | CI | met (0.062 uA with the compensated SA, CI run of 826c796) |
+| model_agreement: model against transistors on read access | 15 % | 0.78 % | ff | model; transistor run with the extracted column | CI; `signoff sim` model at ff (build/s_model_ff) | met (1.00 % fs, 0.60 % ss, 0.22 % tt; sf not yet read at this writing) |
 | cal_bench_failures, cal_reset_unknowns | 0 | 0 | - | model with the cal logic, Icarus | CI | met |
 | cal_cycles | 10 | 9.95 | - | model with the cal logic, Icarus | CI | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | CI | met |
@@ -87,8 +87,8 @@ Rows of the project's own:
 | vref_tau: the fast string | 1.5 ns | 1.34 ns | ss | schematic, with the redrawn column's VREF wire | `signoff sim` ladder at ss (build/s_la_ss) | met at ss; the other corners, faster, from the CI run |
 | ref_tap_match: slow against fast taps | 0.1 LSB | 0.077 LSB | fs, 8 samples | schematic | CI run of 826c796 (compensated SA) | met there; this design's from the CI run of aa540f9, not ended at this writing |
 | vref_handover: VREF at the reads after READY | 0.25 LSB | 0.93 LSB | fs | schematic | `signoff sim` handover at fs (build/s_ho_fs) | open (0.89 with KLU, as the committed bench runs; the other corners from the CI run) |
-| leak_settled | 5 % | 0.41 % | ff | extracted column | CI run of 826c796 (compensated SA) | met there; this design's from the CI run of aa540f9, not ended at this writing |
-| model_access | 5 ns | 3.90 ns | ss | model | CI | met (2.47 tt, 1.82 ff; fs and sf not yet read at this writing) |
+| leak_settled | 5 % | 0.44 % | ff | extracted column | CI | met |
+| model_access | 5 ns | 3.90 ns | ss | model | CI | met (3.12 fs, 2.47 tt, 1.82 ff; sf not yet read at this writing) |
 | model_standby | 1 uA | 0.51 uA | ff | model | `signoff sim` model at ff | met |
 | sense_noise: 4 sigma of the sense noise | 9 mV | 2.37 mV | fs | estimate from .noise | CI | met (1.85 to 2.14 at the other corners) |
 
@@ -132,7 +132,7 @@ amplifier with its Q buffer), ctrl 2.88, the row decoder 0.89, the write drivers
 
 The real-number model (rtl/sram256_model.sv, doc/model.md) against its transistor run (the far
 column, extracted, with every load of the read path) and the macro (the CI run of aa540f9 at tt and
-ss; `signoff sim` model at ff on the committed design, build/s_model_ff; fs and sf had not been read
+ss and fs; `signoff sim` model at ff on the committed design, build/s_model_ff; sf had not been read
 from the CI run at this writing):
 
 | corner | model t_access_ns | transistor run | access_error_pct | macro read_access | model ref_error_mv | model leak_ua |
@@ -140,6 +140,7 @@ from the CI run at this writing):
 | tt | 2.472 | 2.477 | 0.22 | 2.525 | 1.0 | 0.0076 |
 | ss | 3.900 | 3.924 | 0.60 | 3.948 | 8.7 | 0.0045 |
 | ff | 1.815 | 1.829 | 0.78 | 1.825 | 10.8 | 0.51 |
+| fs | 3.115 | 3.146 | 1.00 | 3.161 | 16.6 | 0.26 |
 
 The model's ref_error is static (no kickback or settling) and is not held to the macro's.
 
