@@ -64,7 +64,7 @@ model bench's block runs at the corner. Worst over the row's corners and samples
 | write_margin | 250 mV | 521.4 mV | fs, 1.98 V, 30 samples | schematic | CI | met |
 | sa_offset | 40 mV | 51.4 mV | ff, 8 samples | schematic | CI | open (42.9 fs, 42.3 tt, 34.2 ss, 25.9 sf): a mean of 13 to 42 mV common to a sample's 16 SAs, and a sigma of 3.9 to 4.1 mV (root mean square over the samples) (signoff/pending) |
 | leakage (array, standby) | 1 uA | 0.059 uA | ff, 1.98 V, 85 C | extracted column | CI | met (0.062 uA with the compensated SA, CI run of 826c796) |
-| model_agreement: model against transistors on read access | 15 % | 0.78 % | ff | model; transistor run with the extracted column | CI; `signoff sim` model at ff (build/s_model_ff) | met (1.00 % fs, 0.60 % ss, 0.22 % tt; sf not yet read at this writing) |
+| model_agreement: model against transistors on read access | 15 % | 1.00 % | fs | model; transistor run with the extracted column | CI; `signoff sim` model at ff (build/s_model_ff) | met (0.78 % ff, 0.60 % ss, 0.22 % tt; sf not yet read at this writing) |
 | cal_bench_failures, cal_reset_unknowns | 0 | 0 | - | model with the cal logic, Icarus | CI | met |
 | cal_cycles | 10 | 9.95 | - | model with the cal logic, Icarus | CI | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | CI | met |
