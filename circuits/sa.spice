@@ -1,7 +1,7 @@
 * column sense amplifier: strongarm, buffered sr latch
-* No kick compensation and no local enable buffer: switched, they drew 0.09 pJ a decision at tt, 1.5 pJ of
-* the macro's read (Design failures met, "Read energy: 10.42 pJ at tt"). In the macro the RBL and VREF's
-* share (about 51 fF a column) take about the same kick.
+* No kick compensation and no local enable buffer: switched, they drew 0.09 pJ a decision at tt, 1.5 pJ
+* of the macro's read (Design failures met, "Read energy: 10.42 pJ at tt with the write drivers' earlier
+* latch"). In the macro the RBL and VREF's share (about 51 fF a column) take about the same kick.
 .subckt sa INP INN SAE Q VDD VSS
 * input loads: the former compensation devices with their channels tied to VSS, so each input keeps the
 * load on which the replicas (repcol, ctrl) are centred
