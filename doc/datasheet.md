@@ -12,11 +12,13 @@ two replica cells tied to 1 and to 0, so that it lands midway between the RBL le
 on that die. The analog part is transistor-level SPICE on nfet_01v8, pfet_01v8, res_high_po and
 cap_mim_m3_1, and the calibration logic is synthesisable SystemVerilog (rtl/sram256_cal.sv).
 
-The figures below describe the design of commit ae6381c. Since then the sense amplifier was resized
-and redrawn and then lost its local enable buffer and kick compensation, the reference became a two-speed ladder with a hold switch, the row decoder gained a
-read pulse inside each write, and the control block's write pulse fires in write cycles only; the
-figures of the current design, with their runs, are in the README's results section, and this
-datasheet has not yet been brought to them.
+Summary, Results and Known limits describe the current design, with the figures and runs of the
+README's results section. The other sections describe the design of commit ae6381c and have not yet
+been brought to the current one. Since ae6381c the sense amplifier was resized and redrawn and then
+lost its local enable buffer and kick compensation, the reference became a two-speed ladder with a
+hold switch, the row decoder gained a read pulse inside each write, and the control block's write
+pulse fires in write cycles only. The read energy, reference errors, sense-amplifier offsets and
+margins in those other sections are therefore ae6381c's and not the current design's.
 
 ## Summary
 
@@ -26,12 +28,14 @@ datasheet has not yet been brought to them.
 | cell | read-decoupled 9T, 24.0 um^2 | drawn | layout/rcol.py |
 | supply, temperature | 1.62 to 1.98 V, 0 to 85 C | | |
 | clock | 100 MHz, 50 % duty | the only frequency simulated | |
-| read access, CLK rise to Q | 4.37 ns worst | ss, 1.62 V, 0 C | macro, extracted column, CI run |
-| read energy | 15.80 pJ a read (limit 10 pJ, unmet) | tt, 1.8 V, 27 C, 100 MHz | macro, extracted column, CI run |
-| array standby leakage | 0.061 uA (macro 0.53 uA) | ff, 1.98 V, 85 C, EN low | leak, extracted column, CI run |
-| hold and read SNM | 485.0 mV worst | sf, 1.62 V, 30 mismatch samples | snm, schematic, CI run |
-| calibration | 9.4 to 9.95 clock cycles after RSTN release | | cal bench (model with the cal logic, Icarus), CI run |
-| read column area | 8.025 x 79.625 um = 638.99 um^2 | 16 cells, precharge, sense amplifier | drawn |
+| read access, CLK rise to Q | 3.95 ns worst | ss, 1.62 V, 0 C | macro, extracted column, CI run of aa540f9 |
+| read energy | 8.78 pJ a read (limit 10 pJ, met) | tt, 1.8 V, 27 C, 100 MHz | macro, extracted column, CI run of aa540f9 |
+| trimmed reference against the replicas' midpoint, row ref_error | 50.3 mV worst (limit 30 mV, unmet) | tt, 1.8 V, 27 C | macro, extracted column, CI run of aa540f9 |
+| sense-amplifier offset, worst of 16, row sa_offset | 51.4 mV worst (limit 40 mV, unmet) | ff, 1.98 V, 85 C, 8 mismatch samples | saoff, schematic, CI run of aa540f9 |
+| array standby leakage | 0.059 uA | ff, 1.98 V, 85 C, EN low, CLK held low | leak, extracted column, CI run of aa540f9 |
+| hold and read SNM | 485.0 mV worst | sf, 1.62 V, 30 mismatch samples | snm, schematic, CI run of aa540f9 |
+| calibration | 9.95 clock cycles after RSTN release, worst | | cal bench (model with the cal logic, Icarus), CI run of aa540f9 |
+| read column area | 8.025 x 63.49 um = 509.51 um^2 | 16 cells, precharge, sense amplifier | drawn, CI run of aa540f9 |
 
 ## Runs
 
@@ -41,6 +45,8 @@ the extracted column or the model.
 | run | what was run |
 |---|---|
 | CI run | the CI run of commit ae6381c: `.ci/run` on a clean clone with an empty HOME, which runs `make test` and `signoff run` on signoff/sram256.toml and signoff/rcol.toml |
+| CI run of aa540f9 | the same on commit aa540f9, the current design; the CI run of the README's results |
+| `signoff sim` runs of aa540f9 | the README's `signoff sim` runs on the benches of commit aa540f9: reptrip at ss and ff, handover at fs, and the macro at tt and ff at 1.62 V and at tt at 1.4 V |
 | noise runs | `signoff sim --out build/sim_noise signoff/sram256.toml noise --corner X` at tt, ss, ff, fs and sf, on the design of commit 620b304 with benches/noise.sp added (the sense amplifier, ladder and column are unchanged since) |
 | model runs | `signoff sim signoff/sram256.toml model --corner X` at ff and fs on commit 986e399, whose model bench's output check is mended (the CI run's stopped there) |
 | plot runs | the CI run's folders, read by doc/plots.py (`make plots`) |
@@ -108,7 +114,7 @@ Between the analog macro (circuits/sram256.spice) and the calibration logic:
 |---|---|---|
 | setup of A, WE, RE, D, EN to CLK rise | 0.7 ns | every input moves at this edge in the macro bench; smaller values were not simulated |
 | hold of A, WE, RE, D, EN after CLK rise | 0.3 ns | as setup |
-| read access, CLK rise (50 %) to Q (50 %) | 2.02 (ff) to 4.37 (ss) ns | row read_access, below |
+| read access, CLK rise (50 %) to Q (50 %) | 2.02 (ff) to 4.37 (ss) ns | row read_access, CI run |
 | CLK rise to SAE | 0.99 (ff) to 2.26 (ss) ns | read from the saved waveforms of the CI run's macro points, every SAE of each point (a scratch script, not kept) |
 | SAE to Q | 0.88 (ff) to 2.14 (ss) ns | as CLK rise to SAE, to the last Q edge of that cycle |
 | write pulse on WR | about 1.7 ns at tt | self-timed from CLK rise; the design value of ctrl, not measured in these runs |
@@ -197,83 +203,13 @@ are the kick of the sense amplifiers at SAE and the replica RBL's fall after the
 
 ## Results
 
-Every row of the sign-off at every corner. Figures of the CI run unless a row says otherwise; rows
-with mismatch give the worst sample at each corner. A row that is not met is printed as unmet with
-its figure.
-
-### Rows of the specification
-
-| row | limit | tt | ss | ff | fs | sf | source | state |
-|---|---|---|---|---|---|---|---|---|
-| function_tt: bit errors at typical | 0 | 0 | | | | | extracted column | met |
-| pattern_errors: checkerboard and inverse on every row | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
-| pattern_errors_1v62 | 0 | 0 (1.62 V) | | 0 (1.62 V) | | | extracted column | met |
-| read_access | 5 ns | 2.75 | 4.37 | 2.02 | 3.43 | 3.71 | extracted column | met |
-| ref_error | 30 mV | 2.10 | 13.37 | 9.89 | 15.27 | 12.03 | extracted column | met |
-| read_energy | 10 pJ | 15.80 | | | | | extracted column | unmet, 15.80 pJ |
-| hold_snm, 1.62 V, 30 samples | 250 mV min | 574.3 | 585.1 | 546.1 | 621.9 | 485.0 | schematic | met |
-| read_snm, 1.62 V, 30 samples | 250 mV min | 574.3 | 585.1 | 546.1 | 621.9 | 485.0 | schematic | met |
-| write_margin, 1.98 V, 30 samples | 250 mV min | 693.0 | 621.3 | 753.6 | 521.4 | 858.9 | schematic | met |
-| sa_offset, worst of 16, 8 samples | 40 mV | 15.74 | 20.27 | 12.30 | 17.54 | 18.32 | schematic | met |
-| leakage, array, 1.98 V, 85 C | 1 uA | | | 0.061 | | | extracted column | met |
-| model_agreement | 15 % | 1.06 | 0.65 | 0.85 | 1.22 | 0.73 | model against its transistor run (extracted column) | met; ff and fs from the model runs |
-| cal_bench_failures | 0 | 0 | | | | | model with the cal logic, Icarus | met |
-| cal_cycles | 10 | 9.95 | | | | | model with the cal logic, Icarus | met |
-| cal_reset_unknowns | 0 | 0 | | | | | model with the cal logic, Icarus | met |
-| flow_violations | 0 | 0 | | | | | OpenROAD flow | met |
-| flow_setup_slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.147 | | | | | OpenROAD flow | met |
-| flow_hold_slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.209 | | | | | OpenROAD flow | met |
-| pattern_1v4 (stretch) | 0 | 0 (1.4 V) | | | | | extracted column | met |
-| read_snm_320 (stretch), 1.62 V, 30 samples | 320 mV min | 574.3 | 585.1 | 546.1 | 621.9 | 485.0 | schematic | met |
-| column_area (stretch) | none | 638.99 um^2 | | | | | drawn | printed |
-
-### Rows of the project's own
-
-| row | limit | tt | ss | ff | fs | sf | source | state |
-|---|---|---|---|---|---|---|---|---|
-| leak_settled: change between two late windows | 5 % | | | 0.43 | | | extracted column | met |
-| trim_code_c1 | 2 to 13 | 4 | 2 | 5 | 4 | 2 | extracted column | met |
-| trim_code_c1_1v62 | 2 to 13 | 3 (1.62 V) | | 4 (1.62 V) | | | extracted column | met |
-| trim_code_c1_1v4 | 2 to 13 | 2 (1.4 V) | | | | | extracted column | met |
-| replica_trip | 0.25 LSB | 0.31 | 0.17 | 0.25 | 0.29 | 0.23 | schematic | unmet, 0.31 LSB at tt |
-| dv_gap: replica against far column at SAE | 4 % | 1.04 | 4.10 | 3.27 | 2.88 | 3.63 | extracted column | unmet, 4.10 % at ss |
-| dv_gap_1v62 | 4 % | 0.69 (1.62 V) | | 4.53 (1.62 V) | | | extracted column | unmet, 4.53 % at ff |
-| dv_gap_1v4 | 4 % | 0.29 (1.4 V) | | | | | extracted column | met |
-| vref_tau: tau(VREF), code 15 to 0 | 1.75 ns | 1.75 | 2.18 | 1.43 | 1.79 | 1.91 | schematic, with the extracted columns' VREF wire | unmet, 2.18 ns at ss |
-| sense_noise: 4 sigma of the sense noise | 9 mV | 1.77 | 1.73 | 1.96 | 2.14 | 1.69 | estimate from .noise: schematic sa and ladder, extracted column's RBL | met |
-| model_access: the model's read access | 5 ns | 2.76 | 4.35 | 2.03 | 3.42 | 3.71 | model | met; ff and fs from the model runs |
-| model_standby: the model's standby current | 1 uA | | | 0.52 | | | model | met; from the model runs |
-| column_errors (signoff/rcol.toml) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
-| column_errors_mismatch (signoff/rcol.toml), 8 samples | 0 | | 0 | | 0 | | extracted column | met |
-
-### Figures printed for the design review
-
-Macro bench, extracted column, CI run (the macro runs gave the same figures). dv_far is the fall of
-the far column's RBL reading 1 at SAE. margin_1 is the least VREF - RBL over the bits read as 1 and margin_0 the least RBL - VREF over the
-bits read as 0, at SAE, over all 16 columns and all reads. vref_settle is the worst distance of VREF
-at a calibration sense from its tap, in LSB.
-
-| point | dv_far (of VDD) | margin_1 | margin_0 | c1, c0, TRIM | vref_settle | read energy |
-|---|---|---|---|---|---|---|
-| tt | 258.2 mV (0.143) | 132.3 mV | 83.1 mV | 4, 15, 10 | 0.51 LSB | 15.80 pJ |
-| ss | 266.8 mV (0.165) | 133.5 mV | 91.8 mV | 2, 15, 9 | 0.53 LSB | 12.41 pJ |
-| ff | 256.7 mV (0.130) | 116.0 mV | 96.5 mV | 5, 15, 10 | 0.50 LSB | 20.00 pJ |
-| fs | 194.7 mV (0.120) | 84.7 mV | 64.8 mV | 4, 15, 10 | 0.47 LSB | 12.88 pJ |
-| sf | 267.8 mV (0.165) | 132.9 mV | 102.1 mV | 2, 15, 9 | 0.56 LSB | 12.46 pJ |
-| tt, 1.62 V | 236.3 mV (0.146) | 103.1 mV | 94.8 mV | 3, 15, 9 | 0.53 LSB | 12.65 pJ |
-| ff, 1.62 V | 201.5 mV (0.124) | 90.5 mV | 76.2 mV | 4, 15, 10 | 0.51 LSB | 13.06 pJ |
-| tt, 1.4 V | 210.6 mV (0.150) | 96.7 mV | 78.6 mV | 2, 15, 9 | 0.51 LSB | 9.28 pJ |
-
-Ladder bench, schematic with the 131 fF of VREF wire of 16 extracted columns, CI run, after the code
-step from 15 to 0:
-
-| corner | tau(VREF) | settled to 0.25 LSB | LSB | ladder current |
-|---|---|---|---|---|
-| tt | 1.75 ns | 7.60 ns | 1.352 % of VDD | 160.7 uA |
-| ss | 2.18 ns | 9.73 ns | 1.367 % | 121.3 uA |
-| ff | 1.43 ns | 6.12 ns | 1.332 % | 180.0 uA |
-| fs | 1.79 ns | 7.88 ns | 1.338 % | 139.7 uA |
-| sf | 1.91 ns | 8.53 ns | 1.357 % | 132.8 uA |
+Every row of the sign-off on the current design, with its worst figure, corner, source and run, is
+in the README's results section. Two rows of the specification are unmet there: ref_error, the
+distance of the trimmed VREF from the midpoint of the replica levels, is 50.3 mV at tt against a
+limit of 30 mV (extracted column), and sa_offset, the worst of 16 column sense amplifiers over
+mismatch, is 51.4 mV at ff against 40 mV (schematic), both in the CI run of aa540f9. The other rows
+of the specification are met there, read_energy among them at 8.78 pJ at tt against 10 pJ. The rows
+of the project's own that are unmet are listed under Known limits.
 
 ## Sense margins and noise
 
@@ -340,9 +276,12 @@ read of that row; the macro bench's read right after a flip of row 5 is among th
 | read power at one read a cycle | 1.58 mW | as read energy | 15.80 pJ x 100 MHz |
 | ladder current, EN high | 121 (ss) to 180 (ff) uA | | ladder, schematic, CI run |
 | ladder current, EN low | 0 | footer off | by design |
-| array standby leakage, row leakage | 0.061 uA | ff, 1.98 V, 85 C, EN low, mean from 16 to 18 us | leak, extracted column, CI run |
+| array standby leakage, row leakage | 0.061 uA | ff, 1.98 V, 85 C, EN low, CLK held low, mean from 16 to 18 us | leak, extracted column, CI run |
 | a cell with its share of the sense amplifier | 0.24 nA | as array | leak, extracted column, CI run |
-| macro standby current | 0.53 uA | as array, the whole macro | leak, extracted column, CI run |
+| macro standby current | 0.53 uA | ff, 1.98 V, 85 C, EN low, CLK held low, the whole macro | leak, extracted column, CI run |
+
+With CLK running, the clock buffer and the input latches switch every cycle and the macro draws far
+more than these figures.
 
 read energy is the supply energy of the macro averaged over the 32 pattern read cycles of the macro
 bench, from CLK rise to the next CLK rise. On the design of commit 620b304 (15.97 pJ), 6.0 pJ fell
@@ -448,38 +387,45 @@ corner and 0.56 ns at the fast one, where the macro bench's d_cosim takes 0.1 ns
 
 ## Known limits
 
-Every open item of signoff/pending, with its figure:
+Every open item of signoff/pending on the current design, with its figure, and two limits of use:
 
-- Read energy: 15.80 pJ at tt against 10 pJ (CI run, extracted column). On the design of commit
-  620b304, 6.0 pJ of a read cycle fell in the 2 ns after CLK falls (precharges) and 6.3 pJ in the
-  sense decisions; the ladder's 161 uA are 2.9 pJ of it.
-- Sense window gap: the R1 replica's dV at SAE_REP differs from the far column's by 4.10 % at ss
-  and 4.53 % at ff, 1.62 V, against 4 % (CI run, extracted column). The replica falls behind the
-  far column at ss and sf and ahead of it at ff; centring the gap with repcol's capacitor would take
-  c1 below 2 at ss and sf.
-- Replica trip: 0.31 LSB at tt against 0.25 LSB (CI run, schematic), after three recorded attempts.
-- tau(VREF): 2.18 ns at ss against 1.75 ns (CI run, schematic ladder with the 131 fF of VREF wire of
-  16 extracted columns). The input pairs of the 16 sense amplifiers and their wire load VREF.
-- VREF settling at a calibration sense: 0.47 (fs) to 0.56 (sf) LSB at the eight macro points
-  against a design target of 0.25 LSB (CI run, extracted column), with the macro bench moving TRIM
-  0.1 ns after CLK fall where the routed logic takes up to 1.62 ns.
-- The trim code c1 sits at the bottom of its range, 2, at ss, sf and tt, 1.4 V (CI run).
-- CI time: 105.6 min of wall time for the CI run on 8 cores against an aim of 30 min and a budget
-  of 10 min a macro point; each macro point takes about 40 to 48 min on one thread and holds about
-  3.8 GB in ngspice.
-- Macro with mismatch: `make macro-mismatch` (the macro at ss and fs, 3 fixed-seed samples each)
-  is built but was not run on this design. Mismatch on the read path is covered by
-  column_errors_mismatch on the extracted column.
-- Crossings: the snm, wm and saoff benches were run at the four crossings on this design's cell and
-  sense amplifier and met their rows (hold and read SNM 546.1 mV at ff_hot_low, write margin
-  621.3 mV at ss_cold_high, sa_offset 17.2 mV at ss_cold_high). The ladder, leak and replica-path
-  benches ran at the crossings only on earlier designs, and the macro was not run there.
+- ref_error: 50.3 mV at tt against 30 mV (CI run of aa540f9, extracted column), and 26.2 to 29.4 mV
+  at the other corners. c0 = 15 is a saturated code at every point, so TRIM = (c1 + c0 + 1) >> 1
+  falls a whole code when c1 falls from 4 to 3, as at tt. VREF lies 23 to 50 mV under the replicas'
+  midpoint at every macro point. The pattern still reads with 0 errors, with a 1-side margin at SAE
+  of at least 63.6 mV.
+- sa_offset: 51.4 mV at ff against 40 mV (CI run of aa540f9, schematic, 8 samples), 42.9 mV at fs,
+  42.3 at tt, 34.2 at ss and 25.9 at sf. A mean of 13 to 42 mV is common to the 16 sense amplifiers
+  of a sample, and sigma(Vos) is 3.9 to 4.1 mV (root mean square over the samples).
+- Replica trip: 0.44 LSB at ss and 0.34 LSB at ff against 0.25 LSB (`signoff sim` runs of aa540f9,
+  schematic; 0.40 LSB at ss with KLU, as the bench now runs). The compensation of sarep no longer
+  balances the kick of the column sense amplifiers, which have none. Five attempts are recorded.
+- Sense window gap: the R1 replica's dV at SAE_REP differs from the far column's by 4.66 % at tt
+  against 4 %, and by 1.32 to 3.89 % at the other corners (CI run of aa540f9, extracted column). The
+  far column's dV at SAE runs ahead of the replica's.
+- VREF handover: VREF lies 0.93 LSB from its tap at the reads after READY at fs against 0.25 LSB
+  (`signoff sim` runs of aa540f9, schematic; 0.89 LSB with KLU, as the bench now runs). The column
+  sense amplifiers without compensation kick VREF harder while the slow string holds it.
+- VREF settling at a calibration sense: 0.56 (ff) to 0.93 (tt, 1.4 V) LSB at the eight macro points
+  against a design target of 0.25 LSB (CI run of aa540f9 and `signoff sim` runs of aa540f9, extracted
+  column), with the cal logic's outputs moving 1.62 ns after CLK fall, as the routed logic does at the
+  slow Liberty corner.
+- CI time: a macro point takes about 38 to 40 min on one thread and holds about 4.1 GB in ngspice,
+  and the eight macro points run in two waves. The CI run of commit 826c796 took 109.2 min on 8 cores,
+  against an aim of 30 min and a budget of 10 min a macro point.
+- Macro with mismatch: `make macro-mismatch` (the macro at ss and fs, 3 fixed-seed samples each) is
+  built but was not run on this design. The extracted column alone reads with 0 errors in 8 mismatch
+  samples at ss and at fs (column_errors_mismatch, CI run of aa540f9).
+- Crossings: the snm and wm benches ran at the four crossings on this design's cell and met their
+  rows (hold and read SNM 546.1 mV at ff_hot_low, write margin 621.3 mV at ss_cold_high). The saoff,
+  ladder, leak and replica-path benches ran there only on earlier designs, and the handover bench and
+  the macro were not run there.
 - Trim drift: one die trimmed at tt, 1.62 V, 0 C and read at 1.98 V, 85 C was run only on an
   earlier design, where it left a 1-side margin at SAE of -84.7 mV; it was not rerun on this
-  design.
-- Area: the drawn column is 638.99 um^2 against a budget of 200 and the cell 24.0 um^2 against 9.
-  Sixteen columns take 10,224 um^2, more than the 7,687 um^2 of the 256 sky130_fd_sc_hd__edfxtp_1
-  flip-flops that the macro replaces, and the periphery is not drawn.
+  design, and no per-die limit is set.
+- Area: the drawn column is 509.51 um^2 (8.025 x 63.49 um) against a budget of 400 and the cell
+  24.0 um^2 against 16. Sixteen columns take 8,152 um^2, more than the 7,687 um^2 of the 256
+  sky130_fd_sc_hd__edfxtp_1 flip-flops that the macro replaces, and the periphery is not drawn.
 - Q is unknown from power-up until the first sense decision (the first calibration read).
 - Noise: the sense noise is an estimate from .noise at one operating point. The read current's
   noise during the RBL's discharge and supply noise are not counted.

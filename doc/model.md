@@ -35,7 +35,7 @@ number stops the simulation with `$fatal`.
 | tau_vref_ns | ns | time constant of VREF through the mux after a code step |
 | dv_r1_v | V | drop of the R1 replica RBL below VDD at SAE_REP |
 | dv_r0_v | V | drop of the R0 replica RBL below VDD at SAE_REP |
-| sarep_offset_v | V | replica SA offset; positive means that it reads the RBL lower than it is |
+| sarep_offset_v | V | replica SA offset; positive means that it reads the RBL higher than it is |
 | dv_col1_v | V | drop of the far column's RBL below VDD at SAE, cell holding 1 |
 | dv_col0_v | V | drop of the far column's RBL below VDD at SAE, cell holding 0 |
 | sa_offset_v | V | column SA offset, same sign as sarep_offset_v |
@@ -89,6 +89,8 @@ Supply current, standby and active:
 
     I_standby = 256 * leak_cell_na + 16 * leak_column_na + leak_periphery_standby_ua
     I_active  = 256 * leak_cell_na + 16 * leak_column_na + leak_periphery_active_ua
+
+These hold with CLK held low; the model carries no switching current.
 
 ## Behaviour
 
