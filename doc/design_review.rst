@@ -4,7 +4,7 @@ Design review of sram256
 One row a finding: the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it, with what that run gave. R1 to R15 are the findings of the review of the
 architecture, "case 1" to "case 4" those of the second review of the plan, R16 to R22 those of the
-review of the first landing, R23 to R27 those of the review of the revised plan, and R28 to R41 those of the review of the third landing and of its revised plan (R29 to R31, R34 and R35, findings on the records, have no row yet). Runs are named
+review of the first landing, R23 to R27 those of the review of the revised plan, and R28 to R41 those of the review of the third landing and of its revised plan (R29 to R31 and R35, findings on the records, have no row yet). Runs are named
 in the table of runs at the end. Severity: high (wrong data or a missed row), medium (a margin, a
 figure or a budget wrong without wrong data).
 
@@ -187,6 +187,11 @@ figure or a budget wrong without wrong data).
      - No new macro point in CI; the column's configuration runs beside the macro's on the three cores the macro points leave free; the macro bench restores the truncation tolerance that the bridges lower (xtrtol = 7); the handover bench runs 8 reads. The memory per transistor instance is the kit's: its transistor is a subcircuit carrying 48 binned .model cards, which ngspice keeps for every instance; signoff's header includes the kit's own model files as they are
      - CI's wall time; the macro's memory
      - open: a macro point takes about 40 min (4.1 GB); the offset bench's step is capped at 20 ps (a third of its time, brackets within 0.16 mV); solver settings that sped the macro moved its figures and were not kept; the CI run of aa540f9 had not ended when this was written (the first macro wave ended about 43 min in, the second was due about 85 min in; about two hours by its queue); the post-stop CI of 96df21f timed out (signoff/pending: ci_time; Design failures met, "CI: the post-stop CI of commit 96df21f ran past its time limit")
+   * - R34 The records disagree
+     - medium
+     - The datasheet's Summary, Results and Known limits take the README's figures and runs; its per-corner results tables are withdrawn
+     - none: documents alone
+     - partly: the datasheet's other sections still describe commit ae6381c, and the review table's older figures are unchanged
    * - R36 The macro is larger than the flip-flops it replaces
      - high
      - The SA and precharge redrawn at 14.3 um of height (30.4 in the first layout, 16.3 with the enable buffer): the column is 8.025 x 63.49 um = 509.51 um^2 (525.84 with the enable buffer, 638.99 before); the cell and the periphery are later work
